@@ -1,0 +1,37 @@
+PYTHON_VENV := build/venv
+PYTHON := $(PYTHON_VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
+
+include mk/counter.mk
+
+.PHONY: all typical venv test pytest signoff clean
+
+all: typical
+
+venv: $(PYTHON_VENV)/.installed
+
+$(PYTHON_VENV)/.installed: requirements.txt
+	python3 -m venv $(PYTHON_VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# trim at the typical corner, then the whole-circuit run, as one table
+typical: venv counter
+	signoff sim signoff/umbrid.toml trim --corner $(CORNER) | tee build/trim.$(CORNER).log
+	signoff sim signoff/umbrid.toml system --corner $(CORNER) | tee build/system.$(CORNER).log
+	$(PYTHON) tools/results_table.py build/signoff/umbrid.sim.trim/spec/values.csv build/signoff/umbrid.sim.system/spec/values.csv
+
+pytest: venv
+	$(PYTHON) -m pytest -q
+
+signoff: venv counter
+	@set -e; for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

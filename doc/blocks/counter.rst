@@ -1,0 +1,106 @@
+Counter
+=======
+
+The counter ``umbrid_counter`` turns the detector output DET into the mode request PWM_EN. It is synthesisable SystemVerilog (``rtl/umbrid_counter.sv``) for sky130_fd_sc_hd on the 1.8 V rail VDD18, and it is co-simulated in ngspice through d_cosim and Icarus Verilog.
+
+Design
+------
+
+DET is asynchronous to CLK, so one synchroniser flop samples it on every falling edge of CLK. A 3-bit debounce counter then acts on every rising edge. It counts consecutive samples that differ from PWM_EN and clears on any sample that agrees with it. On the seventh differing sample it toggles PWM_EN and clears. Assertion and release therefore take the same number of clocks.
+
+Sampling on the falling edge gives the detector half a period more before the load-step deadline than a rising-edge synchroniser, at no cost in the earliest switching clock. A metastable sample has half a period (278 ns at 1.8 MHz) to resolve before the counter uses it. The synchroniser output reaches the counter on a half-cycle path, which timing analysis must see as such.
+
+Synthesis with ``yosys -p 'read_slang rtl/umbrid_counter.sv; synth -top umbrid_counter'`` gives five flops with asynchronous reset (one on the falling edge) and 13 generic gates.
+
+Ports
+-----
+
+========  =========  ======  ==========================================================
+Port      Direction  Domain  Function
+========  =========  ======  ==========================================================
+clk       input      VDD18   1.8 MHz counter clock
+rst_n     input      VDD18   Reset, active low, asynchronous
+det       input      VDD18   Detector output, asynchronous to clk
+pwm_en    output     VDD18   Mode request, high after seven clocks of DET high
+========  =========  ======  ==========================================================
+
+Registers
+---------
+
+==========  =====  ===========  =================================================
+Register    Width  Clock edge   Contents
+==========  =====  ===========  =================================================
+det_sync    1      falling      DET as last sampled
+count       3      rising       Consecutive samples that differ from pwm_en, 0 to 6
+pwm_en      1      rising       Output
+==========  =====  ===========  =================================================
+
+Timing
+------
+
+Clock 1 is the first rising edge of CLK after a load step, and T is the clock period. The sample taken at the falling edge before clock k is counted at clock k. If DET rises after the falling edge before clock k-1 and no later than the falling edge before clock k, PWM_EN rises at clock k+6.
+
+DET cannot be high before the step, so the earliest usable sample is the one taken at the falling edge before clock 1, and PWM_EN never rises before clock 7. The last sample counted at clock 6 is taken at clock 1 + 4.5 T. The step lies at most one period before clock 1, so a DET that is high within 4.5 periods of the step raises PWM_EN no later than clock 12. The worst case is a step that lands just before a rising edge, which leaves exactly 4.5 periods (2.50 us).
+
+A DET that rises 20 ns before a rising edge is first sampled at the falling edge after it, so PWM_EN rises at the seventh edge after that one, which is clock 8 when that edge is clock 1. A DET pulse that misses every falling edge is never seen, and a single low sample in a run of high samples restarts the count.
+
+Reset
+-----
+
+RST_N low clears det_sync, count and pwm_en at once, with no clock. The release is not synchronised, so RST_N must rise away from both clock edges. DET may be unknown while RST_N is low, because det_sync is held in reset.
+
+Testbench
+---------
+
+``benches/counter_tb.sv`` runs the counter at 1.8 MHz against its own cycle-level reference model and compares pwm_en with it at every clock edge once the first reset is applied. It reports ``failures = N`` (mismatches and directed checks that missed) and ``unknown_outputs = N`` (pwm_en at X or Z at any edge after the first reset). DET is X from time zero until it is set during the first reset.
+
+The directed part contains the step cases of the timing section, runs of exactly six and seven samples in both directions, glitches shorter than a period that miss or hit a falling edge, a run broken by one sample, a reset in the middle of a run and a reset with pwm_en high. The random part is 4000 segments of 1 to 10 clocks with glitches and occasional resets, from seed 1187, and it counts as a failure if it produces fewer than 50 rises or 50 falls.
+
+``benches/counter_tb.py`` compiles the bench with ``iverilog -g2012`` (Icarus 13), runs it and prints both figures. It exits non-zero when the compile or the run fails or a figure line is missing. With ``--strict`` it also exits non-zero when either figure is not zero.
+
+A copy of the counter that toggles on the sixth sample gave 4300 failures, a rising-edge synchroniser gave 7027, and a reset that leaves pwm_en alone gave 52999 unknown outputs.
+
+Co-simulation
+-------------
+
+``benches/counter_cosim.sp`` places the counter between kit cells. CLK comes from a 1.8 MHz pulse source with 5 ns edges through a sky130_fd_sc_hd__buf_1, and RST_N likewise. DET comes from a PWL source through two sky130_fd_sc_hd__inv_1. An adc_bridge feeds the d_cosim instance, a dac_bridge drives PWM_EN, and PWM_EN drives a sky130_fd_sc_hd__inv_1 into 50 fF.
+
+=====================  ============================================================
+Element                Setting
+=====================  ============================================================
+adc_bridge             Threshold at VDD18/2, 10 ps delay
+d_cosim                0.4 ns output delay, for a reset flop's clock-to-output
+dac_bridge             0 to VDD18, 100 ps edges, 1 fF input load
+=====================  ============================================================
+
+The counter's lines in the deck form one group, so the system bench can take them over unchanged. d_cosim loads ``build/counter/umbrid_counter.vvp``, built by ``make counter``. ngspice lowers the case of ``sim_args``, so the deck links that file into its run folder under a lower-case name before the transient.
+
+Results
+-------
+
+The testbench figures come from ``signoff sim`` of the counter_tb command bench (Icarus 13.0), and the co-simulation figures from ``signoff sim`` of the counter_cosim deck at each corner (ngspice 45, schematic kit cells).
+
+==========================  =========  ========  ========  ===============
+Figure                      tt         ss_cold   ff_hot    Source
+==========================  =========  ========  ========  ===============
+failures                    0                              testbench
+unknown_outputs             0                              testbench
+rise_clock                  8          8         8         co-simulation
+det_lead_ns                 20.07      20.02     20.10     co-simulation
+clock_to_pwm_ns             0.705      0.696     0.711     co-simulation
+pwm_out_delay_ns            0.190      0.235     0.168     co-simulation
+==========================  =========  ========  ========  ===============
+
+The directed step cases of the testbench gave these rise clocks.
+
+==================================================  ==========
+Case                                                Rise clock
+==================================================  ==========
+Step 1 ns after an edge, DET at once                7
+Step 20 ns before an edge, DET at once              8
+Step 1 ns before an edge, DET 4.5 T later           12
+Step 1 ns after an edge, DET 4.5 T later            12
+Step 1 ns before an edge, DET 4.5 T + 2 ns later    13
+==================================================  ==========
+
+The random part produced 514 rises and 513 falls. The same deck with DET rising 10 ns after a rising edge gave rise_clock 7 at tt, which confirms the falling-edge sample through the bridges.

@@ -1,0 +1,25 @@
+.subckt umbrid VIN VSS VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET
+XCORE VIN VSS VOUT VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET umbrid_core
+.ends
+
+* the divider's own line from the VOUT pad, opened by the loop and headroom benches
+.subckt umbrid_core VIN VSS VOUT VOUT_SENSE VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET
+XBIAS VIN VSS IBOTA IBBUF IBDET umbrid_bias
+XOTA VIN VSS VREF FB IBOTA OTA_OUT umbrid_ota
+XBUFFER VIN VSS OTA_OUT GATE IBBUF umbrid_buffer
+XPASS VIN_ARRAY GATE DRAIN SENSE umbrid_pass
+XDIVIDER VIN VSS VOUT_SENSE FB TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
+XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
+
+* estimated wire loads
+* supply and output straps of the pass array, sized for 20 mA
+RWIREVIN VIN VIN_ARRAY 0.05
+RWIREOUT DRAIN VOUT 0.05
+CWIREGATE GATE VSS 400f
+CWIREOTA OTA_OUT VSS 15f
+CWIREFB FB VSS 20f
+CWIRESENSE SENSE VSS 60f
+CWIREBIAS1 IBOTA VSS 20f
+CWIREBIAS2 IBBUF VSS 40f
+CWIREBIAS3 IBDET VSS 40f
+.ends

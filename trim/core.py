@@ -1,0 +1,165 @@
+"""The whole analog core in one ngspice session, with the bench around it."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError
+from .spice import Session
+
+ROOT = Path(__file__).resolve().parent.parent
+VOUT_BITS = 5
+DETECTOR_BITS = 3
+NOMINAL_VOUT_CODE = 16
+NOMINAL_DETECTOR_CODE = 4
+VOUT_TARGET = 1.8
+VREF = 1.2
+
+# load staircase for the detector's trips
+STAIR_HOLD = 3e-6
+STAIR_EDGE = 50e-9
+STAIR_APPROACH = 10e-6
+
+# divider sections in ohms, as drawn in the divider block
+DIVIDER_TOP = 210.27e3
+DIVIDER_STEP = 1.858e3
+DIVIDER_BOTTOM = 452.13e3
+
+
+def tap_ratio(code):
+    """Share of VOUT at FB for a Vout code; a higher code picks a lower tap."""
+    if not 0 <= code < 2 ** VOUT_BITS:
+        raise ValueError(f"Vout code {code} outside 0 to {2 ** VOUT_BITS - 1}")
+    total = DIVIDER_TOP + 31 * DIVIDER_STEP + DIVIDER_BOTTOM
+    return (DIVIDER_BOTTOM + (31 - code) * DIVIDER_STEP) / total
+
+
+FIXTURE = """\
+* supply, reference and logic rail through their source impedances
+VSUPPLY vin_source 0 dc {vin} {supply_wave}
+RSUPPLY vin_source vin 0.1
+VREFERENCE vref_source 0 1.2
+RREFERENCE vref_source vref 100
+VLOGIC vdd18_source 0 {vdd18}
+RLOGIC vdd18_source vdd18 1
+
+* trim store levels, 0 or VIN
+{code_sources}
+
+* load and the external capacitor, 4.7 uF with 20 mOhm and 1 nH
+ILOAD vout 0 dc {load} {load_wave}
+COUT vout cap_esr 4.7u
+RESR cap_esr cap_esl 0.02
+LESL cap_esl 0 1n
+
+XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det umbrid
+"""
+
+# det into the counter's input inverter
+DETECTOR_LOAD = """
+XDETLOAD det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
+"""
+
+
+def code_bits(code, bits):
+    return [(code >> bit) & 1 for bit in reversed(range(bits))]
+
+
+class Core:
+    """Analog core at the corner given by signoff's header and netlist."""
+
+    def __init__(self, workdir, vin, vdd18, load=1e-3, supply_wave="", load_wave=None, logic=DETECTOR_LOAD,
+                 log_name="core"):
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise MeasurementError(f"missing {path}")
+        self.workdir = Path(workdir)
+        if load_wave is None:
+            load_wave = f"pwl(0 {load} 1 {load})"
+        self.vin = vin
+        self.vout_code = NOMINAL_VOUT_CODE
+        self.detector_code = NOMINAL_DETECTOR_CODE
+        self.vdd18 = vdd18
+        sources = []
+        for name, code, bits in (("v", self.vout_code, VOUT_BITS), ("d", self.detector_code, DETECTOR_BITS)):
+            for index, bit in zip(reversed(range(bits)), code_bits(code, bits)):
+                sources.append(f"VTRIM{name.upper()}{index} trim_{name}{index} 0 {bit * vin}")
+        deck = self.workdir / f"{log_name}.sp"
+        deck.write_text(
+            f"* umbrid core\n.include {header}\n.include {netlist}\n.include {ROOT / 'ip' / 'umbrid.sp'}\n\n"
+            + FIXTURE.format(vin=vin, vdd18=vdd18, load=load, code_sources="\n".join(sources),
+                             supply_wave=supply_wave, load_wave=load_wave)
+            + logic + "\n.end\n")
+        self.session = Session(self.workdir / f"{log_name}.log")
+        self.session.load(deck)
+
+    def command(self, text):
+        self.session.command(text)
+
+    def _codes(self):
+        for name, code, bits in (("V", self.vout_code, VOUT_BITS), ("D", self.detector_code, DETECTOR_BITS)):
+            for index, bit in zip(reversed(range(bits)), code_bits(code, bits)):
+                self.command(f"alter VTRIM{name}{index} dc = {bit * self.vin}")
+
+    def set_supply(self, vin):
+        self.vin = vin
+        self.command(f"alter VSUPPLY dc = {vin}")
+        self._codes()
+
+    def set_temperature(self, celsius):
+        self.command(f"option temp = {celsius}")
+
+    def set_codes(self, vout_code=None, detector_code=None):
+        if vout_code is not None:
+            tap_ratio(vout_code)
+            self.vout_code = vout_code
+        if detector_code is not None:
+            if not 0 <= detector_code < 2 ** DETECTOR_BITS:
+                raise ValueError(f"detector code {detector_code} outside 0 to 7")
+            self.detector_code = detector_code
+        self._codes()
+
+    def set_load(self, amps):
+        self.command(f"alter ILOAD dc = {amps}")
+
+    def operating_point(self, *names):
+        self.command("op")
+        return {name: self.session.value(name) for name in names}
+
+    def load_points(self, loads, *names):
+        """Operating points at each load, every one solved afresh."""
+        result = {name: [] for name in names}
+        for load in loads:
+            self.set_load(load)
+            for name, value in self.operating_point(*names).items():
+                result[name].append(value)
+        return {name: np.array(values) for name, values in result.items()}
+
+    def staircase(self, start, levels, hold=STAIR_HOLD, approach=STAIR_APPROACH):
+        """Load held at each level in turn in one transient; DET read at the end of each hold.
+
+        ngspice's DC sweep was seen to drop the comparator's state between points, so the
+        state is carried by a transient. The run starts at a load where only one state exists."""
+        levels = np.asarray(levels, dtype=float)
+        points = [(0.0, start), (approach, levels[0])]
+        samples = [2 * approach]
+        for level in levels[1:]:
+            edge = samples[-1]
+            points += [(edge, points[-1][1]), (edge + STAIR_EDGE, level)]
+            samples.append(edge + hold)
+        # ngspice garbles a literal list past about 1000 characters, so the wave is built point by point
+        self.set_load(start)
+        self.command(f"let staircase = vector({2 * len(points)})")
+        for index, (time, amps) in enumerate(points):
+            self.command(f"let staircase[{2 * index}] = {time:.9g}")
+            self.command(f"let staircase[{2 * index + 1}] = {amps:.9g}")
+        self.command("alter @iload[pwl] = staircase")
+        self.command(f"tran {hold / 20:.6g} {samples[-1]:.9g} 0 {hold / 10:.6g}")
+        time = self.session.vector("time")
+        det = self.session.vector("v(det)")
+        return levels, np.interp(np.array(samples) - STAIR_EDGE, time, det)

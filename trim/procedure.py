@@ -1,0 +1,109 @@
+"""Production trim: the Vout code at 1 mA, then the detector code nearest 4.8 mA."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .core import NOMINAL_DETECTOR_CODE, NOMINAL_VOUT_CODE, VOUT_BITS, VOUT_TARGET, tap_ratio
+from .measure import MeasurementError, find_trip, nearest
+
+TRIM_TEMPERATURE = 25.0
+TRIM_SUPPLY = 5.0
+TRIM_LOAD = 1e-3
+THRESHOLD_TARGET = 4.8e-3
+STEP = 0.02e-3
+SEARCH_STEP = 0.1e-3
+SEARCH_LOW = 1e-3
+SEARCH_HIGH = 12e-3
+# fine steps this far either side of an expected trip
+WINDOW = 0.3e-3
+# detector resistor of each code over code 0, 0.70 to 1.28 of nominal in equal ratios
+DETECTOR_RATIO = (1.28 / 0.70) ** (1 / 7)
+
+
+@dataclass
+class Trim:
+    vout_code: int = NOMINAL_VOUT_CODE
+    detector_code: int = NOMINAL_DETECTOR_CODE
+    vout_nominal: float = 0.0
+    vout_tried: dict = field(default_factory=dict)
+    trips: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+
+    @property
+    def vout_trimmed(self):
+        return self.vout_tried[self.vout_code]
+
+    @property
+    def assert_nominal(self):
+        return self.trips[NOMINAL_DETECTOR_CODE][0]
+
+    @property
+    def assert_trimmed(self):
+        return self.trips[self.detector_code][0]
+
+
+def trim_vout(core, result):
+    core.set_codes(vout_code=NOMINAL_VOUT_CODE)
+    core.set_load(TRIM_LOAD)
+    result.vout_nominal = core.operating_point("v(vout)")["v(vout)"]
+    wanted = result.vout_nominal * tap_ratio(NOMINAL_VOUT_CODE) / VOUT_TARGET
+    guess = min(range(2 ** VOUT_BITS), key=lambda code: abs(tap_ratio(code) - wanted))
+    for code in sorted({max(guess - 1, 0), guess, min(guess + 1, 2 ** VOUT_BITS - 1)}):
+        core.set_codes(vout_code=code)
+        result.vout_tried[code] = core.operating_point("v(vout)")["v(vout)"]
+    result.vout_code = nearest(result.vout_tried, VOUT_TARGET)
+    if result.vout_code in (0, 2 ** VOUT_BITS - 1):
+        result.notes.append(f"Vout code {result.vout_code} is at the end of its range")
+    core.set_codes(vout_code=result.vout_code)
+
+
+def rising_trip(core, low, high, step):
+    levels = np.arange(low, high + step / 2, step)
+    loads, det = core.staircase(SEARCH_LOW, levels)
+    return find_trip(loads, det, core.vdd18, "up")
+
+
+def falling_trip(core, high, low, step):
+    levels = np.arange(high, low - step / 2, -step)
+    loads, det = core.staircase(SEARCH_HIGH, levels)
+    return find_trip(loads, det, core.vdd18, "down")
+
+
+def coarse_trips(core):
+    return (rising_trip(core, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEP),
+            falling_trip(core, SEARCH_HIGH, SEARCH_LOW, SEARCH_STEP))
+
+
+def window_trips(core, asserted, released):
+    """Trips in 0.02 mA steps around their expected loads, searched wide when one is missed."""
+    try:
+        return (rising_trip(core, asserted - WINDOW, asserted + WINDOW, STEP),
+                falling_trip(core, released + WINDOW, released - WINDOW, STEP))
+    except MeasurementError:
+        asserted, released = coarse_trips(core)
+        return (rising_trip(core, asserted - WINDOW, asserted + WINDOW, STEP),
+                falling_trip(core, released + WINDOW, released - WINDOW, STEP))
+
+
+def trim_threshold(core, result):
+    core.set_codes(detector_code=NOMINAL_DETECTOR_CODE)
+    asserted, released = coarse_trips(core)
+    for code in range(8):
+        core.set_codes(detector_code=code)
+        scale = DETECTOR_RATIO ** (NOMINAL_DETECTOR_CODE - code)
+        result.trips[code] = window_trips(core, asserted * scale, released * scale)
+    result.detector_code = nearest({code: trip[0] for code, trip in result.trips.items()}, THRESHOLD_TARGET)
+    if result.detector_code in (0, 7):
+        result.notes.append(f"detector code {result.detector_code} is at the end of its range")
+    core.set_codes(detector_code=result.detector_code)
+
+
+def trim(core):
+    """Both codes at 25 C and 5.0 V; the core keeps the chosen codes."""
+    result = Trim()
+    core.set_temperature(TRIM_TEMPERATURE)
+    core.set_supply(TRIM_SUPPLY)
+    trim_vout(core, result)
+    trim_threshold(core, result)
+    return result
