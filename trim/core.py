@@ -71,31 +71,39 @@ class Core:
 
     def __init__(self, workdir, vin, vdd18, load=1e-3, supply_wave="", load_wave=None, logic=DETECTOR_LOAD,
                  log_name="core"):
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not self.header or not self.netlist:
             raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
-        for path in (header, netlist):
+        for path in (self.header, self.netlist):
             if not Path(path).is_file():
                 raise MeasurementError(f"missing {path}")
         self.workdir = Path(workdir)
-        if load_wave is None:
-            load_wave = f"pwl(0 {load} 1 {load})"
         self.vin = vin
+        self.vdd18 = vdd18
+        self.load = load
+        self.supply_wave = supply_wave
+        self.load_wave = f"pwl(0 {load} 1 {load})" if load_wave is None else load_wave
         self.vout_code = NOMINAL_VOUT_CODE
         self.detector_code = NOMINAL_DETECTOR_CODE
-        self.vdd18 = vdd18
-        sources = []
-        for name, code, bits in (("v", self.vout_code, VOUT_BITS), ("d", self.detector_code, DETECTOR_BITS)):
-            for index, bit in zip(reversed(range(bits)), code_bits(code, bits)):
-                sources.append(f"VTRIM{name.upper()}{index} trim_{name}{index} 0 {bit * vin}")
-        deck = self.workdir / f"{log_name}.sp"
-        deck.write_text(
-            f"* umbrid core\n.include {header}\n.include {netlist}\n.include {ROOT / 'ip' / 'umbrid.sp'}\n\n"
-            + FIXTURE.format(vin=vin, vdd18=vdd18, load=load, code_sources="\n".join(sources),
-                             supply_wave=supply_wave, load_wave=load_wave)
-            + logic + "\n.end\n")
         self.session = Session(self.workdir / f"{log_name}.log")
+        self.reload(logic, log_name)
+
+    def reload(self, logic, name):
+        """Parse a new deck at the present supply and codes, in the same session.
+
+        The header's seed is applied again at each parse, so the mismatch draw repeats as long
+        as the devices that draw come in the same order."""
+        sources = []
+        for kind, code, bits in (("v", self.vout_code, VOUT_BITS), ("d", self.detector_code, DETECTOR_BITS)):
+            for index, bit in zip(reversed(range(bits)), code_bits(code, bits)):
+                sources.append(f"VTRIM{kind.upper()}{index} trim_{kind}{index} 0 {bit * self.vin}")
+        deck = self.workdir / f"{name}.sp"
+        deck.write_text(
+            f"* umbrid core\n.include {self.header}\n.include {self.netlist}\n.include {ROOT / 'ip' / 'umbrid.sp'}\n\n"
+            + FIXTURE.format(vin=self.vin, vdd18=self.vdd18, load=self.load, code_sources="\n".join(sources),
+                             supply_wave=self.supply_wave, load_wave=self.load_wave)
+            + logic + "\n.end\n")
         self.session.load(deck)
 
     def command(self, text):

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each finding below was shown with a failing case worked by hand. The table keeps the case, its severity, the fix and the run that covers it. A second review of the plan added cases C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 3 to 8 mA step just before a rising CLK edge makes that edge clock 1, so DET must be high within four periods, not 2.8 us. DET rose at 2.2 to 2.9 us and PWM_EN at clock 13.
+     - Serious
+     - Detection budget of 1.8 us, A_ota at least 43 dB, two filter sections, trim target 4.8 mA, and a synchroniser on the falling CLK edge, which allows 4.5 periods.
+     - system bench, rise_clock for a step 20 ns before a rising edge and one 20 ns after an edge (switch_clock)
+   * - R2
+     - Trips read from load ramps come late by the loop, filter and comparator lag, so hysteresis reads 0.35 to 0.55 mA wider and the trim is biased.
+     - Serious
+     - Trips are read in 0.02 mA load steps from below the band and from above it. ngspice's DC sweep lost the comparator's state, so each direction is one transient with the load held 3 us at each step. A point whose DET is not at a rail fails the run.
+     - trim bench (detector_assert, detector_hysteresis) and the trip finder's tests
+   * - R3
+     - At 40 dB the crossover at 5 mA fell short, and at 46 dB with 1.33 MOhm of gain resistor the OTA pole fell near 1 MHz and the phase margin to 44 degrees.
+     - Serious
+     - A_ota of 43 to 45 dB from a constant-gm bias and a res_high_po R_L of at most 0.9 MOhm, gm1 of at least 200 uS, buffer gm of at least 110 uS at ff_hot, 55 degrees before extraction.
+     - stability bench (phase_margin), which also prints the crossover at 5 mA
+   * - R4
+     - With R_L returned to ground, OTA_OUT must move 1.9 V over the supply range, which costs 1.1 % of Vout.
+     - Serious
+     - R_L returns to VIN, so OTA_OUT moves only with the two Vsg.
+     - trim bench, Vout at 3.6, 5.0 and 5.5 V (vout_trimmed), and regulation (function)
+   * - R5
+     - A start-up branch that stays on leaves the bias at a wrong current that a 0.5 uA floor passes.
+     - Moderate
+     - The start-up row is the smallest sink output after the ramp over its value at the intended operating point, 0.95 to 1.05.
+     - startup bench at 1 us and 1 ms ramps (bias_startup, bias_settle)
+   * - R6
+     - With high res and a 12 % replica error the top code stopped the threshold trim at 4.5 to 4.9 mA.
+     - Moderate
+     - Codes from 0.70 to 1.28 of R_nom in steps of about 9 %. The trim reports a code chosen at the end of its range.
+     - trim bench at ss_cold under mismatch (detector_assert)
+   * - R7
+     - The run-time budget missed runs, and faults aimed at sampled rows rerun 60 samples.
+     - Moderate
+     - A run-time table for every bench, circuit faults aimed at regulation and stability.
+     - CI's own time, stated in the README
+   * - R8
+     - With the OTA pole below 1.8 MHz, gate tracking was 0.67 to 0.84, and one filter section left 0.53 to 0.61 mA of filtered ripple at 3 mA.
+     - Moderate
+     - R_L returned to VIN, two filter sections of at least 20 dB, a tracking budget of 0.4.
+     - psrr bench and the system ripple run (ripple_immunity)
+   * - R9
+     - Hysteresis smaller than the filtered ripple lets DET toggle near the threshold.
+     - Minor
+     - Hysteresis of at least 0.6 mA against at most 0.3 mA of filtered ripple.
+     - trim bench (detector_hysteresis) and the system run
+   * - R10
+     - With VDD18 up before VIN an unpowered comparator read as asserted and raised PWM_EN with no load.
+     - Minor
+     - The comparator's output is high when asserted, so an unpowered or unbiased comparator reads as released.
+     - detector block bench (det_vin0, det_unbiased). The whole-circuit run with VIN at 0 for 20 clocks is not built yet.
+   * - R11
+     - The ripple run puts 5.6 V on thick-oxide gates at ff_hot.
+     - Minor
+     - The 5.5 V mean stays. The system bench prints the highest VIN.
+     - system bench (vin_peak_v)
+   * - R12
+     - The load line was budgeted at 0.1 % where finite OTA gain gives 0.24 to 0.27 %.
+     - Minor
+     - Folded into R4.
+     - regulation bench
+   * - R13
+     - The block diagram was miswired.
+     - Minor
+     - Redrawn.
+     - README block diagram
+   * - C1
+     - Once the buck holds the rail a few millivolts above the set point, the pass device turns off and DET falls although the load is still 8 mA. After seven samples PWM_EN falls. A controller that reads PWM_EN as a mode level stops the buck, and the modes hunt about every 20 clocks.
+     - Serious
+     - PWM_EN is defined as a request to enter PWM mode. The controller latches its rise, ignores its fall while the buck supplies the rail, and decides the return from its own load measurement.
+     - Port definition in the README. A bench with the rail held above the set point is not built yet.
+   * - C2
+     - The model's listed parameters give Vout from the tap ratios alone, so it shows no OTA offset and no load line, and its Vout yield is near 100 % whatever the OTA does. The planted divider slip moves no model figure.
+     - Serious
+     - The model takes the OTA's offset and gain and the pass device's Vsg against load from block benches, with their mismatch spreads, and its bench also prints Vout over code and load against the transistors.
+     - Not built yet. The model is on the pending list with these parameters in its description.

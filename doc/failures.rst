@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each entry records a failure met while the design was built, its cause and the fix. Figures name the bench and corner that showed them. All are schematic simulations.
+
+Supply rejection of 22.6 dB at 1.8 MHz
+--------------------------------------
+
+The first whole-core psrr run at tt gave 22.6 dB against the 40 dB row. The pass gate moved 38 times the input ripple. Two paths coupled VIN into fb, whose 160 kOhm tap impedance gave them a high gain into the OTA. The divider's transmission gates had their PMOS wells on VIN, and the OTA's input pair couples its tail, which follows VIN through the tail source, into fb through its gate capacitance. The tap tree now uses NMOS switches alone (their gates see at least 2.3 V of overdrive at 3.6 V), and a 1.8 pF MIM capacitor from the divider's VOUT line to fb holds fb to the quiet output at 1.8 MHz. The same run then gave 40.2 dB. The remaining margin is small, so the rejection stays on the list of open work.
+
+DC sweeps lose the comparator's state
+-------------------------------------
+
+ngspice's DC sweep of the load needed dynamic gmin stepping at every point of the whole core (about 1000 iterations a point), and the same was seen for the OTA and the bias block alone, although a fresh operating point converged in under 40 iterations. Each point was in effect solved afresh, so the hysteretic comparator fell to either state near its trip and the detector block bench read no hysteresis. Trips are now read from one transient a direction, in which the load steps by 0.02 mA and is held 3 us at each level. DET is read at the end of each hold. The run starts at 1 mA or 12 mA, where only one comparator state exists. Vout points are separate operating points.
+
+Load staircase garbled
+----------------------
+
+A staircase of 60 levels passed to ngspice as one literal list through `alter` gave a load that fell to zero part way, and DET released at a higher load than it asserted. ngspice truncates such a list at about 1000 characters. The wave is now built as a vector one point at a time and then given to `alter`.
+
+Replica ratio below 100
+-----------------------
+
+The pass characterisation at tt read a pass-to-replica current ratio of 77 at 5 mA (75 at ss_cold, 78 at ff_hot) rather than 100, because the replica drain at 0.6 V gives it 1.2 V more Vsd than the pass device and L is 0.5 um. The threshold at code 4 therefore falls near 4.6 mA at tt instead of 5.6 mA. The trim range still contains 4.8 mA at every corner, so R_nom was kept at 12 kOhm.
+
+Kit cells in a command bench
+----------------------------
+
+The system bench's first run stopped on an unknown sky130_fd_sc_hd__buf_1, because a command bench's netlist carries only the kit cells that its listed blocks use. The clock and reset buffers are now pairs of sky130_fd_sc_hd__inv_1.
+
+Detector filter short of 20 dB at ff_hot
+----------------------------------------
+
+With two equal 0.3 us sections the detector block bench gave 19.0 dB at 1.8 MHz at ff_hot, where the low res and cap corner shortens both sections. The first section is now about 0.37 us and the second about 0.30 us, with the second section's impedance three times the first's to remove most of the loading. The bench then gave 21.0 dB at ff_hot and a step delay of 0.79 us.
+
+Unpowered detector copies stall the solver
+------------------------------------------
+
+In the detector block bench, the extra detector copies used for the unpowered and unbiased checks made the solver struggle in the sweeps. Their supplies are now switched off for two operating points ahead of the sweeps.
+
+Long-channel pull-down out of the model's range
+-----------------------------------------------
+
+A 0.5/40 NMOS pull-down failed to simulate because the g5v0d10v5 models stop at L = 20 um and W = 0.42 um. The device is 0.42/20.
+
+Counter testbench and Icarus 12
+-------------------------------
+
+A `return` inside a task compiled in Icarus 13 but not in the Icarus 12 that is also installed. It was removed so that the testbench compiles in both. A race between the edge counter and the block that increments it was removed by reading the counter 1 ps after the edge.
