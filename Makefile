@@ -18,9 +18,10 @@ $(PYTHON_VENV)/.installed: requirements.txt
 
 # trim at the typical corner, then the whole-circuit run, as one table
 typical: venv counter
-	signoff sim signoff/umbrid.toml trim --corner $(CORNER) | tee build/trim.$(CORNER).log
-	signoff sim signoff/umbrid.toml system --corner $(CORNER) | tee build/system.$(CORNER).log
-	$(PYTHON) tools/results_table.py build/signoff/umbrid.sim.trim/spec/values.csv build/signoff/umbrid.sim.system/spec/values.csv
+	signoff sim signoff/umbrid.toml trim --corner $(CORNER) --samples 0
+	signoff sim signoff/umbrid.toml system --corner $(CORNER)
+	$(PYTHON) tools/results_table.py build/signoff/umbrid.sim.trim/spec/trim/$(CORNER)/command.log \
+		build/signoff/umbrid.sim.system/spec/system/$(CORNER)/command.log
 
 pytest: venv
 	$(PYTHON) -m pytest -q

@@ -34,6 +34,7 @@ xrfb vref_src fb 0 sky130_fd_pr__res_high_po w=0.35 l=10
 .save @m.xbias1.xn2.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @m.xbias1.xs3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbias1.xs3.msky130_fd_pr__nfet_g5v0d10v5[isub]
 .save @m.xbias1.xs4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbias1.xs4.msky130_fd_pr__nfet_g5v0d10v5[isub]
+.save @m.xbias1.xs5.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbias1.xs5.msky130_fd_pr__nfet_g5v0d10v5[isub]
 
 .control
 set num_threads=1
@@ -86,8 +87,9 @@ if settle_us lt 0
 end
 echo "settle_us = $&settle_us"
 
-* start-up injector and its sense branch against the reference
+* start-up injectors and their sense branch against the reference
 let i_inj = abs(@m.xbias1.xs4.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xbias1.xs4.msky130_fd_pr__nfet_g5v0d10v5[isub])
+let i_inj = i_inj + abs(@m.xbias1.xs5.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xbias1.xs5.msky130_fd_pr__nfet_g5v0d10v5[isub])
 let i_sense = abs(@m.xbias1.xs3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xbias1.xs3.msky130_fd_pr__nfet_g5v0d10v5[isub])
 let i_ref = abs(@m.xbias1.xn2.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_startup = i_inj + i_sense

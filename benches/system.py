@@ -80,7 +80,6 @@ def main():
     settings = dict(vdd18=here.vdd18, mid=here.vdd18 / 2, half=PERIOD / 2 - 5e-9, period=PERIOD,
                     release=2.3 * PERIOD, release_end=2.3 * PERIOD + 5e-9)
     core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, load=LIGHT,
-                supply_wave=f"sin({here.vin} {RIPPLE} 1.8meg 0 0)",
                 load_wave="pwl(" + " ".join(f"{time:.12g} {amps:.6g}" for time, amps in points) + ")",
                 logic=LOGIC.format(counter=COUNTER_HELD, **settings), log_name="system_trim")
     result = trim(core)
@@ -91,6 +90,7 @@ def main():
     core.set_supply(here.vin)
     core.set_load(LIGHT)
     reference = core.operating_point("v(vout)")["v(vout)"]
+    core.supply_wave = f"sin({here.vin} {RIPPLE} 1.8meg 0 0)"
     core.reload(LOGIC.format(counter=COUNTER.format(**settings), **settings), "system")
     core.set_temperature(here.temperature)
     core.command("save v(clk) v(pwm_en) v(vout) v(vin) v(det)")

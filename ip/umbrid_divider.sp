@@ -62,7 +62,7 @@ XMNT4 BIT4 BITN4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=
 XMPT4 BIT4 BITN4 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedforward from the pad holds fb quiet at 1.8 MHz against ripple coupled in by the ota's input pair
-XCFEED VOUT FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFEED VOUT FB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * tap tree, bit 0 nearest the string
 * level 0

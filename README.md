@@ -1,0 +1,68 @@
+# umbrid
+
+umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The load is sensed at the pass gate: a replica PMOS shares gate and source with the pass array and carries about 1/100 of its current into a 3-bit trimmed res_high_po resistor, and a hysteretic comparator holds that voltage against a tap of the 1.2 V reference. A 3-bit debounce counter on sky130_fd_sc_hd turns the comparator output into PWM_EN. Every analog device is a g5v0d10v5 transistor or a kit passive.
+
+```
+ VIN ───┬──────────────┬───────────────┬────────────────────────┐
+        │              │               │                   ┌────┴─────┐
+   ┌────┴───┐ ibota ┌──┴──┐ ota_out ┌──┴─────┐   gate      │ pass     │── VOUT ──┬── 4.7 uF, 20 mOhm, 1 nH
+   │  bias  ├──────►│ OTA ├────────►│ buffer ├────────────►│ replica  │          │
+   └─┬────┬─┘       └┬───┬┘         └────▲───┘             └────┬─────┘     ┌────┴────┐
+     │    │     VREF─┘   └◄─ fb ─────────┼──────────────────────┼───────────┤ divider │◄─ TRIM_V[4:0]
+     │    └──── ibbuf ───────────────────┘                      │ sense     └─────────┘
+     │ ibdet                                                    ▼
+     └──────────────────────────────────────────────────► detector ◄── VREF, TRIM_D[2:0], VDD18
+                                                              │ DET
+                                              CLK, RST_N ──► counter ──► PWM_EN
+```
+
+## Results
+
+Figures are from the schematic (transistor level with junction areas and estimated wire loads); no layout has been extracted yet. Each names the run that made it. The mismatch figures come from 20 fixed-seed samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 3.6 to 5.5 V | Input supply, pass source and wells |
+| VSS | ground | 0 V | Common ground |
+| VOUT | output | 1.8 V | Regulated output, external 4.7 uF with 20 mOhm ESR and 1 nH |
+| VREF | input | 1.2 V | Reference, loaded by gates and a 1 MOhm tap |
+| TRIM_V[4:0] | input | 0 or VIN | Output voltage code, nominal 16, about 0.39 % of Vout a step |
+| TRIM_D[2:0] | input | 0 or VIN | Detector threshold code, nominal 4, about 9 % a step, a higher code trips at a lower load |
+| VDD18 | supply | 1.62 to 1.98 V | Rail of the level shift and the counter |
+| DET | output | VDD18 | Comparator output after the level shift, also a test pin |
+| CLK | input | VDD18 | 1.8 MHz counter clock |
+| RST_N | input | VDD18 | Counter reset, active low, asynchronous assert |
+| PWM_EN | output | VDD18 | Request to enter PWM mode, high after seven consecutive clocks of DET high |
+
+PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass device turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must therefore latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement.
+
+## Use
+
+The project needs the machine's ngspice 45 (with its shared library), Icarus Verilog 13, the SKY130 kit under PDK_ROOT, Python 3 and the `signoff` command. `signoff` is a required tool: it judges every locked row, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+
+    make          # trim at tt, then the whole-circuit run, and a table of the typical results
+    make test     # pytest, then signoff run on each configuration in signoff/
+
+`CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure imports numpy and its tests use pytest. scipy, named for the trim in the specification, is not imported, so it is not installed.
+
+What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. CI_TIME
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| ip/ | One SPICE subcircuit a block, and the analog top umbrid.sp with its wire loads |
+| rtl/ | The counter in SystemVerilog |
+| benches/ | ngspice decks and Python command benches, one a locked figure group, and the counter testbench |
+| trim/ | The production trim procedure and its measurements |
+| tests/ | pytest tests of the measurements and the trim's inputs |
+| signoff/ | The sign-off configuration, the copy of the locked limits and the pending list |
+| doc/ | Block notes, the design review table and the failure log |
