@@ -47,3 +47,33 @@ Counter testbench and Icarus 12
 -------------------------------
 
 A `return` inside a task compiled in Icarus 13 but not in the Icarus 12 that is also installed. It was removed so that the testbench compiles in both. A race between the edge counter and the block that increments it was removed by reading the counter 1 ps after the edge.
+
+Impact ionisation in a narrow bias mirror
+-----------------------------------------
+
+A 2 um PMOS bias mirror at 3.9 V of Vds carried 2.7 uA of impact-ionisation current on 1.3 uA of channel current, which tripled the branch. Mirror units are now at least 4 um wide, and currents are read with ammeters or as `[id]` plus `[isub]`, because `[id]` alone leaves the substrate current out.
+
+OTA gain spread under mismatch
+------------------------------
+
+With a K = 4 multiplier in weak inversion and small OTA mirrors, the ota_block bench at tt gave 43.9 to 45.2 dB over mismatch samples (gm1 sigma 5.5 %). The multiplier is now K = 8 with larger devices, and the tail mirror has a long L.
+
+Starved folding sinks
+---------------------
+
+One mismatch sample's OTA starved (43 dB fell to 28 dB with the output at 0.5 V) because the folding sinks had too little spare current and an 8 um2 bias diode. The sinks now carry 3 uA of spare current from W 8 um, L 8 um units.
+
+Bias current moving with the supply
+-----------------------------------
+
+The reference current moved 13 % from 3.6 to 5.5 V, which gave 42.85 dB at ff_hot and 3.6 V. Cascoding the NMOS side alone made it 34 % at ss_cold, through impact ionisation in the L = 2 um PMOS. The NMOS core, the sinks and the resistor-side PMOS are now cascoded, with the PMOS cascode at L = 4 um, and the reference moves less than 1.5 %.
+
+Bias stuck in the zero state
+----------------------------
+
+The PMOS cascode of the bias block has no current in the zero state, so the startup bench stuck near zero at tt with the 1 ms ramp and at ss_cold. A second injector now pulls that cascode's gate down, and the first pulls ref_p to ground.
+
+Comparison signs in control scripts
+-----------------------------------
+
+ngspice's control language read `>` and `<` in `let` and `if` as redirection, so settle_us came out as 0. The startup bench uses `gt` and `lt`.

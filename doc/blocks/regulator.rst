@@ -1,0 +1,48 @@
+Pass array, buffer, divider and top
+===================================
+
+Pass array
+----------
+
+``umbrid_pass`` holds the pass device and its replica as two kit instances of one unit, W 10 um and L 0.5 um. The pass device is 400 units and the replica 4, each written with both ``m`` and the kit's ``mult`` at the unit count so that the mismatch draw is that of the whole array. The pass characterisation below is a DC sweep of the gate with the pass drain at 1.8 V and the replica drain at 0.6 V.
+
+======== ======== ========== ============ =============
+Corner   Load     Vsg (V)    gm (mS)      Current ratio
+======== ======== ========== ============ =============
+tt       5 mA     1.025      60.9         77.1
+tt       20 mA    1.177      133          84.7
+ss_cold  5 mA     1.213      67.2         75.0
+ss_cold  20 mA    1.355      140          82.9
+ff_hot   5 mA     0.796      52.0         77.5
+ff_hot   20 mA    0.968      121          84.5
+======== ======== ========== ============ =============
+
+The drawn ratio is 100, but the replica runs with 1.2 V more Vsd at L = 0.5 um, so its current is 23 to 25 % high near the threshold. The plan's 4 to 12 % assumed a longer channel. The threshold trim removes the error at 25 C and 5.0 V. The trim bench finds 4.8 mA inside the code range at every corner, so the sense resistor keeps R_nom = 12 kOhm and the ratio error appears as a low code (3 to 5) rather than code 4.
+
+Buffer
+------
+
+``umbrid_buffer`` is a PMOS source follower (W 40 um, four fingers, L 0.5 um) with its body on its source in its own well, and a 12 uA pull-up of six 4/2 units mirrored from the 2 uA that IBBUF draws. Near weak inversion the follower gives well over 110 uS at 12 uA. The lowest gate it can drive, with the OTA overdriven by 100 mV, is 1.10 V at tt and 1.22 V at ss_cold (headroom bench), against a regulating gate of 2.24 V at ss_cold and 20 mA.
+
+Divider
+-------
+
+``umbrid_divider`` is a 720 kOhm res_high_po string of width 1 um: 210.3 kOhm at the top, 31 steps of 1.858 kOhm and 452.1 kOhm at the bottom. Code k selects tap k, which lies (452.1 + (31 - k)·1.858)/720 of VOUT above ground. Code 16 gives 1.800 V from a 1.2 V reference, code 0 gives 1.695 V and code 31 gives 1.911 V, so a step is about 0.39 % of Vout. The divider bench read tap ratios of 0.7080, 0.6667 and 0.6279 at codes 0, 16 and 31 at all three corners, within 0.01 % of the drawn values that the trim procedure uses.
+
+The tap tree has five levels of NMOS switches (W 2 um, L 0.5 um) decoded by inverter pairs on VIN. The plan's transmission gates were dropped, because a PMOS well on VIN at every tap coupled input ripple into fb (see the failure log). The NMOS switches pass taps of 1.13 to 1.27 V with at least 2.3 V of gate overdrive at 3.6 V.
+
+A 5 pF MIM capacitor (50 by 50 um) runs from the divider's VOUT line to fb. It holds fb to the quiet output at 1.8 MHz against ripple coupled in through the OTA's input pair, and it adds a lead zero and pole between 100 and 200 kHz at code 16. This capacitor is not in the plan. With it the psrr bench reads 47.2 dB at tt, against 40.2 dB with 1.8 pF and 27.4 dB with none.
+
+Top
+---
+
+``ip/umbrid.sp`` holds ``umbrid``, the macro with the plan's ports, and ``umbrid_core``, which brings out the divider's own line from the VOUT pad (VOUT_SENSE). The macro ties that line to VOUT. The loop and headroom benches use the core so that they can inject into, or hold, the divider's line. The estimated wire loads are 50 mOhm on each strap of the pass array, 400 fF on the gate, 20 fF on fb, 15 fF on OTA_OUT, 60 fF on the sense line and 20 to 40 fF on the bias lines.
+
+Trim procedure
+--------------
+
+The trim runs at 25 C and 5.0 V with the corner's process, in one ngspice session a sample. Vout is read at 1 mA with code 16, the code whose tap ratio is nearest the one that gives 1.8 V is computed, and that code and its neighbours are measured. The one nearest 1.8 V is kept. The detector's trips at each code are then read from load staircases in 0.02 mA steps, held 3 us each, one transient upward from 1 mA and one downward from 12 mA. The window of each code is placed around the trip that the code 4 search predicts, and the search is repeated wide when the trip falls outside it. A DET sample that is not at a rail, a sweep that starts in the wrong state and an output that changes state twice each fail the run. The code whose rising trip is nearest 4.8 mA is kept, and a code at the end of its range is reported.
+
+DC sweeps were planned for the trips. In ngspice every point of a DC sweep of this circuit was solved afresh through gmin stepping, and the comparator's state was lost near the trip, so the steps are taken in a transient instead. The trip is then still read as the first held level at which DET has changed, after 3 us at that level.
+
+The system bench trims and then runs its transient with the counter co-simulated. An Icarus image can run only once in a session, so the trim runs on a deck whose PWM_EN is held by a resistor, and the transient on a second deck with the counter, parsed in the same session. Neither the counter nor the bridges draw mismatch, so the draw repeats. The bench checks this by comparing Vout at the start of the transient with an operating point of the trimmed deck at the same conditions, and fails beyond 20 uV.
