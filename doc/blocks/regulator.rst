@@ -4,7 +4,7 @@ Pass array, buffer, divider and top
 Pass array
 ----------
 
-``umbrid_pass`` holds the pass device and its replica as two kit instances of one unit, W 10 um and L 0.5 um. The pass device is 400 units and the replica 4, each written with both ``m`` and the kit's ``mult`` at the unit count so that the mismatch draw is that of the whole array. The pass characterisation below is a DC sweep of the gate with the pass drain at 1.8 V and the replica drain at 0.6 V.
+``umbrid_pass`` holds the pass device and its replica as two kit instances of one unit, W 10 um and L 0.5 um. The pass device is 400 units and the replica 4, each written with both ``m`` and the kit's ``mult`` at the unit count so that the mismatch draw is that of the whole array. The table is from the pass_block bench, a DC sweep of the gate with the pass drain at 1.8 V and the replica drain at 0.6 V, on the schematic at each corner.
 
 ======== ======== ========== ============ =============
 Corner   Load     Vsg (V)    gm (mS)      Current ratio
@@ -27,7 +27,7 @@ Buffer
 Divider
 -------
 
-``umbrid_divider`` is a 720 kOhm res_high_po string of width 1 um: 210.3 kOhm at the top, 31 steps of 1.858 kOhm and 452.1 kOhm at the bottom. Code k selects tap k, which lies (452.1 + (31 - k)·1.858)/720 of VOUT above ground. Code 16 gives 1.800 V from a 1.2 V reference, code 0 gives 1.695 V and code 31 gives 1.911 V, so a step is about 0.39 % of Vout. The divider bench read tap ratios of 0.7080, 0.6667 and 0.6279 at codes 0, 16 and 31 at all three corners, within 0.01 % of the drawn values that the trim procedure uses.
+``umbrid_divider`` is a 720 kOhm res_high_po string of width 1 um: 210.3 kOhm at the top, 31 steps of 1.858 kOhm and 452.1 kOhm at the bottom. Code k selects tap k, which lies (452.1 + (31 - k)·1.858)/720 of VOUT above ground. Code 16 gives 1.800 V from a 1.2 V reference, code 0 gives 1.695 V and code 31 gives 1.911 V, so a step is about 0.39 % of Vout. The divider_block bench read tap ratios of 0.7080, 0.6667 and 0.6279 at codes 0, 16 and 31 at all three corners, within 0.01 % of the drawn values that the trim procedure uses.
 
 The tap tree has five levels of NMOS switches (W 2 um, L 0.5 um) decoded by inverter pairs on VIN. The plan's transmission gates were dropped, because a PMOS well on VIN at every tap coupled input ripple into fb (see the failure log). The NMOS switches pass taps of 1.13 to 1.27 V with at least 2.3 V of gate overdrive at 3.6 V.
 
