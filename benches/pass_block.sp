@@ -21,11 +21,7 @@ meas dc gm_20ma_s find gm when load = 20e-3
 meas dc ratio_20ma find ratio when load = 20e-3
 let gm5 = gm_5ma_s * 1000
 let gm20 = gm_20ma_s * 1000
-echo "vsg_5ma_v = $&vsg_5ma_v"
 echo "gm_5ma_ms = $&gm5"
-echo "ratio_5ma = $&ratio_5ma"
-echo "vsg_20ma_v = $&vsg_20ma_v"
 echo "gm_20ma_ms = $&gm20"
-echo "ratio_20ma = $&ratio_20ma"
 .endc
 .end
