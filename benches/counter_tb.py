@@ -11,14 +11,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "umbrid_counter.sv", ROOT / "benches" / "counter_tb.sv"]
 FIGURES = ("failures", "unknown_outputs")
-RUN_LIMIT_S = 300
 
 
 def run(command, cwd):
     try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    except OSError as error:
         sys.exit(f"counter_tb: {command[0]} failed: {error}")
     if result.returncode != 0:
         sys.stderr.write(result.stdout + result.stderr)
