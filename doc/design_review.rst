@@ -20,7 +20,7 @@ The plan was reviewed before design by reviewers who took no part in it and were
    * - R2
      - Trips read from load ramps come late by the loop, filter and comparator lag, so hysteresis reads 0.35 to 0.55 mA wider and the trim is biased.
      - Serious
-     - Trips are read in 0.02 mA load steps from below the band and from above it. ngspice's DC sweep lost the comparator's state, so each direction is one transient with the load held 3 us at each step. A point whose DET is not at a rail fails the run.
+     - Trips are read in 0.02 mA load steps from below the band and from above it. ngspice's DC sweep lost the comparator's state, so each direction is one transient with the load held 3 us at each step. A staircase with DET caught switching is read again with a 4.1 us hold, and a DET off its rails at both holds fails the run.
      - trim bench (detector_assert, detector_hysteresis) and the trip finder's tests
    * - R3
      - At 40 dB the crossover at 5 mA fell short, and at 46 dB with 1.33 MOhm of gain resistor the OTA pole fell near 1 MHz and the phase margin to 44 degrees.
@@ -81,7 +81,7 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - Once the buck holds the rail a few millivolts above the set point, the pass device turns off and DET falls although the load is still 8 mA. After seven samples PWM_EN falls. A controller that reads PWM_EN as a mode level stops the buck, and the modes hunt about every 20 clocks.
      - Serious
      - PWM_EN is defined as a request to enter PWM mode. The controller latches its rise, ignores its fall while the buck supplies the rail, and decides the return from its own load measurement.
-     - Port definition in the README. A bench with the rail held above the set point is not built yet.
+     - Port definition in the README. The handover bench (an operating point with the rail held 10 mV above the set point by a 0.1 Ohm source at 8 mA) read 31 nA of pass current and DET at 0 V at tt.
    * - C2
      - The model's listed parameters give Vout from the tap ratios alone, so it shows no OTA offset and no load line, and its Vout yield is near 100 % whatever the OTA does. The planted divider slip moves no model figure.
      - Serious

@@ -77,3 +77,8 @@ Comparison signs in control scripts
 -----------------------------------
 
 ngspice's control language read `>` and `<` in `let` and `if` as redirection, so settle_us came out as 0. The startup bench uses `gt` and `lt`.
+
+DET caught switching at the end of a hold
+-----------------------------------------
+
+The first full sign-off run stopped 10 of the 60 trim samples (tt samples 3, 8 and 10, ss_cold samples 2, 3, 4, 18 and 20, ff_hot samples 1 and 16) with a DET sample between its rails, for example 1.468 V of 1.8 V. Near the trip the comparator has little overdrive, and in those samples its switching still ran when a 3 us hold ended. A staircase whose DET is caught between rails is now read again with a 4.1 us hold, which samples at another point of the transition. A DET that is off its rails at both holds still fails the run. tt samples 1 to 3 and ss_cold samples 1 to 4 then passed.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from trim.measure import MeasurementError, clock_of, crossings, error_pct, find_trip, logic_levels, nearest
+from trim.measure import MeasurementError, OffRailError, clock_of, crossings, error_pct, find_trip, logic_levels, nearest
 
 RAIL = 1.8
 
@@ -58,7 +58,7 @@ def test_output_off_its_rails_fails():
     up = sweep(2e-3, 8e-3, "up")
     output = comparator(up, 5e-3, 4e-3, "up")
     output[10] = 0.9
-    with pytest.raises(MeasurementError, match="not at a rail"):
+    with pytest.raises(OffRailError, match="not at a rail"):
         find_trip(up, output, RAIL, "up")
 
 

@@ -17,7 +17,6 @@ VOUT_TARGET = 1.8
 VREF = 1.2
 
 # load staircase for the detector's trips
-STAIR_HOLD = 3e-6
 STAIR_EDGE = 50e-9
 STAIR_APPROACH = 10e-6
 
@@ -148,7 +147,7 @@ class Core:
                 result[name].append(value)
         return {name: np.array(values) for name, values in result.items()}
 
-    def staircase(self, start, levels, hold=STAIR_HOLD, approach=STAIR_APPROACH):
+    def staircase(self, start, levels, hold, approach=STAIR_APPROACH):
         """Load held at each level in turn in one transient; DET read at the end of each hold.
 
         ngspice's DC sweep was seen to drop the comparator's state between points, so the

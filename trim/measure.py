@@ -7,6 +7,10 @@ class MeasurementError(ValueError):
     pass
 
 
+class OffRailError(MeasurementError):
+    pass
+
+
 def _vectors(*arrays):
     arrays = [np.asarray(array, dtype=float) for array in arrays]
     if any(array.ndim != 1 for array in arrays):
@@ -30,7 +34,7 @@ def logic_levels(signal, rail, low=0.1, high=0.9):
     between = ~(is_high | is_low)
     if between.any():
         index = int(np.argmax(between))
-        raise MeasurementError(f"output at {signal[index]:.3f} V of a {rail} V rail is not at a rail (point {index})")
+        raise OffRailError(f"output at {signal[index]:.3f} V of a {rail} V rail is not at a rail (point {index})")
     return is_high.astype(int)
 
 

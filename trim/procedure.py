@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .core import NOMINAL_DETECTOR_CODE, NOMINAL_VOUT_CODE, VOUT_BITS, VOUT_TARGET, tap_ratio
-from .measure import MeasurementError, find_trip, nearest
+from .measure import MeasurementError, OffRailError, find_trip, nearest
 
 TRIM_TEMPERATURE = 25.0
 TRIM_SUPPLY = 5.0
@@ -15,6 +15,8 @@ STEP = 0.02e-3
 SEARCH_STEP = 0.1e-3
 SEARCH_LOW = 1e-3
 SEARCH_HIGH = 12e-3
+# time at each load level, and the longer one used when DET was caught switching
+HOLDS = (3e-6, 4.1e-6)
 # fine steps this far either side of an expected trip
 WINDOW = 0.3e-3
 # detector resistor of each code over code 0, 0.70 to 1.28 of nominal in equal ratios
@@ -58,16 +60,26 @@ def trim_vout(core, result):
     core.set_codes(vout_code=result.vout_code)
 
 
+def staircase_trip(core, start, levels, direction):
+    """Trip from a staircase, read again with a longer hold if DET was caught between rails.
+
+    A comparator with little overdrive can still be switching when a hold ends, so a second
+    reading at another hold decides whether DET settles or really rests off its rails."""
+    for hold in HOLDS:
+        loads, det = core.staircase(start, levels, hold)
+        try:
+            return find_trip(loads, det, core.vdd18, direction)
+        except OffRailError as error:
+            caught = error
+    raise caught
+
+
 def rising_trip(core, low, high, step):
-    levels = np.arange(low, high + step / 2, step)
-    loads, det = core.staircase(SEARCH_LOW, levels)
-    return find_trip(loads, det, core.vdd18, "up")
+    return staircase_trip(core, SEARCH_LOW, np.arange(low, high + step / 2, step), "up")
 
 
 def falling_trip(core, high, low, step):
-    levels = np.arange(high, low - step / 2, -step)
-    loads, det = core.staircase(SEARCH_HIGH, levels)
-    return find_trip(loads, det, core.vdd18, "down")
+    return staircase_trip(core, SEARCH_HIGH, np.arange(high, low - step / 2, -step), "down")
 
 
 def coarse_trips(core):
