@@ -18,11 +18,27 @@ umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load 
 
 ## Results
 
-Figures are from the schematic (transistor level with junction areas and estimated wire loads); no layout has been extracted yet. Each names the run that made it. The mismatch figures come from 20 fixed-seed samples.
+Every figure below comes from the CI sign-off run of 2026-12-22 (`signoff run signoff/umbrid.toml` in a clean clone), on the schematic at transistor level with junction areas and estimated wire loads. No layout has been extracted yet, so the rows that the specification states on an extracted layout (headroom, PSRR, phase margin) are held to the schematic for now. The mismatch figures come from 20 fixed-seed samples a corner. The run ended SIGNOFF OPEN, with the four rows marked pending below on the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| vout_trimmed, worst of 20 samples (%) | at most 1.5 | 0.39 | 0.64 | 0.80 | trim bench, schematic, mismatch |
+| vout_untrimmed, worst of 20 samples (%), stretch | at most 3 | 0.63 | 0.68 | 1.26 | trim bench, schematic, mismatch |
+| detector_assert, range over 20 samples at 3.6 and 5.5 V (mA) | 3.5 to 6.5 | 4.45 to 5.07 | 4.36 to 5.01 | 4.44 to 5.06 | trim bench, schematic, mismatch |
+| detector_hysteresis, lowest of 20 samples (mA) | at least 0.4 | 1.00 | 0.88 | 1.17 | trim bench, schematic, mismatch |
+| gate_headroom (V) | at least 0.3 | | 1.03 | | headroom bench, schematic |
+| psrr at 1.8 MHz and 10 mA (dB) | at least 40 (50 stretch) | 47.2 | 49.4 | 47.0 | psrr bench, schematic |
+| phase_margin, worst of 0.1 and 20 mA by 5, 20, 100 mOhm (deg) | at least 45 | 74.9 | 71.8 | 87.6 | stability bench, schematic |
+| ripple_immunity, PWM_EN rises in 100 clocks (rises) | at most 0 | 0 | 0 | 0 | system bench, transistors and counter |
+| switch_clock, step before an edge and after one (clocks) | 7 to 12 | 10, 9 | 11, 10 | 10, 9 | system bench, transistors and counter |
+| switch_vout (mV) | at most 40 | 3.5 | 4.2 | 9.3 | system bench, transistors and counter |
+| quiescent at 0.1 mA and 3.6 V (uA) | at most 100 | 65.9 | | | quiescent bench, schematic |
+| function, Vout error from 0.1 to 20 mA (%) | at most 1.5 | 0.29 | 0.30 | 0.56 | regulation bench, schematic |
+| bias_startup, 1 us and 1 ms ramps (ratio) | 0.95 to 1.05 | 1.000 | 0.984 | 1.000 | startup bench, schematic |
+| bias_settle, worst ramp (us) | at most 20 | 0.35 | 0.92 | 0.31 | startup bench, schematic |
+| counter_bench and counter_reset (failures, outputs) | 0 and 0 | 0 and 0 | | | counter testbench, RTL in Icarus |
+| model_threshold (mA) | at most 0.3 | not built | | | pending |
+| counter_setup, counter_hold, counter_route | slack at least 0, no violation | not built | | | pending |
 
 Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process.
 
@@ -53,7 +69,7 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
 
 `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure imports numpy and its tests use pytest. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
-What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. CI_TIME
+What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. The CI run of 2026-12-22 took 14.5 minutes on 8 cores (74 CPU minutes), most of it in the 60 trim samples and the three system runs.
 
 ## Contents
 
