@@ -93,10 +93,7 @@ class Core:
 
         The header's seed is applied again at each parse, so the mismatch draw repeats as long
         as the devices that draw come in the same order."""
-        sources = []
-        for kind, code, bits in (("v", self.vout_code, VOUT_BITS), ("d", self.detector_code, DETECTOR_BITS)):
-            for index, bit in zip(reversed(range(bits)), code_bits(code, bits)):
-                sources.append(f"VTRIM{kind.upper()}{index} trim_{kind}{index} 0 {bit * self.vin}")
+        sources = [f"{name} {node} 0 {level}" for name, node, level in self._code_levels()]
         deck = self.workdir / f"{name}.sp"
         deck.write_text(
             f"* umbrid core\n.include {self.header}\n.include {self.netlist}\n.include {ROOT / 'ip' / 'umbrid.sp'}\n\n"
@@ -108,10 +105,15 @@ class Core:
     def command(self, text):
         self.session.command(text)
 
-    def _codes(self):
-        for name, code, bits in (("V", self.vout_code, VOUT_BITS), ("D", self.detector_code, DETECTOR_BITS)):
+    def _code_levels(self):
+        """Source, node and level of each trim bit, at 0 or VIN."""
+        for kind, code, bits in (("v", self.vout_code, VOUT_BITS), ("d", self.detector_code, DETECTOR_BITS)):
             for index, bit in zip(reversed(range(bits)), code_bits(code, bits)):
-                self.command(f"alter VTRIM{name}{index} dc = {bit * self.vin}")
+                yield f"VTRIM{kind.upper()}{index}", f"trim_{kind}{index}", bit * self.vin
+
+    def _codes(self):
+        for name, _, level in self._code_levels():
+            self.command(f"alter {name} dc = {level}")
 
     def set_supply(self, vin):
         self.vin = vin
