@@ -3,11 +3,11 @@ PYTHON := $(PYTHON_VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-include mk/counter.mk
-
 .PHONY: all typical venv test pytest signoff clean
 
 all: typical
+
+include mk/counter.mk
 
 venv: $(PYTHON_VENV)/.installed
 
