@@ -93,7 +93,7 @@ class Core:
 
         The header's seed is applied again at each parse, so the mismatch draw repeats as long
         as the devices that draw come in the same order."""
-        sources = [f"{name} {node} 0 {level}" for name, node, level in self._code_levels()]
+        sources = [f"{source} {node} 0 {level}" for source, node, level in self._code_levels()]
         deck = self.workdir / f"{name}.sp"
         deck.write_text(
             f"* umbrid core\n.include {self.header}\n.include {self.netlist}\n.include {ROOT / 'ip' / 'umbrid.sp'}\n\n"

@@ -87,15 +87,17 @@ def coarse_trips(core):
             falling_trip(core, SEARCH_HIGH, SEARCH_LOW, SEARCH_STEP))
 
 
+def fine_trips(core, asserted, released):
+    return (rising_trip(core, asserted - WINDOW, asserted + WINDOW, STEP),
+            falling_trip(core, released + WINDOW, released - WINDOW, STEP))
+
+
 def window_trips(core, asserted, released):
     """Trips in 0.02 mA steps around their expected loads, searched wide when one is missed."""
     try:
-        return (rising_trip(core, asserted - WINDOW, asserted + WINDOW, STEP),
-                falling_trip(core, released + WINDOW, released - WINDOW, STEP))
+        return fine_trips(core, asserted, released)
     except MeasurementError:
-        asserted, released = coarse_trips(core)
-        return (rising_trip(core, asserted - WINDOW, asserted + WINDOW, STEP),
-                falling_trip(core, released + WINDOW, released - WINDOW, STEP))
+        return fine_trips(core, *coarse_trips(core))
 
 
 def trim_threshold(core, result):
