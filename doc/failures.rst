@@ -6,7 +6,7 @@ Each entry records a failure met while the design was built, its cause and the f
 Supply rejection of 22.6 dB at 1.8 MHz
 --------------------------------------
 
-The first whole-core psrr run at tt gave 22.6 dB against the 40 dB row. The pass gate moved 38 times the input ripple. Two paths coupled VIN into fb, whose 160 kOhm tap impedance gave them a high gain into the OTA. The divider's transmission gates had their PMOS wells on VIN, and the OTA's input pair couples its tail, which follows VIN through the tail source, into fb through its gate capacitance. The tap tree now uses NMOS switches alone (their gates see at least 2.3 V of overdrive at 3.6 V), and a 1.8 pF MIM capacitor from the divider's VOUT line to fb holds fb to the quiet output at 1.8 MHz. The same run then gave 40.2 dB. The remaining margin is small, so the rejection stays on the list of open work.
+The first whole-core psrr run at tt gave 22.6 dB against the 40 dB row. The pass gate moved 38 times the input ripple. Two paths coupled VIN into fb, whose 160 kOhm tap impedance gave them a high gain into the OTA. The divider's transmission gates had their PMOS wells on VIN, and the OTA's input pair couples its tail, which follows VIN through the tail source, into fb through its gate capacitance. The tap tree now uses NMOS switches alone (their gates see at least 2.3 V of overdrive at 3.6 V), and a MIM capacitor from the divider's VOUT line to fb holds fb to the quiet output at 1.8 MHz. With 1.8 pF the same bench gave 40.2 dB at tt and 39.6 dB at ff_hot, so the capacitor was raised to 5 pF. With it and the final OTA, the CI sign-off run of 2026-12-22 gave 47.2, 49.4 and 47.0 dB at tt, ss_cold and ff_hot (schematic), and the row is met at every corner.
 
 DC sweeps lose the comparator's state
 -------------------------------------

@@ -31,7 +31,7 @@ Divider
 
 The tap tree has five levels of NMOS switches (W 2 um, L 0.5 um) decoded by inverter pairs on VIN. The plan's transmission gates were dropped, because a PMOS well on VIN at every tap coupled input ripple into fb (see the failure log). The NMOS switches pass taps of 1.13 to 1.27 V with at least 2.3 V of gate overdrive at 3.6 V.
 
-A 5 pF MIM capacitor (50 by 50 um) runs from the divider's VOUT line to fb. It holds fb to the quiet output at 1.8 MHz against ripple coupled in through the OTA's input pair, and it adds a lead zero and pole between 100 and 200 kHz at code 16. This capacitor is not in the plan. With it the psrr bench reads 47.2 dB at tt, against 40.2 dB with 1.8 pF and 27.4 dB with none.
+A 5 pF MIM capacitor (50 by 50 um) runs from the divider's VOUT line to fb. It holds fb to the quiet output at 1.8 MHz against ripple coupled in through the OTA's input pair, and it adds a lead zero and pole between 100 and 200 kHz at code 16. This capacitor is not in the plan. With it the psrr bench reads 47.2 dB at tt in the CI sign-off run of 2026-12-22. During design, with an earlier draft of the OTA, the same bench read 40.2 dB with 1.8 pF and 27.4 dB with none. All figures in this note are schematic simulations by signoff sim or the CI sign-off run, at the bench and corner named.
 
 Top
 ---
