@@ -9,8 +9,7 @@ RREFERENCE vref_source vref 100
 VLOGIC vdd18_source 0 {vdd18}
 RLOGIC vdd18_source vdd18 1
 
-* nominal codes 16 and 4
-VCODE code_high 0 {vdd}
+* nominal codes 16 and 4, set bits tied to VIN
 
 * load and output capacitor
 ILOAD vout 0 10m
@@ -18,7 +17,7 @@ COUT vout cap_esr 4.7u
 RESR cap_esr cap_esl 0.02
 LESL cap_esl 0 1n
 
-XDUT vin 0 vout vref code_high 0 0 0 0 code_high 0 0 vdd18 det umbrid
+XDUT vin 0 vout vref vin 0 0 0 0 vin 0 0 vdd18 det umbrid
 XDETLOAD det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
 
 .control

@@ -9,8 +9,7 @@ RREFERENCE vref_source vref 100
 VLOGIC vdd18_source 0 {vdd18}
 RLOGIC vdd18_source vdd18 1
 
-* nominal codes 16 and 4
-VCODE code_high 0 {vdd}
+* nominal codes 16 and 4, set bits tied to VIN
 
 * load and output capacitor
 ILOAD vout 0 {iload_ma * 1m}
@@ -21,7 +20,7 @@ LESL cap_esl 0 1n
 * injection into the divider's line from the output pad
 VINJECT vout_sense vout dc 0 ac 1
 
-XDUT vin 0 vout vout_sense vref code_high 0 0 0 0 code_high 0 0 vdd18 det umbrid_core
+XDUT vin 0 vout vout_sense vref vin 0 0 0 0 vin 0 0 vdd18 det umbrid_core
 XDETLOAD det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
 
 .control

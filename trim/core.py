@@ -43,7 +43,7 @@ RREFERENCE vref_source vref 100
 VLOGIC vdd18_source 0 {vdd18}
 RLOGIC vdd18_source vdd18 1
 
-* trim store levels, 0 or VIN
+* trim store levels, each bit a copy of VIN (ripple too) or 0
 {code_sources}
 
 * load and the external capacitor, 4.7 uF with 20 mOhm and 1 nH
@@ -93,7 +93,7 @@ class Core:
 
         The header's seed is applied again at each parse, so the mismatch draw repeats as long
         as the devices that draw come in the same order."""
-        sources = [f"{source} {node} 0 {level}" for source, node, level in self._code_levels()]
+        sources = [f"{source} {node} 0 vin 0 {gain}" for source, node, gain in self._code_levels()]
         deck = self.workdir / f"{name}.sp"
         deck.write_text(
             f"* umbrid core\n.include {self.header}\n.include {self.netlist}\n.include {ROOT / 'ip' / 'umbrid.sp'}\n\n"
@@ -106,19 +106,18 @@ class Core:
         self.session.command(text)
 
     def _code_levels(self):
-        """Source, node and level of each trim bit, at 0 or VIN."""
+        """Source, node and gain from VIN of each trim bit, 1 for a set bit and 0 for a clear one."""
         for kind, code, bits in (("v", self.vout_code, VOUT_BITS), ("d", self.detector_code, DETECTOR_BITS)):
             for index, bit in zip(reversed(range(bits)), code_bits(code, bits)):
-                yield f"VTRIM{kind.upper()}{index}", f"trim_{kind}{index}", bit * self.vin
+                yield f"ETRIM{kind.upper()}{index}", f"trim_{kind}{index}", bit
 
     def _codes(self):
-        for name, _, level in self._code_levels():
-            self.command(f"alter {name} dc = {level}")
+        for name, _, gain in self._code_levels():
+            self.command(f"alter {name} gain = {gain}")
 
     def set_supply(self, vin):
         self.vin = vin
         self.command(f"alter VSUPPLY dc = {vin}")
-        self._codes()
 
     def set_temperature(self, celsius):
         self.command(f"option temp = {celsius}")
