@@ -7,14 +7,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from trim.bench import corner, figure, run
-from trim.core import Core
+from trim.core import VOUT_TARGET, Core
 from trim.logic import PERIOD, RESET_CLOCKS, link_counter, logic
 from trim.measure import crossings
 from trim.procedure import TRIM_SUPPLY, trim
 
 IDLE_CLOCKS = 20
 RAMP = 100e-6
-AFTER_CLOCKS = 20
+AFTER_CLOCKS = 40
 
 # 0.1 mA at 1.8 V, as a resistor so that the load draws nothing while VIN is at 0
 LOAD = """
@@ -54,7 +54,14 @@ def main():
     figure("idle_det_max_v", float(np.max(session.vector("v(det)")[idle])))
     figure("ramp_rises", int(np.sum(rises >= ramp_start)))
     figure("input_peak_ma", -1e3 * float(np.min(session.vector("i(vsupply)"))))
-    figure("vout_end_v", float(session.vector("v(vout)")[-1]))
+    vout = session.vector("v(vout)")
+    figure("vout_ramp_end_v", float(np.interp(ramp_end, time, vout)))
+    figure("vout_end_v", float(vout[-1]))
+    reached = crossings(time, vout, 0.97 * VOUT_TARGET, "rise")
+    if reached.size:
+        figure("vout_97pct_us", (reached[0] - ramp_start) * 1e6)
+    else:
+        print("note: VOUT stayed below 97 % of its target to the end of the run")
 
 
 run(main)

@@ -60,6 +60,8 @@ Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap,
 
 PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass device turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must therefore latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement.
 
+PWM_EN also rises once at power-up. With VDD18 up, the clock running and RST_N released, an unpowered detector reads as released, so PWM_EN stays low while VIN is at 0. When VIN then ramps, nothing limits the current that charges the 4.7 uF output capacitor. That current flows through the pass array, the replica reports it as load, and, by estimate, for any ramp faster than about 1 V/ms it exceeds the trimmed trip for more than seven clocks. The powerup bench ramps VIN from 0 in 100 us after 20 clocks with VIN at 0, at a 0.1 mA resistive load. In the runs of 2026-12-23 (`signoff sim signoff/umbrid.toml powerup`, schematic) PWM_EN stayed low at VIN = 0 and rose once during the ramp at every corner, and the peak input current was 455 mA at tt, 289 mA at ss_cold and 441 mA at ff_hot. At ss_cold VOUT reached 97 % of 1.8 V 14 us after the end of the ramp. The macro has no soft start or current limit, so the controller should ignore PWM_EN until VOUT is in regulation.
+
 ## Use
 
 The project needs the machine's ngspice 45 (with its shared library), Icarus Verilog 13, the SKY130 kit under PDK_ROOT, Python 3 and the `signoff` command. `signoff` is a required tool: it judges every locked row, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
