@@ -8,6 +8,8 @@ CORNER ?= tt
 all: typical
 
 include mk/counter.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 venv: $(PYTHON_VENV)/.installed
 
@@ -17,7 +19,7 @@ $(PYTHON_VENV)/.installed: requirements.txt
 	touch $@
 
 # trim at the typical corner, then the whole-circuit run, as one table
-typical: venv counter
+typical: venv counter layout-extract
 	signoff sim signoff/umbrid.toml trim --corner $(CORNER) --samples 0
 	signoff sim signoff/umbrid.toml system --corner $(CORNER)
 	$(PYTHON) tools/results_table.py build/signoff/umbrid.sim.trim/spec/trim/$(CORNER)/command.log \
@@ -26,7 +28,7 @@ typical: venv counter
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv counter
+signoff: venv counter layout-extract
 	@set -e; for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config; \
