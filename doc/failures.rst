@@ -82,3 +82,23 @@ DET caught switching at the end of a hold
 -----------------------------------------
 
 The first full sign-off run stopped 10 of the 60 trim samples (tt samples 3, 8 and 10, ss_cold samples 2, 3, 4, 18 and 20, ff_hot samples 1 and 16) with a DET sample between its rails, for example 1.468 V of 1.8 V. Near the trip the comparator has little overdrive, and in those samples its switching still ran when a 3 us hold ended. A staircase whose DET is caught between rails is now read again with a 4.1 us hold, which samples at another point of the transition. A DET that is off its rails at both holds still fails the run. tt samples 1 to 3 and ss_cold samples 1 to 4 then passed.
+
+Pass array too far from a well tap
+----------------------------------
+
+The first full drawing of the pass array failed Magic's rule LU.3 (p-diffusion more than 15 um from an n-tap), because an n-tap ring alone cannot reach the middle of an array 100 um across. Five n-tap strips now cross the array between rows. The gate risers then had to move from met1 to met3, because in met1 they would have shorted GATE to the strips.
+
+Metal spacing beside the VOUT band
+----------------------------------
+
+Magic's rule met2.3b (spacing next to wide metal) failed where the met2 island that takes a replica drain to SENSE sat 0.14 um inside the 4 um VOUT band, where 0.28 um is needed. The opening in the band was widened. A via1 at column 51 lacked met2 around it (met2.5) because the VOUT band stopped at the last VOUT stripe rather than at the last active drain, and the band now runs to the last drain.
+
+Gate capacitance of the risers
+------------------------------
+
+With nine met3 gate risers the extracted gate carried 1.13 pF, because each riser adds about 25 fF to the met3 stripes beside it. Three risers are drawn, which gives 0.98 pF. The sixteen met1 and met2 straps still join every unit's gate.
+
+Magic coordinates in lambda
+---------------------------
+
+Magic's ``box values`` reads lambda unless ``units internal`` is set, so the first script drew everything at twice the intended coordinates. Magic also exits 0 after a script error, so the layout targets delete their old outputs first and then check that the file was written.
