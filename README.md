@@ -64,10 +64,14 @@ PWM_EN also rises once at power-up. With VDD18 up, the clock running and RST_N r
 
 ## Use
 
-The project needs the machine's ngspice 45 (with its shared library), Icarus Verilog 13, the SKY130 kit under PDK_ROOT, Python 3 and the `signoff` command. `signoff` is a required tool: it judges every locked row, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+The project needs the machine's ngspice 45 (with its shared library), Icarus Verilog 13, Magic, Netgen and KLayout, the SKY130 kit under PDK_ROOT, Python 3 and the `signoff` command. `signoff` is a required tool: it judges every locked row, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
-    make          # trim at tt, then the whole-circuit run, and a table of the typical results
-    make test     # pytest, then signoff run on each configuration in signoff/
+    make              # trim at tt, then the whole-circuit run, and a table of the typical results
+    make test         # pytest, then signoff run on each configuration in signoff/
+    make layout       # the pass array's GDS from layout/umbrid_pass.tcl
+    make layout-extract   # its extraction with parallel units merged, which the sign-off simulates
+    make layout-png   # doc/umbrid_pass.png, with KLayout's Python module ($PYTHON_EXE)
+    make crossings    # every block's shortest bench at the crossings, outside CI, into doc/crossings_figures.rst
 
 `make` took 7.4 minutes in a fresh clone on 2026-12-22, most of it in the system run's 84 us transient. `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure imports numpy and its tests use pytest. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
@@ -78,9 +82,12 @@ What is not met or not built yet stands in `signoff/pending`, one row each, and 
 | Path | Contents |
 |---|---|
 | ip/ | One SPICE subcircuit a block, and the analog top umbrid.sp with its wire loads |
+| layout/ | The pass array's Magic Tcl script, its extraction script and the merge of parallel units |
 | rtl/ | The counter in SystemVerilog |
 | benches/ | ngspice decks and Python command benches, one a locked figure group, and the counter testbench |
 | trim/ | The production trim procedure and its measurements |
-| tests/ | pytest tests of the measurements and the trim's inputs |
-| signoff/ | The sign-off configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest tests of the measurements, the trim's inputs and the crossing collector, and the planted faults in tests/faults/ |
+| signoff/ | The sign-off configurations (the whole macro, and the drawn pass array), the copies of the locked limits and the pending list |
+| crossings/ | The crossing configuration, kept outside signoff/ so that CI does not run it, and its collector |
+| mk/ | Make fragments for the counter, the layout and the crossings |
 | doc/ | Block notes, the design review table and the failure log |
