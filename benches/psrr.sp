@@ -26,6 +26,11 @@ op
 ac dec 20 10 100meg
 meas ac gain_db find vdb(vout) at = 1.8meg
 meas ac gain_low_db find vdb(vout) at = 100
+
+* vsg ripple over input ripple
+let tracking = mag(1 - v(xdut.xcore.gate) / v(vin))
+meas ac gate_tracking_error find tracking at = 1.8meg
+
 let psrr = -gain_db
 let psrr_low = -gain_low_db
 echo "psrr_db = $&psrr"

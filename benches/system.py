@@ -93,7 +93,7 @@ def main():
     core.supply_wave = f"sin({here.vin} {RIPPLE} 1.8meg 0 0)"
     core.reload(LOGIC.format(counter=COUNTER.format(**settings), **settings), "system")
     core.set_temperature(here.temperature)
-    core.command("save v(clk) v(pwm_en) v(vout) v(vin) v(det)")
+    core.command("save v(clk) v(pwm_en) v(vout) v(vin) v(det) v(xdut.xcore.sense)")
     core.command(f"tran 5n {stop:.9g} 0 20n")
     session = core.session
     time = session.vector("time")
@@ -101,11 +101,14 @@ def main():
     enable = session.vector("v(pwm_en)")
     vout = session.vector("v(vout)")
     vin = session.vector("v(vin)")
+    det = session.vector("v(det)")
+    sense = session.vector("v(xdut.xcore.sense)")
     if abs(vout[0] - reference) > 20e-6:
         raise MeasurementError(f"Vout at the start, {vout[0]:.6f} V, differs from the trimmed core's "
                                f"{reference:.6f} V, so the mismatch draw did not repeat")
 
     edges = crossings(time, clock, here.vdd18 / 2, "rise")
+    det_rises = crossings(time, det, here.vdd18 / 2, "rise")
     rises = crossings(time, enable, here.vdd18 / 2, "rise")
     falls = crossings(time, enable, here.vdd18 / 2, "fall")
     figure("false_trips", int(np.sum(rises < first_step)))
@@ -114,9 +117,17 @@ def main():
         if after.size == 0:
             raise MeasurementError(f"PWM_EN did not rise after the step at {step * 1e6:.3f} us")
         figure("rise_clock", clock_of(edges, step, after[0]))
+        if np.interp(step, time, det) > here.vdd18 / 2:
+            raise MeasurementError(f"DET is already high at the step at {step * 1e6:.3f} us")
+        detected = det_rises[(det_rises > step) & (det_rises < end)]
+        if detected.size == 0:
+            raise MeasurementError(f"DET did not rise after the step at {step * 1e6:.3f} us")
+        figure("det_delay_us", 1e6 * (detected[0] - step))
     if not np.any((falls > release) & (falls < second_step)):
         raise MeasurementError("PWM_EN did not fall before the second step")
     settled = time >= FIRST_CLOCK * PERIOD
+    rippling = settled & (time < first_step)
+    figure("sense_min_v", float(np.min(sense[rippling])))
     figure("vout_dev_mv", 1e3 * float(np.max(np.abs(vout[settled] - VOUT_TARGET))))
     figure("vin_peak_v", float(np.max(vin)))
 

@@ -56,11 +56,12 @@ XMN21 tapsel TRIM_D2 sel47 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 XMP21 tapsel d2b sel47 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * two-section ripple filter
-* 0.3 us each, second section at three times the impedance so it hardly loads the first
+* about 0.23 and 0.2 us, short enough for DET by the tenth clock at ss_cold
+* second section at three times the impedance so it hardly loads the first
 XRF1 tapsel filt1 VSS sky130_fd_pr__res_high_po w=0.35 l=180.1
-XCF1 filt1 VSS sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCF1 filt1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRF2 filt1 filt2 VSS sky130_fd_pr__res_high_po w=0.35 l=602.6
-XCF2 filt2 VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCF2 filt2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 
 * reference tap
 * 1 MOhm total for 1.2 uA, cap matches the sense side's coupling from the tail

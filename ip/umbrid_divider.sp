@@ -39,27 +39,33 @@ XRSTEP30 TAP30 TAP31 VSS sky130_fd_pr__res_high_po w=1 l=4.55
 * bottom section, 452.1 kOhm, tap 16 at two thirds
 XRBOTTOM TAP31 VSS VSS sky130_fd_pr__res_high_po w=1 l=1390.0
 
-* code buffers on vin, true and complement
+* code rail
+* the buffers hold the switch gates, so their rail is filtered to about 0.1 MHz: a gate on raw VIN
+* couples supply ripple into fb through the switch channel, which the ota then amplifies
+XRCODE VIN CODERAIL VSS sky130_fd_pr__res_high_po w=0.35 l=800
+XCCODE CODERAIL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* code buffers on the code rail, true and complement
 XMNB0 BITN0 TRIM_V0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB0 BITN0 TRIM_V0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB0 BITN0 TRIM_V0 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNT0 BIT0 BITN0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT0 BIT0 BITN0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT0 BIT0 BITN0 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB1 BITN1 TRIM_V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB1 BITN1 TRIM_V1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB1 BITN1 TRIM_V1 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNT1 BIT1 BITN1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT1 BIT1 BITN1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT1 BIT1 BITN1 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB2 BITN2 TRIM_V2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB2 BITN2 TRIM_V2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB2 BITN2 TRIM_V2 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNT2 BIT2 BITN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT2 BIT2 BITN2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT2 BIT2 BITN2 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB3 BITN3 TRIM_V3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB3 BITN3 TRIM_V3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB3 BITN3 TRIM_V3 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNT3 BIT3 BITN3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT3 BIT3 BITN3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT3 BIT3 BITN3 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB4 BITN4 TRIM_V4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB4 BITN4 TRIM_V4 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB4 BITN4 TRIM_V4 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNT4 BIT4 BITN4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT4 BIT4 BITN4 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT4 BIT4 BITN4 CODERAIL CODERAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedforward from the pad holds fb quiet at 1.8 MHz against ripple coupled in by the ota's input pair
 XCFEED VOUT FB sky130_fd_pr__cap_mim_m3_1 w=50 l=50

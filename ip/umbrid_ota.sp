@@ -4,7 +4,12 @@
 * 2 uA from the bias sink, long l for a mirror that matches in strong inversion
 XPD IBOTA IBOTA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 * 24 uA tail
-XPT tail IBOTA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24 mult=24
+XPT tail pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24 mult=24
+
+* gate line filter
+* the bias sink current carries supply ripple, which the 12:1 tail mirror would multiply, so the
+* sources take their gate through 0.3 MOhm into their own 1.5 pF to VIN, a pole near 0.35 MHz
+XRG IBOTA pgate VIN sky130_fd_pr__res_high_po w=0.35 l=300
 
 * input pair
 * 12 uA each at the bias core's density gives gm1 of 210 to 230 uS
@@ -29,13 +34,16 @@ XPCO OTA_OUT pcas pmo VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2
 
 * gain resistor
 * 0.82 MOhm for 44 dB with gm1, same type and width as the bias resistor
-XRL VIN OTA_OUT VSS sky130_fd_pr__res_high_po w=0.35 l=815
+* over an n-well on VIN, so that its own capacitance ties OTA_OUT to VIN rather than to ground
+XRL VIN OTA_OUT VIN sky130_fd_pr__res_high_po w=0.35 l=815
+* about 100 fF, outweighs the wire and follower capacitance to ground at 1.8 MHz
+XCV OTA_OUT VIN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * cascode and sink biases
 * 1 uA each
-XPB1 nbias IBOTA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB1 nbias pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNB nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB2 ncas IBOTA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB2 ncas pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * narrow and long to sit 0.2 V above the cascodes' gate voltage
 XNC ncas ncas VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB2 pcas nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

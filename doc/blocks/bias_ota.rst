@@ -19,6 +19,8 @@ The OTA is a PMOS-input folded cascode. Its tail (24 units) is mirrored in stron
 
 The DC current of R_L would need the input pair to unbalance by that current, an offset of about 13 mV at fb. The output-side sink is three units larger than the other side, which carries about the same current. The sink scales with the bias current and R_L's current with 1/R_L, so the two track over corners and a few millivolts remain (table below). Trim removes the rest.
 
+Because R_L returns to VIN, OTA_OUT and with it the pass gate follow input ripple, as long as no ripple current reaches OTA_OUT and its capacitance returns to VIN. The tail and the two bias sources (XPT, XPB1, XPB2) take their gate from IBOTA through a 0.3 MOhm res_high_po (XRG). With their own 1.5 pF of gate capacitance to VIN it forms a pole near 0.35 MHz. The bias sink's current carries part of the input ripple, and without this filter the 12:1 tail mirror turned it into about 7 uA of tail current per volt of ripple at 1.8 MHz. R_L is placed over an n-well tied to VIN, so its own capacitance (about 90 fF at each end) returns to VIN. A MIM capacitor of about 100 fF (XCV) from OTA_OUT to VIN outweighs the wire and the buffer's capacitance to ground. For the loop VIN is an AC ground, so XCV counts in the output pole and XRL's well does not change it.
+
 Ports
 -----
 
@@ -50,15 +52,15 @@ OTA_OUT     output     Error output to the buffer, VIN - 2.2 V to VIN - 2.8 V in
 Results
 -------
 
-All figures are from schematic simulations with junction areas and no wire loads. The benches are ``benches/ota_block.sp`` (the OTA fed by the bias block, its output held at VIN - 2.4 V by the input, a 60 fF MIM load, 10 kOhm of poly in series with each input) and ``benches/startup.sp`` (the bias block with the OTA on IBOTA and a W = 4 um, L = 2 um diode-connected PMOS on each other sink). The out_low_v and a_low_db runs set VIN to 3.6 V at the corner's process and temperature.
+All figures are from schematic simulations with junction areas and no wire loads. The benches are ``benches/ota_block.sp`` (the OTA fed by the bias block, its output held at VIN - 2.4 V by the input, a 60 fF MIM load, 10 kOhm of poly in series with each input) and ``benches/startup.sp`` (the bias block with the OTA on IBOTA and a W = 4 um, L = 2 um diode-connected PMOS on each other sink). The out_low_v and a_low_db runs set VIN to 3.6 V at the corner's process and temperature. The table comes from signoff sim runs of both benches after the gate line filter, XCV and R_L's well were added. The mismatch and crossing figures below come from earlier runs, before those changes, which leave gain, gm1 and offset unchanged at DC.
 
 ==================  =========  =========  =========  ========================================
 Figure              tt         ss_cold    ff_hot     Target
 ==================  =========  =========  =========  ========================================
 a_ota_db            44.18      44.15      43.99      43 to 45 dB
 gm1_us              219        211        225        at least 200 uS
-pole_mhz            2.16       1.75       2.69       at least 1.5 MHz
-offset_mv           -0.7       -3.3       3.3        reported, removed by trim
+pole_mhz            1.03       0.84       1.27       at least 1.5 MHz (not met, see below)
+offset_mv           -0.65      -3.26      3.27       reported, removed by trim
 iq_ota_ua           39.4       30.4       53.7       about 38 uA
 out_low_v           0.095      0.085      0.113      reported (3.6 V, FB 100 mV below VREF)
 a_low_db            43.1       43.5       41.5       gain with OTA_OUT at 0.5 V from 3.6 V
@@ -72,11 +74,11 @@ The bias block draws 4.5 uA of its own at tt (3.6 uA at ss_cold, 6.1 uA at ff_ho
 ===================  ================  ================  ================
 startup              tt                ss_cold           ff_hot
 ===================  ================  ================  ================
-bias_ratio, 1 us     1.0002            0.984             0.9999
+bias_ratio, 1 us     1.0000            0.9985            1.0000
 bias_ratio, 1 ms     1.0000            1.0000            1.0000
-settle_us, 1 us      0.35              0.92              0.31
+settle_us, 1 us      0.35              0.68              0.31
 settle_us, 1 ms      0                 0                 0
-startup_fraction     8.7e-6            5.9e-6            2.3e-4
+startup_fraction     8.7e-6            6.2e-6            2.3e-4
 ===================  ================  ================  ================
 
 startup_fraction is the current of both injectors and of XS3 over the reference current at the end of the run, read from the device models. settle_us is 0 where the sinks were within 5% before VIN reached its final value.
@@ -86,7 +88,7 @@ Departures from the plan
 
 The OTA draws 39 uA at tt and 5.0 V against the plan's 38 uA. At the current density that keeps gm1 tracking the bias core, the input pair reaches gm/Id of about 18, so gm1 of 200 uS at ss_cold needs about 12 uA a side rather than the plan's lower figure.
 
-The output pole is lowest at ss_cold (1.75 MHz), because R_L rises with the high resistor corner.
+The output pole is 0.84 to 1.27 MHz in the block bench, below the plan's 1.5 MHz, because XCV adds about 100 fF to the 60 fF load. Before XCV it was 1.75 to 2.69 MHz. The pole is lowest at ss_cold, because R_L rises with the high resistor corner. The pole budget served the phase margin, which the stability bench still reads at 62.8 degrees or more at every corner and load (table in the regulator note), against 55 degrees before extraction.
 
 The output-side folding sink cancels most of R_L's offset, so the trim sees a few millivolts where the plan budgeted about 16 mV.
 

@@ -26,7 +26,7 @@ Design
 
 The string totals 15.36 kOhm. Tap k sits 0.70·1.0900^k of R_nom = 12 kOhm above VSS (8.40 to 15.36 kOhm), so a higher code trips at a lower load, and code 7 is SENSE itself. At 20 mA the top of the string reaches 3.1 V at tt and 3.4 V at ss_cold. Segments are 2 um wide. The tap tree is three levels of transmission gates (NMOS 1/0.5, PMOS 2/0.5) decoded by minimum g5v0d10v5 inverters on VIN.
 
-The filter is a 180 kOhm resistor into 1.9 pF, then 600 kOhm into 0.5 pF. Scaling the second section's impedance up by three leaves the 1.8 MHz attenuation set by the product of the two time constants but removes most of the loading term, which shortens the step response. The reference tap is two 500 kOhm resistors with 1.4 pF at the midpoint.
+The filter is a 180 kOhm resistor into 1.3 pF, then 600 kOhm into 0.33 pF, about 0.23 and 0.2 us. Scaling the second section's impedance up by three leaves the 1.8 MHz attenuation set by the product of the two time constants but removes most of the loading term, which shortens the step response. The reference tap is two 500 kOhm resistors with 1.4 pF at the midpoint.
 
 The comparator tail is a 4/2 PMOS mirrored 1:1 from the 4/2 diode into IBDET, so it carries 2 uA. The input pair (4/2) sits in its own well. Each load is a 2/2 diode with a 4/2 cross-coupled device, a ratio of two, which gives about ±60 mV of hysteresis around the tap. The output stage mirrors both loads. It draws 2 uA when asserted and nothing when released. A 0.42/20 NMOS with its gate on VDD18 holds the output low when IBDET sinks nothing, so an unbiased comparator reads as released. With VIN at 0 the output cannot rise above ground, so DET reads low as well.
 
@@ -39,8 +39,8 @@ Sizes
 Device        Size                         Reason
 ============= ============================ ===================================
 XRS0-XRS7     w 2, l 50.56 then 3.43-6.59  Tap ratios, 200 uA at 20 mA
-XRF1, XCF1    w 0.35 l 180.1, 30.5x30.5    First section, about 0.37 us
-XRF2, XCF2    w 0.35 l 602.6, 15.6x15.6    Second section, about 0.30 us
+XRF1, XCF1    w 0.35 l 180.1, 25x25        First section, about 0.23 us
+XRF2, XCF2    w 0.35 l 602.6, 12.8x12.8    Second section, about 0.20 us
 XRR1, XRR2    w 0.35 l 502.1 each          1 MOhm, 1.2 uA from VREF
 XMPB, XMPT    4/2                          2 uA bias and tail
 XM1, XM2      4/2                          Input pair near strong inversion
@@ -52,7 +52,7 @@ XMN9          0.42/20                      Weak pull-down from VDD18
 Measured figures
 ----------------
 
-All figures are from the schematic with the detector_block testbench. SENSE is driven through a PMOS mirror from VIN and the bias block is replaced by an NMOS mirror of a res_high_po reference. Load figures are the measured SENSE current times 100. The trips come from a ramp of 0.1 uA/us up and back down, because ngspice's DC sweep was seen to lose the comparator's state near each trip, so continuation gave no hysteresis at all. At that rate the filter lag reads each trip about 0.01 mA late.
+All figures are from the schematic with the detector_block testbench, run by signoff sim at each corner after the filter change. SENSE is driven through a PMOS mirror from VIN and the bias block is replaced by an NMOS mirror of a res_high_po reference. Load figures are the measured SENSE current times 100. The trips come from a ramp of 0.1 uA/us up and back down, because ngspice's DC sweep was seen to lose the comparator's state near each trip, so continuation gave no hysteresis at all. At that rate the filter lag reads each trip about 0.01 mA late.
 
 =================================== ======= ======= =======
 Figure                              tt      ss_cold ff_hot
@@ -64,21 +64,36 @@ assert_code0_ma                     7.93    7.12    8.82
 hysteresis_code0_ma                 1.58    1.26    1.94
 assert_code7_ma                     4.34    3.89    4.84
 hysteresis_code7_ma                 0.88    0.71    1.08
-det_delay_us (30 to 80 uA, code 4)  0.75    0.73    0.79
-filter_atten_db (1.8 MHz)           23.8    26.8    21.0
+det_delay_us (30 to 80 uA, code 4)  0.53    0.53    0.56
+filter_atten_db (1.8 MHz)           18.1    20.8    15.5
 iq_det_ua (0.1 mA load)             6.90    6.07    7.62
 det_held_v (lowest DET, 10-20 mA)   1.80    1.62    1.98
 det_vin0 (V)                        0.00    0.00    0.00
 det_unbiased (V)                    0.00    0.00    0.00
 =================================== ======= ======= =======
 
-Five mismatch samples at tt gave hysteresis from 1.06 to 1.28 mA, an assert from 5.58 to 5.76 mA and a delay from 0.74 to 0.79 us. iq_det_ua counts VIN, VREF and SENSE current. At ff_hot the stand-in sinks more than 2 uA, which raises it.
+Five mismatch samples at tt, run with the earlier filter of 1.9 and 0.5 pF, gave hysteresis from 1.06 to 1.28 mA and an assert from 5.58 to 5.76 mA. The slow ramp makes both independent of the filter. iq_det_ua counts VIN, VREF and SENSE current. At ff_hot the stand-in sinks more than 2 uA, which raises it.
 
 Departures from the plan
 ------------------------
 
-The first filter section is about 0.37 us rather than 0.25 to 0.3 us. With equal 0.3 us sections the attenuation at ff_hot (low res and cap) was 19.0 dB, under the 20 dB target.
+The sections are about 0.23 and 0.2 us rather than 0.25 to 0.3 us, and the filter attenuates 1.8 MHz by 15.5 to 20.8 dB rather than at least 20 dB. With the earlier 0.37 and 0.3 us sections, DET rose 1.44 us after the step that lands before a clock edge at ss_cold, and PWM_EN came at clock 11. The synchroniser samples on the falling edge, so PWM_EN comes by clock 10 only when DET is high within about 1.41 us of that step. The shorter filter brings it to 1.17 to 1.24 us at every corner in the system bench, with no false rise during the ripple run.
+
+=============================  =======  =======  =======
+System bench                   tt       ss_cold  ff_hot
+=============================  =======  =======  =======
+detector code                  4        3        5
+false_trips                    0        0        0
+rise_clock, step before edge   10       10       10
+rise_clock, step after edge    9        9        9
+det_delay_us, before edge      1.22     1.24     1.21
+det_delay_us, after edge       1.19     1.21     1.17
+sense_min_v (ripple run)       0.035    0.060    0.036
+vout_dev_mv                    3.9      4.4      8.7
+=============================  =======  =======  =======
+
+These figures come from signoff sim runs of the system bench (transistors and counter, nominal trim). SENSE still falls to near 0 V during the ripple run, so the replica is cut off over part of each cycle. This is because the gate tracks the input ripple poorly while the divider couples ripple into fb (see the regulator note). Until that is mended, the filter carries more ripple than the plan assumed, and the margin against a false rise rests on the distance between 3 mA and the trimmed trip.
+
+The comparator tail was kept at 2 uA. A 4 uA tail, tried in a step transient of the whole core at ss_cold, made no difference to the delay, which is set by the filter and the loop, not by the comparator.
 
 The comparator asserts half its hysteresis above the 0.6 V tap, so code 4 asserts at 5.6 mA at tt instead of 5 mA. At ff_hot code 7 asserts at 4.84 mA, which is the end of the range for a 4.8 mA trim target before the replica's own error, which lowers the trip by 4 to 12%, is counted.
-
-The 0.8 us detection budget is met with little margin at ff_hot (0.79 us), because the untrimmed code 4 trips at 6.26 mA there and the filter must travel further. The trimmed trip near 4.8 mA would be reached sooner. The comparator takes about 0.1 us of that.

@@ -31,12 +31,32 @@ Divider
 
 The tap tree has five levels of NMOS switches (W 2 um, L 0.5 um) decoded by inverter pairs on VIN. The plan's transmission gates were dropped, because a PMOS well on VIN at every tap coupled input ripple into fb (see the failure log). The NMOS switches pass taps of 1.13 to 1.27 V with at least 2.3 V of gate overdrive at 3.6 V.
 
-A 5 pF MIM capacitor (50 by 50 um) runs from the divider's VOUT line to fb. It holds fb to the quiet output at 1.8 MHz against ripple coupled in through the OTA's input pair, and it adds a lead zero and pole between 100 and 200 kHz at code 16. This capacitor is not in the plan. With it the psrr bench reads 47.2 dB at tt in the CI sign-off run of 2026-12-22. During design, with an earlier draft of the OTA, the same bench read 40.2 dB with 1.8 pF and 27.4 dB with none. All figures in this note are schematic simulations by signoff sim or the CI sign-off run, at the bench and corner named.
+A 5 pF MIM capacitor (50 by 50 um) runs from the divider's VOUT line to fb. It holds fb to the quiet output at 1.8 MHz against ripple coupled in through the OTA's input pair, and it adds a lead zero and pole between 100 and 200 kHz at code 16. This capacitor is not in the plan. With it the psrr bench read 47.2 dB at tt in the CI sign-off run of 2026-12-22, before the OTA changes described under supply rejection below. During design, with an earlier draft of the OTA, the same bench read 40.2 dB with 1.8 pF and 27.4 dB with none. All figures in this note are schematic simulations by signoff sim or the CI sign-off run, at the bench and corner named.
 
 Top
 ---
 
 ``ip/umbrid.sp`` holds ``umbrid``, the macro with the plan's ports, and ``umbrid_core``, which brings out the divider's own line from the VOUT pad (VOUT_SENSE). The macro ties that line to VOUT. The loop and headroom benches use the core so that they can inject into, or hold, the divider's line. The estimated wire loads are 50 mOhm on each strap of the pass array, 400 fF on the gate, 20 fF on fb, 15 fF on OTA_OUT, 60 fF on the sense line and 20 to 40 fF on the bias lines.
+
+Supply rejection and loop
+-------------------------
+
+Input ripple reaches VOUT mainly as pass current, gm_pass times the ripple across Vsg. The psrr bench prints that ripple as gate_tracking_error, the magnitude of 1 - v(gate)/v(vin) at 1.8 MHz and 10 mA, against the plan's budget of 0.4. The OTA now keeps its own ripple currents away from OTA_OUT (see the bias and error amplifier note). The table gives the signoff sim runs of the psrr, stability and headroom benches on the schematic with wire loads, after that change.
+
+=============================================  =======  =======  =======
+Figure                                         tt       ss_cold  ff_hot
+=============================================  =======  =======  =======
+psrr_db (1.8 MHz, 10 mA)                       49.8     51.9     49.1
+gate_tracking_error (1.8 MHz)                  1.63     1.19     1.99
+pm_deg, worst of the six load and ESR cases    68.8     62.8     78.2
+pm_5ma_deg at 5 mOhm                           85.1     79.4     91.9
+ugf_5ma_khz at 5 mOhm                          265      299      192
+gate_margin_v (20 mA, OTA overdriven)          2.72     1.03     3.61
+=============================================  =======  =======  =======
+
+The worst phase margin is at 20 mA and 5 mOhm at every corner. The headroom row is stated at ss_cold alone, and the other corners are shown for reference.
+
+The tracking error is still far above 0.4, so the psrr row is met but the 50 dB stretch row is missed at tt and ff_hot. The largest remaining path is in the divider. Its code buffers run from VIN and hold the gates of the tap switches, so at every level of the tree the conducting switch has its gate on VIN, and its channel and overlap capacitance couple the ripple into fb. An AC run of the psrr deck with each block's supply pin driven on its own put about 15 mV per volt of input ripple on fb at tt from the divider's VIN pin alone, and through the OTA's gain that gave 2.3 of the 3.2 per volt on OTA_OUT with the earlier OTA. The psrr bench with the code buffers fed from VIN through a 0.8 MOhm res_high_po onto a 1.8 pF MIM capacitor to ground gave a tracking error of 0.24, 0.20 and 0.31 and 65.7, 66.3 and 64.8 dB at tt, ss_cold and ff_hot. That change to the divider is not made yet.
 
 Trim procedure
 --------------
