@@ -7,11 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from trim.bench import corner, figure, run
-from trim.core import ROOT, VOUT_TARGET, Core
+from trim.core import VOUT_TARGET, Core
+from trim.logic import PERIOD, link_counter, logic
 from trim.measure import MeasurementError, clock_of, crossings
 from trim.procedure import TRIM_SUPPLY, trim
 
-PERIOD = 1 / 1.8e6
 RIPPLE = 0.1
 LIGHT = 3e-3
 HEAVY = 8e-3
@@ -21,39 +21,6 @@ RIPPLE_CLOCKS = 100
 HOLD_CLOCKS = 16
 # the first step lands 20 ns before a rising edge, the second 20 ns after one
 STEP_LEAD = 20e-9
-
-LOGIC = """
-* clock, reset and the counter's input and output cells on VDD18, each an inverter pair
-VCLOCK clock_source 0 pulse(0 {vdd18} 0 5n 5n {half} {period})
-XCLOCKIN clock_source 0 0 vdd18 vdd18 clock_b sky130_fd_sc_hd__inv_1
-XCLOCKBUF clock_b 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__inv_1
-VRESET reset_source 0 pwl(0 0 {release} 0 {release_end} {vdd18})
-XRESETIN reset_source 0 0 vdd18 vdd18 reset_b sky130_fd_sc_hd__inv_1
-XRESETBUF reset_b 0 0 vdd18 vdd18 rst_n sky130_fd_sc_hd__inv_1
-XDETIN det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
-XDETIN2 det_b 0 0 vdd18 vdd18 det_in sky130_fd_sc_hd__inv_1
-
-{counter}
-XPWMOUT pwm_en 0 0 vdd18 vdd18 pwm_en_n sky130_fd_sc_hd__inv_1
-CPWMLOAD pwm_en_n 0 50f
-"""
-
-# counter, with bridges that switch at mid-rail so the kit cells set the timing
-COUNTER = """
-.model counter_in adc_bridge(in_low = {mid} in_high = {mid} rise_delay = 10p fall_delay = 10p)
-.model counter_out dac_bridge(out_low = 0 out_high = {vdd18} out_undef = {mid} input_load = 1f t_rise = 100p t_fall = 100p)
-.model counter_rtl d_cosim simulation = "ivlng" sim_args = ["./umbrid_counter.vvp"] delay = 0.4n
-ACOUNTERIN [clk rst_n det_in] [clk_d rst_n_d det_d] counter_in
-ACOUNTER [clk_d rst_n_d det_d] [pwm_en_d] counter_rtl
-ACOUNTEROUT [pwm_en_d] [pwm_en] counter_out
-"""
-
-# an Icarus image runs once, so the trim's many analyses see the same cells with pwm_en held low;
-# none of the counter's elements draws mismatch, so the draw repeats in the run that has it
-COUNTER_HELD = """
-RPWMHELD pwm_en 0 1k
-"""
-
 
 def timeline():
     first_step = (FIRST_CLOCK + RIPPLE_CLOCKS) * PERIOD - STEP_LEAD
@@ -68,20 +35,15 @@ def timeline():
 
 def main():
     here = corner()
-    vvp = ROOT / "build" / "counter" / "umbrid_counter.vvp"
-    if not vvp.is_file():
-        raise MeasurementError(f"{vvp} is missing; run make counter")
+    link_counter(here.workdir)
     os.chdir(here.workdir)
-    link = Path("umbrid_counter.vvp")
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
 
     first_step, release, second_step, stop, points = timeline()
-    settings = dict(vdd18=here.vdd18, mid=here.vdd18 / 2, half=PERIOD / 2 - 5e-9, period=PERIOD,
-                    release=2.3 * PERIOD, release_end=2.3 * PERIOD + 5e-9)
+    # trimmed without the clock, whose edges would slow every staircase; the core stands first in
+    # both decks, so it draws the same mismatch in each, which the start of the run checks
     core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, load=LIGHT,
                 load_wave="pwl(" + " ".join(f"{time:.12g} {amps:.6g}" for time, amps in points) + ")",
-                logic=LOGIC.format(counter=COUNTER_HELD, **settings), log_name="system_trim")
+                log_name="system_trim")
     result = trim(core)
     figure("vout_code", result.vout_code)
     figure("detector_code", result.detector_code)
@@ -91,7 +53,7 @@ def main():
     core.set_load(LIGHT)
     reference = core.operating_point("v(vout)")["v(vout)"]
     core.supply_wave = f"sin({here.vin} {RIPPLE} 1.8meg 0 0)"
-    core.reload(LOGIC.format(counter=COUNTER.format(**settings), **settings), "system")
+    core.reload(logic(here.vdd18), "system")
     core.set_temperature(here.temperature)
     core.command("save v(clk) v(pwm_en) v(vout) v(vin) v(det) v(xdut.xcore.sense)")
     core.command(f"tran 5n {stop:.9g} 0 20n")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each finding below was shown with a failing case worked by hand. The table keeps the case, its severity, the fix and the run that covers it. A second review of the plan added cases C1 and C2.
+The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each finding below was shown with a failing case worked by hand. The table keeps the case, its severity, the fix and the run that covers it. A second review of the plan added cases C1 and C2, and the review of the first landing added cases L1 to L5.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - With VDD18 up before VIN an unpowered comparator read as asserted and raised PWM_EN with no load.
      - Minor
      - The comparator's output is high when asserted, so an unpowered or unbiased comparator reads as released.
-     - detector block bench (det_vin0, det_unbiased). The whole-circuit run with VIN at 0 for 20 clocks is not built yet.
+     - detector block bench (det_vin0, det_unbiased), and the powerup bench, which holds VIN at 0 for 20 clocks with VDD18 up and RST_N released (vdd18_first)
    * - R11
      - The ripple run puts 5.6 V on thick-oxide gates at ff_hot.
      - Minor
@@ -87,3 +87,28 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - Serious
      - The model takes the OTA's offset and gain and the pass device's Vsg against load from block benches, with their mismatch spreads, and its bench also prints Vout over code and load against the transistors.
      - Not built yet. The model is on the pending list with these parameters in its description.
+   * - L1
+     - At 1.8 MHz the gate moved 2.0 to 2.4 times the input ripple, in phase, against a tracking budget of 0.4. PSRR was 47.0 dB at worst, and SENSE swung 1.6 Vpp at 3 mA, so the replica was cut off over part of each cycle.
+     - Serious
+     - Split-supply AC runs of the psrr deck found the main injection in the divider. The code buffers ran from VIN, so each conducting tap switch had its gate on VIN and coupled the ripple into fb. The code buffers now run from a rail filtered to about 0.1 MHz (0.8 MOhm of res_high_po and a 1.8 pF MIM capacitor). In the OTA the tail and bias-source gates take IBOTA through a 0.3 MOhm filter, the gain resistor lies over an n-well on VIN, and a 100 fF MIM capacitor holds OTA_OUT to VIN.
+     - psrr bench (psrr, psrr_stretch, gate_tracking_error at 1.8 MHz), system bench (sense_min_v)
+   * - L2
+     - DET rose 1.44 us after the step that lands before a rising edge at ss_cold, so PWM_EN rose at clock 11 of 12.
+     - Moderate
+     - With the ripple at SENSE removed by L1, the detector's filter sections are shortened to about 0.23 and 0.20 us.
+     - system bench (switch_clock, det_delay_us for each step)
+   * - L3
+     - signoff extracts flat and keeps every unit of the drawn array as its own device, and 404 separate units made a whole-core trim run 4.4 times slower.
+     - Serious
+     - The configurations sign off on the project's own extraction (``extracted``), in which units on the same four nets are one device with ``m`` and the kit's ``mult`` at the unit count and every extracted capacitor is kept. The system bench and the powerup bench trim before the clock is added, which shortens their staircases.
+     - Device count of the simulated array (3 device lines against 530 in Magic's flat extraction), the whole-core trim time and CI's time in the README
+   * - L4
+     - The psrr, stability, headroom and quiescent decks and the command benches' core fixture held the set trim bits on a quiet source, while in use they sit at VIN.
+     - Minor
+     - The decks tie the set bits to VIN, and the core fixture drives each bit as a copy of VIN (gain 1 or 0), so the bits carry the ripple.
+     - psrr, stability, headroom and quiescent decks, trim and system benches
+   * - L5
+     - A VIN ramp charges the 4.7 uF output through the pass array with no current limit, the replica reports the charging current as load, and PWM_EN rises once at power-up.
+     - Serious
+     - Not changed: a soft start is later work with its own review. The behaviour is stated in the README's port notes beside C1.
+     - powerup bench: 20 clocks at VIN = 0 (vdd18_first), then a 100 us ramp that prints input_peak_ma and ramp_rises

@@ -102,3 +102,18 @@ Magic coordinates in lambda
 ---------------------------
 
 Magic's ``box values`` reads lambda unless ``units internal`` is set, so the first script drew everything at twice the intended coordinates. Magic also exits 0 after a script error, so the layout targets delete their old outputs first and then check that the file was written.
+
+Gate over-tracking the input ripple
+-----------------------------------
+
+At 1.8 MHz the psrr bench gave v(gate)/v(vin) of +9.6 dB at tt and +10.7 dB at ff_hot, against a tracking error budget of 0.4, and PSRR was 47.2, 49.4 and 47.0 dB at tt, ss_cold and ff_hot. AC runs of the psrr deck with each block's supply pin driven on its own found three paths. The divider's code buffers ran from VIN and drove the tap switches, so each conducting switch had its gate on VIN and coupled about 15 mV of fb per volt of ripple, which the OTA's gain turned into 2.3 of the 3.2 V per volt seen on OTA_OUT at tt. The bias sink current carried ripple, and the 12:1 tail mirror multiplied it into the tail. OTA_OUT's own capacitance, about 40 fF with the gain resistor's, went to ground. Three attempts were run on the OTA alone (psrr bench, schematic, 2026-12-23). With the gain resistor over an n-well on VIN, PSRR was 47.3, 49.6 and 47.0 dB with a tracking error of 2.18, 1.56 and 2.55. A diagnostic 20 pF from IBOTA to VIN gained little while the divider path remained. With a 0.3 MOhm filter on the tail and bias-source gates, the well on VIN and 100 fF from OTA_OUT to VIN, PSRR was 49.8, 51.9 and 49.1 dB and the tracking error 1.63, 1.19 and 1.99. The code buffers now run from a rail filtered to about 0.1 MHz by 0.8 MOhm of res_high_po and a 1.8 pF MIM capacitor, and with the OTA changes kept the psrr bench gave 65.7, 66.3 and 64.8 dB with a tracking error of 0.24, 0.20 and 0.31 (extracted pass array, other blocks schematic).
+
+PWM_EN at clock 11 at ss_cold
+-----------------------------
+
+For the step 20 ns before a rising edge, DET rose 1.44 us after the step at ss_cold, where clock 10 needs it within about 1.41 us. The filter sections of 0.37 and 0.30 us were the larger part of the delay, and the ripple left at SENSE made the filtered level noisy near the trip. A 4 uA comparator tail in place of 2 uA made no difference to the delay. The filter sections are now about 0.23 and 0.20 us. With the OTA changes alone the system bench gave DET 1.22, 1.24 and 1.21 us after the first step at tt, ss_cold and ff_hot, and PWM_EN at clock 10 at every corner. The filter's attenuation at 1.8 MHz then fell to 18.1, 20.8 and 15.5 dB in the detector block bench, below the plan's 20 dB at tt and ff_hot. Once the divider's code rail removed the ripple at SENSE, that attenuation is no longer needed to hold ripple_immunity, and the system runs still gave no false rise.
+
+Trim staircases slowed by the clock
+-----------------------------------
+
+The system bench trimmed its sample on a deck that already held the clock, reset and counter cells, so every staircase of the trim ran with a 1.8 MHz clock edge forcing small time steps. A system run at tt took 10.5 minutes. The trim now runs on the plain core fixture, and the counter's cells are added in the second deck. The core stands first in both decks, so it draws the same mismatch in each, and the run still checks Vout at its start against the trimmed core to 20 uV.

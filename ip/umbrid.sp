@@ -15,7 +15,8 @@ XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_dete
 * supply and output straps of the pass array, sized for 20 mA
 RWIREVIN VIN VIN_ARRAY 0.05
 RWIREOUT DRAIN VOUT 0.05
-CWIREGATE GATE VSS 400f
+* gate route from the buffer to the array's port; the array's own gate grid is extracted
+CWIREGATE GATE VSS 20f
 CWIREOTA OTA_OUT VSS 15f
 CWIREFB FB VSS 20f
 CWIRESENSE SENSE VSS 60f

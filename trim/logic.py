@@ -35,12 +35,6 @@ ACOUNTER [clk_d rst_n_d det_d] [pwm_en_d] counter_rtl
 ACOUNTEROUT [pwm_en_d] [pwm_en] counter_out
 """
 
-# an Icarus image runs once, so the trim's many analyses see the same cells with pwm_en held low;
-# none of the counter's elements draws mismatch, so the draw repeats in the run that has it
-COUNTER_HELD = """
-RPWMHELD pwm_en 0 1k
-"""
-
 
 def settings(vdd18):
     release = RESET_CLOCKS * PERIOD
@@ -52,11 +46,6 @@ def logic(vdd18, extra=""):
     """Cells with the counter co-simulated, and any more bench lines."""
     values = settings(vdd18)
     return LOGIC.format(counter=COUNTER.format(**values), **values) + extra
-
-
-def held_logic(vdd18, extra=""):
-    """The same cells with PWM_EN held low, for the analyses before the co-simulated run."""
-    return LOGIC.format(counter=COUNTER_HELD, **settings(vdd18)) + extra
 
 
 def link_counter(workdir):
