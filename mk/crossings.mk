@@ -4,7 +4,7 @@ CROSSINGS_DOC := doc/crossings_figures.rst
 CROSSINGS_JOBS ?= 2
 
 # longest benches first, so that the job slots finish close together
-CROSSINGS_BENCHES := ota_block regulation stability detector_block startup psrr headroom pass_block divider_block
+CROSSINGS_BENCHES := system ota_block regulation stability detector_block startup psrr headroom pass_block divider_block
 CROSSINGS_CORNERS := ss_cold_3v6 ff_hot_3v6 tt_cold tt_hot ss_low_rc ff_high_rc
 
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(CROSSINGS_BUILD)/$(bench)/$(corner).run))

@@ -77,7 +77,7 @@ Five mismatch samples at tt, run with the earlier filter of 1.9 and 0.5 pF, gave
 Departures from the plan
 ------------------------
 
-The sections are about 0.23 and 0.2 us rather than 0.25 to 0.3 us, and the filter attenuates 1.8 MHz by 15.5 to 20.8 dB rather than at least 20 dB. With the earlier 0.37 and 0.3 us sections, DET rose 1.44 us after the step that lands before a clock edge at ss_cold, and PWM_EN came at clock 11. The synchroniser samples on the falling edge, so PWM_EN comes by clock 10 only when DET is high within about 1.41 us of that step. The shorter filter brings it to 1.17 to 1.24 us at every corner in the system bench, with no false rise during the ripple run.
+The sections are about 0.23 and 0.2 us rather than 0.25 to 0.3 us, and the filter attenuates 1.8 MHz by 15.5 to 20.8 dB rather than at least 20 dB. With the earlier 0.37 and 0.3 us sections, DET rose 1.44 us after the step that lands before a clock edge at ss_cold, and PWM_EN came at clock 11. The synchroniser samples on the falling edge, so PWM_EN comes by clock 10 only when DET is high within about 1.41 us of that step. The shorter filter brought it to 1.17 to 1.24 us at every corner while the divider still coupled ripple into fb, and to 0.84 to 0.90 us once the divider's code rail was filtered, with no false rise during the ripple run. The table gives the signoff sim runs of the system bench of 2026-12-23 with the extracted pass array and the filtered code rail.
 
 =============================  =======  =======  =======
 System bench                   tt       ss_cold  ff_hot
@@ -86,13 +86,13 @@ detector code                  4        3        5
 false_trips                    0        0        0
 rise_clock, step before edge   10       10       10
 rise_clock, step after edge    9        9        9
-det_delay_us, before edge      1.22     1.24     1.21
-det_delay_us, after edge       1.19     1.21     1.17
-sense_min_v (ripple run)       0.035    0.060    0.036
-vout_dev_mv                    3.9      4.4      8.7
+det_delay_us, before edge      0.86     0.90     0.86
+det_delay_us, after edge       0.84     0.89     0.85
+sense_min_v (ripple run)       0.45     0.52     0.40
+vout_dev_mv                    4.3      4.7      7.7
 =============================  =======  =======  =======
 
-These figures come from signoff sim runs of the system bench (transistors and counter, nominal trim). SENSE still falls to near 0 V during the ripple run, so the replica is cut off over part of each cycle. This is because the gate tracks the input ripple poorly while the divider couples ripple into fb (see the regulator note). Until that is mended, the filter carries more ripple than the plan assumed, and the margin against a false rise rests on the distance between 3 mA and the trimmed trip.
+These figures come from signoff sim runs of the system bench (transistors and counter, nominal trim). SENSE stays above 0.40 V through the ripple run, so the replica is never cut off. Before the code rail was filtered, SENSE fell to 0.035 to 0.060 V and DET came 1.17 to 1.24 us after the steps in the same bench. The filter's attenuation is now below the plan's 20 dB at some crossings (see the corner crossings note), and the ripple run at the crossings shows whether that matters.
 
 The comparator tail was kept at 2 uA. A 4 uA tail, tried in a step transient of the whole core at ss_cold, made no difference to the delay, which is set by the filter and the loop, not by the comparator.
 
