@@ -120,10 +120,9 @@ def read_values(path, corner, rows):
             raise CollectError(f"{path}:{number}: value {text!r} is not finite")
         if not netlist:
             raise CollectError(f"{path}:{number}: no netlist named")
+        # a bench that prints a figure once for each of several events (rise_clock) gives a list
         condition = where[len(corner):].strip()
-        if (name, condition) in values:
-            raise CollectError(f"{path}:{number}: {name} at {where!r} appears twice")
-        values[name, condition] = value
+        values.setdefault((name, condition), []).append(value)
         netlists.add(netlist)
 
     for row in rows:
@@ -242,7 +241,7 @@ def render(corners, rows, runs, generator):
                 for run in bench_runs:
                     if (row.name, condition) not in run.values:
                         raise CollectError(f"{bench} at {run.corner}: row {row.name} has no value at {condition!r}")
-                    cells.append(number(run.values[row.name, condition]))
+                    cells.append(", ".join(number(value) for value in run.values[row.name, condition]))
                 lines.append([label, limit] + cells)
         out += table(bench, ["Row", "Limit"] + corners, lines)
 

@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The three locked corners of umbrid tie each process to one end of the supply and temperature ranges and to the matching end of the passives (ss_cold is ss at 3.6 V and -40 C with high res and cap, ff_hot is ff at 5.5 V and 125 C with low res and cap). The crossings below take combinations of the specification's ranges (VIN from 3.6 to 5.5 V, -40 to 125 C, VDD18 from 1.62 to 1.98 V) that those corners leave out. Each block's shortest testbench and the whole core's supply rejection, stability, headroom and regulation benches are run once at every crossing, outside CI. Every figure here is a schematic simulation with junction areas and estimated wire loads. No layout has been extracted, so the rows that the specification states on an extracted layout are held to the schematic, as in CI.
+The three locked corners of umbrid tie each process to one end of the supply and temperature ranges and to the matching end of the passives (ss_cold is ss at 3.6 V and -40 C with high res and cap, ff_hot is ff at 5.5 V and 125 C with low res and cap). The crossings below take combinations of the specification's ranges (VIN from 3.6 to 5.5 V, -40 to 125 C, VDD18 from 1.62 to 1.98 V) that those corners leave out. Each block's shortest testbench and the whole core's supply rejection, stability, headroom and regulation benches are run once at every crossing, outside CI. Every figure here simulates the pass array from its extraction (see the pass array layout note) and the other blocks as schematics with junction areas and estimated wire loads, as CI does. signoff's tables call that netlist the schematic, because most of its blocks are.
 
 Crossings
 ---------
@@ -26,7 +26,7 @@ The configuration ``crossings/umbrid_crossings.toml`` lies outside ``signoff/``,
 
 Note that ``signoff sim --corner`` judges every row at the crossing that it names, so gate_headroom is held at all six crossings, although the specification states it at ss, -40 C and 3.6 V alone (ss_cold_3v6 and ss_low_rc). The UGF rows of the plan are judged with the nominal 20 mOhm capacitor, because the plan's crossover budget assumes it. With 100 mOhm the ESR zero near 340 kHz moves the first unity crossing at 20 mA to 1.25 to 2.81 MHz in the stability runs below, and that case is judged by phase_margin.
 
-The trim, system and quiescent benches are not run at the crossings. The trim and system runs are long, and quiescent current is stated at tt and 25 C alone. The trimmed output error, the trimmed detector trips and the switching clock are therefore not covered here.
+The system bench runs at every crossing. It trims the crossing's process at 25 C and 5.0 V, then runs the ripple run and both load steps with the counter co-simulated, so it covers the trimmed detector trip, ripple immunity and the switching clock. The trim bench's sampled rows and quiescent current are not run at the crossings, because the former are long and the latter is stated at tt and 25 C alone.
 
 Running
 -------
@@ -41,36 +41,10 @@ Figures
 Misses
 ------
 
-Every bench ran and gave all of its figures at every crossing. No block stopped working, and every row of the specification held at every crossing (psrr, phase_margin, gate_headroom, function, bias_startup, bias_settle). The runs of 2026-12-23 listed above missed these rows and budgets.
+The run of 2026-12-23 listed above (``make crossings``, 60 runs, 12 minutes with four at a time) gave every figure of every bench at every crossing. No block stopped working, and every row of the specification held at every crossing: psrr and its stretch row, phase_margin, gate_headroom, function, bias_startup, bias_settle, ripple_immunity, switch_clock and switch_vout. No case therefore goes to the pending list. Three of the plan's budgets were missed, and each stands as a departure from the plan with the reason below.
 
-========  ===========  ===================  ==========  ================
-Block     Crossing     Row                  Figure      Limit
-========  ===========  ===================  ==========  ================
-OTA       ss_cold_3v6  ota_pole             1.087 MHz   at least 1.5 MHz
-OTA       ff_hot_3v6   ota_pole             0.934 MHz   at least 1.5 MHz
-OTA       tt_cold      ota_pole             1.062 MHz   at least 1.5 MHz
-OTA       tt_hot       ota_pole             0.965 MHz   at least 1.5 MHz
-OTA       ss_low_rc    ota_pole             1.456 MHz   at least 1.5 MHz
-OTA       ff_high_rc   ota_pole             0.730 MHz   at least 1.5 MHz
-OTA       ff_hot_3v6   ota_gm1              188.4 uS    at least 200 uS
-OTA       tt_hot       ota_gm1              197.6 uS    at least 200 uS
-OTA       ff_high_rc   ota_gm1              171.9 uS    at least 200 uS
-Detector  ss_low_rc    detector_filter      18.64 dB    at least 20 dB
-Detector  ss_low_rc    detector_delay       0.868 us    at most 0.8 us
-Loop      ss_cold_3v6  loop_crossover_20ma  609.3 kHz   at most 550 kHz
-Loop      tt_cold      loop_crossover_20ma  674.2 kHz   at most 550 kHz
-Loop      ss_low_rc    loop_crossover_20ma  620.1 kHz   at most 550 kHz
-Core      ss_cold_3v6  psrr_stretch         49.78 dB    at least 50 dB
-Core      tt_cold      psrr_stretch         48.48 dB    at least 50 dB
-Core      ss_low_rc    psrr_stretch         47.84 dB    at least 50 dB
-========  ===========  ===================  ==========  ================
+The OTA output pole lies between 0.73 and 1.46 MHz at every crossing, against the plan's 1.5 MHz. The 100 fF MIM capacitor from OTA_OUT to VIN that holds OTA_OUT to the supply at 1.8 MHz (see the bias and error amplifier note) adds to R_L's own capacitance, and the pole is lowest at ff_high_rc, where R_L is high. The budget existed to protect the phase margin, and phase_margin holds with at least 64.95 degrees at every crossing (ff_high_rc, 20 mA and 5 mOhm), above the 55 degrees that the plan asks before extraction. gm1 of the input pair falls with temperature and high res, to 171.9 uS at ff_high_rc, against the plan's 200 uS. The constant-gm bias sets gm1 near the inverse of its resistor, and R_L is the same resistor type, so the gain and the loop's crossover move less than gm1 does.
 
-The OTA output pole misses at every crossing. The OTA netlist that was run carries a 100 fF MIM capacitor (XCV) from OTA_OUT to VIN, beside the testbench's 60 fF load and R_L's own capacitance. The pole is lowest at ff_high_rc, where R_L is high. The loop still holds phase_margin at every crossing, with 65.6 degrees at ff_high_rc and 20 mA with 5 mOhm as the worst case.
+The detector filter attenuates 1.8 MHz by 13.4 to 19.5 dB at five crossings, against the plan's 20 dB (23.3 dB at ff_high_rc). The sections were shortened to about 0.23 and 0.20 us so that DET is high by clock 10 after a load step (see the detector note). The 20 dB was budgeted for a gate tracking error of 0.4. With the divider's code rail filtered, the tracking error is 0.20 to 0.31 at the locked corners, and the system run gave no false rise at any crossing, including ss_low_rc, where the filter is weakest.
 
-gm1 of the OTA input pair falls with temperature (237.0 uS at tt_cold, 197.6 uS at tt_hot) and is lowest hot with high res (171.9 uS at ff_high_rc). The constant-gm bias sets gm1 near the inverse of its resistor, and R_L is the same resistor type, so the OTA gain stays within 43 to 45 dB at every crossing while gm1 misses.
-
-The detector filter and step delay both miss at ss_low_rc. The filter is weaker cold than hot (23.3 dB at tt_cold, 24.9 dB at tt_hot), so low res and cap hurt most when cold, a case that the locked ff_hot corner does not reach. The delay is read at the untrimmed code 4, which asserts at 6.76 mA there against 5.62 mA at tt (umbrid_detector, Measured figures), so the filter output travels further than it would to a trimmed trip near 4.8 mA. A longer filter would restore the attenuation but lengthen the delay, so the two misses must be weighed together against the 1.8 us detection budget of the whole circuit.
-
-The loop's first unity crossing at 20 mA exceeds the plan's 550 kHz at the three cold crossings and stays below 500 kHz hot. At those cold crossings the phase margin at 20 mA is still at least 65.9 degrees (tt_cold, 5 mOhm). The locked corners have not been judged against this budget.
-
-The PSRR stretch row (50 dB) is missed at the three cold crossings and met hot. The binding 40 dB row holds everywhere, with 47.84 dB at ss_low_rc as the lowest.
+The loop's first unity crossing at 20 mA with 20 mOhm is 609 to 674 kHz at the three cold crossings, against the plan's 550 kHz, because gm_pass is highest cold. The same runs give at least 65.19 degrees of phase margin at 20 mA (tt_cold, 5 mOhm), so the budget's purpose is met.

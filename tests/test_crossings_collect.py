@@ -75,7 +75,7 @@ def test_known_values_land_at_their_crossing(project):
 
     assert corners == ["cold", "hot"]
     run = collect_run(root / "runs" / "loop" / "cold", "loop", "cold", rows)
-    assert run.values == {("margin", "iload_ma=0.1"): 71.5, ("margin", "iload_ma=20"): 62.25, ("rejection", ""): 47.5}
+    assert run.values == {("margin", "iload_ma=0.1"): [71.5], ("margin", "iload_ma=20"): [62.25], ("rejection", ""): [47.5]}
     assert run.verdicts["rejection"] == "missed on the schematic (stretch)"
     assert run.netlist == "schematic"
 
@@ -128,3 +128,12 @@ def test_exit_without_a_missed_row_fails(project):
     folder = write_run(root, "cold", [(0.1, 71.5), (20, 62.25)], 47.5, exit_code=1)
     with pytest.raises(CollectError, match="exited 1 with no row missed"):
         collect_run(folder, "loop", "cold", rows)
+
+
+def test_figure_printed_twice_keeps_both_values_in_order(project):
+    root, config, corners, rows = project
+    folder = write_run(root / "runs", "cold", [(0.1, 71.5), (20, 62.25), (20, 58.0)], 47.5)
+
+    run = collect_run(folder, "loop", "cold", rows)
+    assert run.values["margin", "iload_ma=20"] == [62.25, 58.0]
+    assert run.values["margin", "iload_ma=0.1"] == [71.5]
