@@ -41,7 +41,7 @@ Figures
 Misses
 ------
 
-The run of 2026-12-23 listed above (``make crossings``, 60 runs, 12 minutes with four at a time) gave every figure of every bench at every crossing. No block stopped working, and every row of the specification held at every crossing: psrr and its stretch row, phase_margin, gate_headroom, function, bias_startup, bias_settle, ripple_immunity, switch_clock and switch_vout. No case therefore goes to the pending list. Three of the plan's budgets were missed, and each stands as a departure from the plan with the reason below.
+The run of 2026-12-23 listed above (``make crossings``, 60 runs, about 15 minutes with four at a time) gave every figure of every bench at every crossing. No block stopped working, and every row of the specification held at every crossing: psrr and its stretch row, phase_margin, gate_headroom, function, bias_startup, bias_settle, ripple_immunity, switch_clock and switch_vout. No case therefore goes to the pending list. Three of the plan's budgets were missed, and each stands as a departure from the plan with the reason below.
 
 The OTA output pole lies between 0.73 and 1.46 MHz at every crossing, against the plan's 1.5 MHz. The 100 fF MIM capacitor from OTA_OUT to VIN that holds OTA_OUT to the supply at 1.8 MHz (see the bias and error amplifier note) adds to R_L's own capacitance, and the pole is lowest at ff_high_rc, where R_L is high. The budget existed to protect the phase margin, and phase_margin holds with at least 64.95 degrees at every crossing (ff_high_rc, 20 mA and 5 mOhm), above the 55 degrees that the plan asks before extraction. gm1 of the input pair falls with temperature and high res, to 171.9 uS at ff_high_rc, against the plan's 200 uS. The constant-gm bias sets gm1 near the inverse of its resistor, and R_L is the same resistor type, so the gain and the loop's crossover move less than gm1 does.
 
