@@ -117,3 +117,8 @@ Trim staircases slowed by the clock
 -----------------------------------
 
 The system bench trimmed its sample on a deck that already held the clock, reset and counter cells, so every staircase of the trim ran with a 1.8 MHz clock edge forcing small time steps. A system run at tt took 10.5 minutes. The trim now runs on the plain core fixture, and the counter's cells are added in the second deck. The core stands first in both decks, so it draws the same mismatch in each, and the run still checks Vout at its start against the trimmed core to 20 uV.
+
+CI CPU time above its aim
+-------------------------
+
+The CI run of 2026-12-23 took 22 minutes on 8 cores, inside the 30 minute aim, but its CPU time was about 160 minutes by the timestamps of the run folders, against an aim near 74. The 60 trim samples took about 140 of them, a mean of 140 s each with eight running at once. A trim sample ran 35 transients where the procedure needs 22 at least (two coarse staircases, sixteen fine ones and four for the trips at 3.6 and 5.5 V), so the rest are second reads with the longer hold and wide searches after a missed window. They have not yet been told apart. The extracted pass array is not the cause: a trim at tt took 89 s with the merged extraction and 92 s on the schematic. A cheaper trip search in the trim is the lever left, and it is not built yet.

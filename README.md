@@ -18,29 +18,35 @@ umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load 
 
 ## Results
 
-Every figure below comes from the CI sign-off run of 2026-12-22 (`signoff run signoff/umbrid.toml` in a clean clone), on the schematic at transistor level with junction areas and estimated wire loads. No layout has been extracted yet, so the rows that the specification states on an extracted layout (headroom, PSRR, phase margin) are held to the schematic for now. The mismatch figures come from 20 fixed-seed samples a corner. The run ended SIGNOFF OPEN, with the four rows marked pending below on the pending list.
+Every figure below comes from the CI sign-off run of 2026-12-23 (`bash .ci/run` with CI=true in a clean clone, which runs `signoff run` on both configurations). The pass array is simulated from its own extraction (layout/umbrid_pass.tcl, merged by `make layout-extract`, capacitance only), and every other block from its schematic with junction areas and estimated wire loads. signoff's tables call that whole-core netlist the schematic, because most of its blocks are. Rows marked extracted array are the rows that the specification states on an extracted layout, and they are now measured with the drawn array in place. The mismatch figures come from 20 fixed-seed samples a corner. The run ended SIGNOFF OPEN for umbrid, with the four rows marked pending below on the pending list, and SIGNOFF PASS for umbrid_pass.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| vout_trimmed, worst of 20 samples (%) | at most 1.5 | 0.39 | 0.64 | 0.80 | trim bench, schematic, mismatch |
-| vout_untrimmed, worst of 20 samples (%), stretch | at most 3 | 0.63 | 0.68 | 1.26 | trim bench, schematic, mismatch |
-| detector_assert, range over 20 samples at 3.6 and 5.5 V (mA) | 3.5 to 6.5 | 4.45 to 5.07 | 4.36 to 5.01 | 4.44 to 5.06 | trim bench, schematic, mismatch |
-| detector_hysteresis, lowest of 20 samples (mA) | at least 0.4 | 1.00 | 0.88 | 1.17 | trim bench, schematic, mismatch |
-| gate_headroom (V) | at least 0.3 | | 1.03 | | headroom bench, schematic |
-| psrr at 1.8 MHz and 10 mA (dB) | at least 40 (50 stretch) | 47.2 | 49.4 | 47.0 | psrr bench, schematic |
-| phase_margin, worst of 0.1 and 20 mA by 5, 20, 100 mOhm (deg) | at least 45 | 74.9 | 71.8 | 87.6 | stability bench, schematic |
-| ripple_immunity, PWM_EN rises in 100 clocks (rises) | at most 0 | 0 | 0 | 0 | system bench, transistors and counter |
-| switch_clock, step before an edge and after one (clocks) | 7 to 12 | 10, 9 | 11, 10 | 10, 9 | system bench, transistors and counter |
-| switch_vout (mV) | at most 40 | 3.5 | 4.2 | 9.3 | system bench, transistors and counter |
-| quiescent at 0.1 mA and 3.6 V (uA) | at most 100 | 65.9 | | | quiescent bench, schematic |
-| function, Vout error from 0.1 to 20 mA (%) | at most 1.5 | 0.29 | 0.30 | 0.56 | regulation bench, schematic |
-| bias_startup, 1 us and 1 ms ramps (ratio) | 0.95 to 1.05 | 1.000 | 0.984 | 1.000 | startup bench, schematic |
-| bias_settle, worst ramp (us) | at most 20 | 0.35 | 0.92 | 0.31 | startup bench, schematic |
+| vout_trimmed, worst of 20 samples (%) | at most 1.5 | 0.34 | 0.65 | 0.79 | trim bench, extracted array, mismatch |
+| vout_untrimmed, worst of 20 samples (%), stretch | at most 3 | 0.67 | 0.59 | 1.31 | trim bench, extracted array, mismatch |
+| detector_assert, range over 20 samples at 3.6 and 5.5 V (mA) | 3.5 to 6.5 | 4.44 to 5.05 | 4.37 to 4.99 | 4.49 to 5.08 | trim bench, extracted array, mismatch |
+| detector_hysteresis, lowest of 20 samples (mA) | at least 0.4 | 1.02 | 0.87 | 1.18 | trim bench, extracted array, mismatch |
+| gate_headroom (V) | at least 0.3 | | 1.03 | | headroom bench, extracted array |
+| psrr at 1.8 MHz and 10 mA (dB) | at least 40 (50 stretch) | 65.7 | 66.3 | 64.8 | psrr bench, extracted array |
+| gate tracking error at 1.8 MHz, printed (budget 0.4) | | 0.24 | 0.20 | 0.31 | psrr bench, extracted array |
+| phase_margin, worst of 0.1 and 20 mA by 5, 20, 100 mOhm (deg) | at least 45 | 68.1 | 62.2 | 77.7 | stability bench, extracted array |
+| ripple_immunity, PWM_EN rises in 100 clocks (rises) | at most 0 | 0 | 0 | 0 | system bench, transistors, extracted array and counter |
+| switch_clock, step before an edge and after one (clocks) | 7 to 12 | 10, 9 | 10, 9 | 10, 9 | system bench |
+| DET after each step, printed (us) | | 0.86, 0.84 | 0.90, 0.89 | 0.86, 0.85 | system bench |
+| lowest SENSE in the ripple run, printed (V) | | 0.45 | 0.52 | 0.40 | system bench |
+| switch_vout (mV) | at most 40 | 4.3 | 4.7 | 7.7 | system bench |
+| vdd18_first, PWM_EN rises in 20 clocks at VIN = 0 (rises) | at most 0 | 0 | 0 | 0 | powerup bench, transistors, extracted array and counter |
+| peak input current of the 100 us VIN ramp, printed (mA) | | 455 | 289 | 441 | powerup bench (PWM_EN rose once in each) |
+| quiescent at 0.1 mA and 3.6 V (uA) | at most 100 | 65.9 | | | quiescent bench, extracted array |
+| function, Vout error from 0.1 to 20 mA (%) | at most 1.5 | 0.29 | 0.30 | 0.56 | regulation bench, extracted array |
+| bias_startup, 1 us and 1 ms ramps (ratio) | 0.95 to 1.05 | 1.000 | 0.999 | 1.000 | startup bench, schematic |
+| bias_settle, worst ramp (us) | at most 20 | 0.35 | 0.68 | 0.31 | startup bench, schematic |
 | counter_bench and counter_reset (failures, outputs) | 0 and 0 | 0 and 0 | | | counter testbench, RTL in Icarus |
+| replica_ratio, pass to replica current at 5 mA (umbrid_pass row) | 70 to 128 | 77.05 | 75.03 | 77.49 | pass_block bench, extracted array (umbrid_pass configuration) |
 | model_threshold (mA) | at most 0.3 | not built | | | pending |
 | counter_setup, counter_hold, counter_route | slack at least 0, no violation | not built | | | pending |
 
-Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process.
+Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process. The drawn pass array passed Magic's and KLayout's DRC with no violation and matched its schematic in LVS in the same run. The crossings of the supply, temperature and passive ranges are run outside CI and recorded in doc/crossings.rst.
 
 ## Ports
 
@@ -60,7 +66,7 @@ Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap,
 
 PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass device turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must therefore latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement.
 
-PWM_EN also rises once at power-up. With VDD18 up, the clock running and RST_N released, an unpowered detector reads as released, so PWM_EN stays low while VIN is at 0. When VIN then ramps, nothing limits the current that charges the 4.7 uF output capacitor. That current flows through the pass array, the replica reports it as load, and, by estimate, for any ramp faster than about 1 V/ms it exceeds the trimmed trip for more than seven clocks. The powerup bench ramps VIN from 0 in 100 us after 20 clocks with VIN at 0, at a 0.1 mA resistive load. In the runs of 2026-12-23 (`signoff sim signoff/umbrid.toml powerup`, schematic) PWM_EN stayed low at VIN = 0 and rose once during the ramp at every corner, and the peak input current was 455 mA at tt, 289 mA at ss_cold and 441 mA at ff_hot. At ss_cold VOUT reached 97 % of 1.8 V 14 us after the end of the ramp. The macro has no soft start or current limit, so the controller should ignore PWM_EN until VOUT is in regulation.
+PWM_EN also rises once at power-up. With VDD18 up, the clock running and RST_N released, an unpowered detector reads as released, so PWM_EN stays low while VIN is at 0. When VIN then ramps, nothing limits the current that charges the 4.7 uF output capacitor. That current flows through the pass array, the replica reports it as load, and, by estimate, for any ramp faster than about 1 V/ms it exceeds the trimmed trip for more than seven clocks. The powerup bench ramps VIN from 0 in 100 us after 20 clocks with VIN at 0, at a 0.1 mA resistive load. In the CI sign-off run of 2026-12-23 (extracted pass array, other blocks schematic) PWM_EN stayed low at VIN = 0 and rose once during the ramp at every corner, and the peak input current was 455 mA at tt, 289 mA at ss_cold and 441 mA at ff_hot. At ss_cold VOUT reached 97 % of 1.8 V 14 us after the end of the ramp. The macro has no soft start or current limit, so the controller should ignore PWM_EN until VOUT is in regulation.
 
 ## Use
 
@@ -73,9 +79,9 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
     make layout-png   # doc/umbrid_pass.png, with KLayout's Python module ($PYTHON_EXE)
     make crossings    # every block's shortest bench at the crossings, outside CI, into doc/crossings_figures.rst
 
-`make` took 7.4 minutes in a fresh clone on 2026-12-22, most of it in the system run's 84 us transient. `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure imports numpy and its tests use pytest. scipy, named for the trim in the specification, is not imported, so it is not installed.
+`make` runs the trim and the system bench at one corner. On 2026-12-23 the system bench at tt took 141 s alone, where it took 10.5 minutes before its trim ran without the clock. `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure imports numpy and its tests use pytest. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
-What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. The CI run of 2026-12-22 took 14.5 minutes on 8 cores (74 CPU minutes), most of it in the 60 trim samples and the three system runs.
+What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. The CI run of 2026-12-23 took 22 minutes on 8 cores. Its CPU time was not measured directly. From the timestamps of the run folders, the 60 trim samples took about 140 CPU minutes (a mean of 140 s each with eight running at once, 35 transients a sample where 22 are the least), the three system runs about 8 and the three powerup runs about 9, and everything else a few minutes. The pass array simulates as three device lines of its own extraction where Magic's flat extraction gives 530, and the whole core holds 121 transistor lines.
 
 ## Contents
 
