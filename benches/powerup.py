@@ -41,11 +41,8 @@ def main():
     core.vin = 0.0
     core.load = 0.0
     core.supply_wave = f"pwl(0 0 {ramp_start:.9g} 0 {ramp_end:.9g} {here.vin})"
-    core.reload(logic(here.vdd18, LOAD), "powerup")
-    core.set_temperature(here.temperature)
-    core.command("save v(clk) v(pwm_en) v(vout) v(det) i(vsupply)")
-    core.command(f"tran 5n {stop:.9g} 0 50n")
-    session = core.session
+    session = core.transient(logic(here.vdd18, LOAD), "powerup", here.temperature,
+                             ["v(clk)", "v(pwm_en)", "v(vout)", "v(det)", "i(vsupply)"], stop, 50e-9)
     time = session.vector("time")
     enable = session.vector("v(pwm_en)")
     rises = crossings(time, enable, here.vdd18 / 2, "rise")

@@ -53,11 +53,8 @@ def main():
     core.set_load(LIGHT)
     reference = core.operating_point("v(vout)")["v(vout)"]
     core.supply_wave = f"sin({here.vin} {RIPPLE} 1.8meg 0 0)"
-    core.reload(logic(here.vdd18), "system")
-    core.set_temperature(here.temperature)
-    core.command("save v(clk) v(pwm_en) v(vout) v(vin) v(det) v(xdut.xcore.sense)")
-    core.command(f"tran 5n {stop:.9g} 0 20n")
-    session = core.session
+    session = core.transient(logic(here.vdd18), "system", here.temperature,
+                             ["v(clk)", "v(pwm_en)", "v(vout)", "v(vin)", "v(det)", "v(xdut.xcore.sense)"], stop, 20e-9)
     time = session.vector("time")
     clock = session.vector("v(clk)")
     enable = session.vector("v(pwm_en)")

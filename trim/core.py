@@ -105,6 +105,14 @@ class Core:
     def command(self, text):
         self.session.command(text)
 
+    def transient(self, logic, name, temperature, saves, stop, max_step):
+        """The deck parsed again with other cells around the core, then one transient of the named vectors."""
+        self.reload(logic, name)
+        self.set_temperature(temperature)
+        self.command("save " + " ".join(saves))
+        self.command(f"tran 5n {stop:.9g} 0 {max_step:.9g}")
+        return self.session
+
     def _code_levels(self):
         """Source, node and gain from VIN of each trim bit, 1 for a set bit and 0 for a clear one."""
         for kind, code, bits in (("v", self.vout_code, VOUT_BITS), ("d", self.detector_code, DETECTOR_BITS)):
