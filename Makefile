@@ -10,6 +10,8 @@ all: typical
 include mk/counter.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
+include mk/flow.mk
 
 venv: $(PYTHON_VENV)/.installed
 
@@ -19,7 +21,7 @@ $(PYTHON_VENV)/.installed: requirements.txt
 	touch $@
 
 # trim at the typical corner, then the whole-circuit run, as one table
-typical: venv counter layout-extract
+typical: venv counter model layout-extract
 	signoff sim signoff/umbrid.toml trim --corner $(CORNER) --samples 0
 	signoff sim signoff/umbrid.toml system --corner $(CORNER)
 	$(PYTHON) tools/results_table.py build/signoff/umbrid.sim.trim/spec/trim/$(CORNER)/command.log \
@@ -28,7 +30,7 @@ typical: venv counter layout-extract
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv counter layout-extract
+signoff: venv counter model layout-extract
 	@set -e; for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config; \

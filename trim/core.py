@@ -52,13 +52,27 @@ COUT vout cap_esr 4.7u
 RESR cap_esr cap_esl 0.02
 LESL cap_esl 0 1n
 
-XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det umbrid
+{device}
 """
+
+DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det umbrid"
 
 # det into the counter's input inverter
 DETECTOR_LOAD = """
 XDETLOAD det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
 """
+
+
+def corner_files():
+    """signoff's header and netlist for the corner, which every transistor deck includes."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise MeasurementError(f"missing {path}")
+    return header, netlist
 
 
 def code_bits(code, bits):
@@ -69,14 +83,7 @@ class Core:
     """Analog core at the corner given by signoff's header and netlist."""
 
     def __init__(self, workdir, vin, vdd18, load=1e-3, supply_wave="", load_wave=None, logic=DETECTOR_LOAD,
-                 log_name="core"):
-        self.header = os.environ.get("SIGNOFF_HEADER")
-        self.netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not self.header or not self.netlist:
-            raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
-        for path in (self.header, self.netlist):
-            if not Path(path).is_file():
-                raise MeasurementError(f"missing {path}")
+                 log_name="core", session=None):
         self.workdir = Path(workdir)
         self.vin = vin
         self.vdd18 = vdd18
@@ -85,8 +92,13 @@ class Core:
         self.load_wave = f"pwl(0 {load} 1 {load})" if load_wave is None else load_wave
         self.vout_code = NOMINAL_VOUT_CODE
         self.detector_code = NOMINAL_DETECTOR_CODE
-        self.session = Session(self.workdir / f"{log_name}.log")
+        self.session = session if session is not None else Session(self.workdir / f"{log_name}.log")
         self.reload(logic, log_name)
+
+    def device(self):
+        """Includes and the instance of the macro, here its transistors at signoff's corner."""
+        header, netlist = corner_files()
+        return [header, netlist, ROOT / "ip" / "umbrid.sp"], DEVICE
 
     def reload(self, logic, name):
         """Parse a new deck at the present supply and codes, in the same session.
@@ -94,11 +106,12 @@ class Core:
         The header's seed is applied again at each parse, so the mismatch draw repeats as long
         as the devices that draw come in the same order."""
         sources = [f"{source} {node} 0 vin 0 {gain}" for source, node, gain in self._code_levels()]
+        includes, device = self.device()
         deck = self.workdir / f"{name}.sp"
         deck.write_text(
-            f"* umbrid core\n.include {self.header}\n.include {self.netlist}\n.include {ROOT / 'ip' / 'umbrid.sp'}\n\n"
+            "* umbrid core\n" + "".join(f".include {path}\n" for path in includes) + "\n"
             + FIXTURE.format(vin=self.vin, vdd18=self.vdd18, load=self.load, code_sources="\n".join(sources),
-                             supply_wave=self.supply_wave, load_wave=self.load_wave)
+                             supply_wave=self.supply_wave, load_wave=self.load_wave, device=device)
             + logic + "\n.end\n")
         self.session.load(deck)
 
@@ -156,6 +169,15 @@ class Core:
                 result[name].append(value)
         return {name: np.array(values) for name, values in result.items()}
 
+    def send_wave(self, points):
+        """The load wave as the vector staircase of time and value pairs.
+
+        ngspice garbles a literal list past about 1000 characters, so the wave is built point by point."""
+        self.command(f"let staircase = vector({2 * len(points)})")
+        for index, (time, amps) in enumerate(points):
+            self.command(f"let staircase[{2 * index}] = {time:.9g}")
+            self.command(f"let staircase[{2 * index + 1}] = {amps:.9g}")
+
     def staircase(self, start, levels, hold, approach=STAIR_APPROACH):
         """Load held at each level in turn in one transient; DET read at the end of each hold.
 
@@ -168,12 +190,8 @@ class Core:
             edge = samples[-1]
             points += [(edge, points[-1][1]), (edge + STAIR_EDGE, level)]
             samples.append(edge + hold)
-        # ngspice garbles a literal list past about 1000 characters, so the wave is built point by point
         self.set_load(start)
-        self.command(f"let staircase = vector({2 * len(points)})")
-        for index, (time, amps) in enumerate(points):
-            self.command(f"let staircase[{2 * index}] = {time:.9g}")
-            self.command(f"let staircase[{2 * index + 1}] = {amps:.9g}")
+        self.send_wave(points)
         self.command("alter @iload[pwl] = staircase")
         self.command(f"tran {hold / 20:.6g} {samples[-1]:.9g} 0 {hold / 10:.6g}")
         time = self.session.vector("time")

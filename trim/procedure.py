@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .core import NOMINAL_DETECTOR_CODE, NOMINAL_VOUT_CODE, VOUT_BITS, VOUT_TARGET, tap_ratio
-from .measure import MeasurementError, OffRailError, find_trip, nearest
+from .measure import MeasurementError, OffRailError, error_pct, find_trip, nearest
 
 TRIM_TEMPERATURE = 25.0
 TRIM_SUPPLY = 5.0
@@ -21,6 +21,10 @@ HOLDS = (3e-6, 4.1e-6)
 WINDOW = 0.3e-3
 # detector resistor of each code over code 0, 0.70 to 1.28 of nominal in equal ratios
 DETECTOR_RATIO = (1.28 / 0.70) ** (1 / 7)
+# where the trimmed rows are judged, at the corner's temperature
+JUDGED_SUPPLIES = (3.6, 5.0, 5.5)
+JUDGED_LOADS = (0.1e-3, 1e-3, 20e-3)
+TRIP_SUPPLIES = (3.6, 5.5)
 
 
 @dataclass
@@ -121,3 +125,38 @@ def trim(core):
     trim_vout(core, result)
     trim_threshold(core, result)
     return result
+
+
+@dataclass
+class Judged:
+    vout_error_pct: float
+    vout_untrimmed_pct: float
+    asserted: list
+    hysteresis: list
+
+
+def vout_grid(core):
+    values = []
+    for supply in JUDGED_SUPPLIES:
+        core.set_supply(supply)
+        for load in JUDGED_LOADS:
+            core.set_load(load)
+            values.append(core.operating_point("v(vout)")["v(vout)"])
+    return values
+
+
+def judge(core, result, celsius):
+    """Trimmed and untrimmed Vout over supply and load, and the trimmed trips at both supply ends."""
+    core.set_temperature(celsius)
+    trimmed = abs(error_pct(vout_grid(core), VOUT_TARGET))
+    core.set_codes(vout_code=NOMINAL_VOUT_CODE)
+    untrimmed = abs(error_pct(vout_grid(core), VOUT_TARGET))
+    core.set_codes(vout_code=result.vout_code)
+
+    asserted, hysteresis = [], []
+    for supply in TRIP_SUPPLIES:
+        core.set_supply(supply)
+        rising, falling = window_trips(core, *result.trips[result.detector_code])
+        asserted.append(rising)
+        hysteresis.append(rising - falling)
+    return Judged(trimmed, untrimmed, asserted, hysteresis)
