@@ -53,7 +53,7 @@ def main():
     (here.workdir / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     (here.workdir / "umbrid_model.mod").write_text(card(parameters) + "\n")
     if "--blocks" in sys.argv[1:]:
-        figure("replica_ratio", parameters["replica_ratio"])
+        figure("replica_units", parameters["replica_units"])
         figure("drive_offset_mv", parameters["drive_offset"] * 1e3)
         figure("ratio_16", parameters["ratio_16"])
         figure("assert_share", parameters["assert_share"])

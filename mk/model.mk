@@ -1,6 +1,6 @@
 MODEL_BUILD := build/model
 OPENVAF ?= openvaf
-MODEL_SAMPLES ?= 30
+MODEL_SAMPLES ?= 40
 MODEL_POPULATION ?= 10000
 MODEL_JOBS ?= 4
 MODEL_CORNERS ?= tt,ss_cold,ff_hot

@@ -65,12 +65,15 @@ parameter real pass_vt_vc = 0;
 parameter real pass_slope = 1.4 from (0:inf);
 parameter real pass_ispec = 10e-3 from (0:inf);
 
-// replica, pass current over replica current at 5 mA and 0.6 V on SENSE
-parameter real replica_ratio = 77 from (0:inf);
-parameter real replica_ratio_tc = 0;
-parameter real replica_ratio_vc = 0;
-parameter real replica_load_slope = 0;
-parameter real replica_sense_slope = 0;
+// replica, 1 / ratio = (1 + lambda * (load / 5 mA) ^ -exponent * (VOUT - SENSE)) / units, its drain
+// voltage against the pass device's
+parameter real replica_units = 100 from (0:inf);
+parameter real replica_units_tc = 0;
+parameter real replica_units_vc = 0;
+parameter real replica_lambda = 0.29;
+parameter real replica_lambda_tc = 0;
+parameter real replica_lambda_vc = 0;
+parameter real replica_exponent = 0.3;
 
 // sense string, resistance from the selected tap to ground at each detector code
 parameter real sense_0 = 8400 from (0:inf);
@@ -103,7 +106,7 @@ branch (vin, vout) pass;
 
 integer vout_code, detector_code, step;
 real celsius, supply, load, ratio, gain, offset, vsg, headroom, vout_target;
-real sense_current, sense_voltage, replica, tap, vassert, vrelease, centre, half;
+real sense_current, sense_voltage, replica_scale, lambda, tap, vassert, vrelease, centre, half;
 real state, overdrive, fold_state, fold_input;
 
 analog function real drift;
@@ -147,12 +150,13 @@ analog begin
 
     // replica current into the selected tap of the sense string; SENSE, which sets the replica's
     // drain voltage, is found by a few fixed-point steps
-    replica = drift(replica_ratio, replica_ratio_tc, replica_ratio_vc, celsius, supply);
-    sense_current = load / replica;
-    for (step = 0; step < 4; step = step + 1) begin
+    replica_scale = drift(replica_units, replica_units_tc, replica_units_vc, celsius, supply);
+    lambda = drift(replica_lambda, replica_lambda_tc, replica_lambda_vc, celsius, supply)
+           * pow(load / 5e-3, -replica_exponent);
+    sense_current = load / replica_scale;
+    for (step = 0; step < 6; step = step + 1) begin
         sense_voltage = sense_current * sense_7 * (1 + sense_tc * (celsius - 25));
-        sense_current = load / (replica * (1 + replica_load_slope * (load - 5e-3))
-                                * (1 + replica_sense_slope * (sense_voltage - 0.6)));
+        sense_current = load / replica_scale * (1 + lambda * (vout_target - sense_voltage));
     end
     case (detector_code)
         0: tap = sense_0;   1: tap = sense_1;   2: tap = sense_2;   3: tap = sense_3;

@@ -62,9 +62,9 @@ def test_interpolate_takes_either_sweep_direction():
 
 
 def test_card_refuses_a_misspelt_parameter():
-    assert "replica_ratio=77" in card({"replica_ratio": 77.0})
+    assert "replica_units=101" in card({"replica_units": 101.0})
     with pytest.raises(MeasurementError):
-        card({"replica_raito": 77.0})
+        card({"replica_unit": 101.0})
 
 
 def write_samples(folder, corner, rows):
@@ -75,15 +75,15 @@ def write_samples(folder, corner, rows):
 
 
 def test_block_samples_in_sample_order(tmp_path):
-    rows = [{"replica_ratio": 70.0 + index, "ratio_16": 0.66} for index in range(12)]
+    rows = [{"replica_units": 70.0 + index, "ratio_16": 0.66} for index in range(12)]
     write_samples(tmp_path, "tt", rows)
     names, samples = model_yield.block_samples(tmp_path, "tt")
-    assert names == ["ratio_16", "replica_ratio"]
+    assert names == ["ratio_16", "replica_units"]
     assert list(samples[:, 1]) == [70.0 + index for index in range(12)]
 
 
 def test_block_samples_fail_on_a_missing_or_garbled_sample(tmp_path):
-    write_samples(tmp_path, "tt", [{"replica_ratio": 77.0}] * 3)
+    write_samples(tmp_path, "tt", [{"replica_units": 101.0}] * 3)
     (tmp_path / "tt_sample_2" / "parameters.json").unlink()
     with pytest.raises(MeasurementError):
         model_yield.block_samples(tmp_path, "tt")
@@ -98,7 +98,7 @@ def test_draw_keeps_each_block_spread_and_separates_blocks():
     generator = np.random.default_rng(1)
     count = 40
     common = generator.standard_normal(count)
-    names = ["ratio_15", "ratio_16", "replica_ratio"]
+    names = ["ratio_15", "ratio_16", "replica_units"]
     samples = np.column_stack([0.66 + 1e-3 * common, 0.65 + 1e-3 * common, 77 + 2 * generator.standard_normal(count)])
     drawn = model_yield.draw(names, samples, 20000, 7)
     assert drawn[:, 0].std() == pytest.approx(samples[:, 0].std(ddof=1), rel=0.05)
@@ -155,3 +155,16 @@ def test_corners_come_from_the_limits(tmp_path):
         model_yield.corners(path)
     path.write_text('[[corner]]\nname = "tt"\ntemp = 25\nparams = {vdd18 = 1.8}\n')
     assert model_yield.corners(path)["tt"].vdd18 == 1.8
+
+
+def test_replica_fit_recovers_units_lambda_and_exponent():
+    from trim.characterise import REPLICA_LOADS, REPLICA_SENSE, REPLICA_VOUT, fit_replica
+    units, strength, exponent = 101.0, 0.29, 0.31
+    ratios = {sense: [units / (1 + strength * (load / 5e-3) ** -exponent * (REPLICA_VOUT - sense))
+                      for load in REPLICA_LOADS] for sense in REPLICA_SENSE}
+    assert fit_replica(ratios) == pytest.approx((units, strength, exponent), rel=1e-6)
+    flipped = {REPLICA_SENSE[0]: ratios[REPLICA_SENSE[1]], REPLICA_SENSE[1]: ratios[REPLICA_SENSE[0]]}
+    with pytest.raises(MeasurementError):
+        fit_replica(flipped)
+    with pytest.raises(MeasurementError):
+        fit_replica({sense: values[:2] for sense, values in ratios.items()})

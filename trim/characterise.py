@@ -11,7 +11,9 @@ PASS_LOADS = (0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3, 20e-3)
 # trim load, where the offset is read, and full load for the gain
 DRIVE_LOADS = (1e-3, 20e-3)
 REPLICA_LOADS = (3e-3, 5e-3, 8e-3)
-REPLICA_SENSE = (0.6, 1.2)
+# SENSE at the trip of code 7 and of code 0
+REPLICA_SENSE = (0.6, 1.4)
+REPLICA_VOUT = 1.8
 # nominal sense tap of each detector code, to set the current that puts the tap near its trip
 SENSE_NOMINAL = tuple(0.70 * 1.090 ** code * 12e3 for code in range(2 ** DETECTOR_BITS))
 SENSE_TAP_VOLTS = 0.62
@@ -126,7 +128,7 @@ def pass_array(session, workdir, conditions):
         for sense in REPLICA_SENSE:
             bench.command(f"alter VSENSE dc = {sense}")
             # the dc command matches source names in lower case only
-            bench.command("dc vgate 0.5 2.4 0.001")
+            bench.command("dc vgate 0.2 2.4 0.001")
             vsg = bench.session.vector("v(vin)") - bench.session.vector("v(gate)")
             load = bench.session.vector("i(VOUT)")
             replica = bench.session.vector("i(VSENSE)")
@@ -260,6 +262,24 @@ def fit_pass(loads, vsg, celsius):
     return threshold, slope, ispec
 
 
+def fit_replica(ratios):
+    """Units, lambda at 5 mA and its load exponent of 1 / ratio = (1 + lambda (I / 5 mA)^-a (VOUT - SENSE)) / units.
+
+    ratios maps each SENSE voltage to the ratio at each of the replica loads."""
+    near, far = (np.asarray(ratios[sense], dtype=float) for sense in REPLICA_SENSE)
+    if near.shape != far.shape or near.size != len(REPLICA_LOADS) or np.any(near <= 0) or np.any(far <= 0):
+        raise MeasurementError("the replica fit needs a positive ratio at every load and both SENSE voltages")
+    slope = (1 / far - 1 / near) / (REPLICA_SENSE[1] - REPLICA_SENSE[0])
+    at_vout = 1 / near + slope * (REPLICA_VOUT - REPLICA_SENSE[0])
+    if np.any(at_vout <= 0) or np.any(slope >= 0):
+        raise MeasurementError("the replica's share does not rise with its drain voltage")
+    units = 1 / float(np.mean(at_vout))
+    strength = -slope * units
+    reference = REPLICA_LOADS.index(5e-3)
+    exponent = -float(np.log(strength[-1] / strength[0]) / np.log(REPLICA_LOADS[-1] / REPLICA_LOADS[0]))
+    return units, float(strength[reference]), exponent
+
+
 def parameters(divided, passed, driven, detected, trim, low, high):
     """Model parameters from the block measurements at the trim condition and the corner's two supplies."""
     conditions = (trim, low, high)
@@ -278,14 +298,11 @@ def parameters(divided, passed, driven, detected, trim, low, high):
                   for condition in conditions}
     result["pass_vt"], result["pass_vt_tc"], result["pass_vt_vc"] = drift(thresholds, trim, low, high)
 
-    reference = REPLICA_LOADS.index(5e-3)
-    replica = {condition: passed[condition]["ratio"][REPLICA_SENSE[0]][reference] for condition in conditions}
-    result["replica_ratio"], result["replica_ratio_tc"], result["replica_ratio_vc"] = drift(replica, trim, low, high)
-    near = passed[trim]["ratio"][REPLICA_SENSE[0]]
-    far = passed[trim]["ratio"][REPLICA_SENSE[1]]
-    result["replica_load_slope"] = (near[-1] - near[0]) / (REPLICA_LOADS[-1] - REPLICA_LOADS[0]) / near[reference]
-    result["replica_sense_slope"] = (far[reference] - near[reference]) / (REPLICA_SENSE[1] - REPLICA_SENSE[0]) \
-        / near[reference]
+    replica = {condition: fit_replica(passed[condition]["ratio"]) for condition in conditions}
+    for index, name in enumerate(("units", "lambda")):
+        result[f"replica_{name}"], result[f"replica_{name}_tc"], result[f"replica_{name}_vc"] = drift(
+            {condition: replica[condition][index] for condition in conditions}, trim, low, high)
+    result["replica_exponent"] = replica[trim][2]
 
     headroom = float(interpolate(PASS_LOADS, passed[trim]["vsg"], [DRIVE_LOADS[0]])[0])
     result["drive_headroom"] = headroom

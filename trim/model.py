@@ -18,7 +18,8 @@ NAMES = (
     + ["drive_offset", "drive_offset_tc", "drive_offset_vc", "drive_headroom",
        "drive_gain", "drive_gain_tc", "drive_gain_vc"]
     + ["pass_vt", "pass_vt_tc", "pass_vt_vc", "pass_slope", "pass_ispec"]
-    + ["replica_ratio", "replica_ratio_tc", "replica_ratio_vc", "replica_load_slope", "replica_sense_slope"]
+    + ["replica_units", "replica_units_tc", "replica_units_vc", "replica_lambda", "replica_lambda_tc",
+       "replica_lambda_vc", "replica_exponent"]
     + [f"sense_{code}" for code in range(2 ** DETECTOR_BITS)] + ["sense_tc"]
     + ["assert_share", "assert_share_tc", "assert_share_vc",
        "release_share", "release_share_tc", "release_share_vc"]
@@ -55,13 +56,17 @@ class ModelCore(Core):
         super().reload(logic, name)
 
     def set_parameters(self, parameters):
+        """New values for the next sample; the last sample's results are dropped first.
+
+        ngspice keeps every analysis's vectors, and over thousands of samples that memory
+        slows each later analysis."""
         card(parameters)
+        self.command("destroy all")
         self.parameters.update(parameters)
-        names = [name for name in NAMES if name in parameters]
-        # altermod takes a few values a line
-        for start in range(0, len(names), 8):
-            values = " ".join(f"{name}={parameters[name]:.9g}" for name in names[start:start + 8])
-            self.command(f"altermod {MODEL_NAME} {values}")
+        # altermod was seen to apply only the first of several values on one line
+        for name in NAMES:
+            if name in parameters:
+                self.command(f"altermod {MODEL_NAME} {name}={parameters[name]:.9g}")
 
     def send_wave(self, points):
         """An even staircase as a few vector expressions, any other wave point by point.
