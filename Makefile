@@ -12,6 +12,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 venv: $(PYTHON_VENV)/.installed
 

@@ -54,6 +54,11 @@ def main():
     vout = session.vector("v(vout)")
     figure("vout_ramp_end_v", float(np.interp(ramp_end, time, vout)))
     figure("vout_end_v", float(vout[-1]))
+    source = np.interp(time, [0.0, ramp_start, ramp_end], [0.0, 0.0, here.vin])
+    np.savetxt(here.workdir / "powerup_wave.csv",
+               np.column_stack([time * 1e6, source, vout, -1e3 * session.vector("i(vsupply)"), session.vector("v(det)"),
+                                enable]),
+               delimiter=",", header="time_us,vin_source_v,vout_v,input_ma,det_v,pwm_en_v", comments="", fmt="%.9g")
     reached = crossings(time, vout, 0.97 * VOUT_TARGET, "rise")
     if reached.size:
         figure("vout_97pct_us", (reached[0] - ramp_start) * 1e6)

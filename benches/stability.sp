@@ -60,6 +60,7 @@ repeat 2
 
   * the row's load first, then the crossover at 5 mA
   if $run = 1
+    wrdata loop_curve.dat mag phase
     echo "pm_deg = $&worst"
     let ugf = first / 1000
     echo "ugf_khz = $&ugf"

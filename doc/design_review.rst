@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each finding below was shown with a failing case worked by hand. The table keeps the case, its severity, the fix and the run that covers it. A second review of the plan added cases C1 and C2, and the review of the first landing added cases L1 to L5.
+The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each finding below was shown with a failing case worked by hand. The table keeps the case, its severity, the fix and the run that covers it. A second review of the plan added cases C1 and C2, and the review of the first landing added cases L1 to L8.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - The model's listed parameters give Vout from the tap ratios alone, so it shows no OTA offset and no load line, and its Vout yield is near 100 % whatever the OTA does. The planted divider slip moves no model figure.
      - Serious
      - The model takes the OTA's offset and gain and the pass device's Vsg against load from block benches, with their mismatch spreads, and its bench also prints Vout over code and load against the transistors.
-     - Not built yet. The model is on the pending list with these parameters in its description.
+     - model bench (model_threshold, and the project's row model_vout over five codes and three loads), whose parameters come from the block testbenches in ``trim/characterise.py``. The planted fault divider_bottom_transposed moves the divider's tap ratios by about 10 % and is caught by function.
    * - L1
      - At 1.8 MHz the gate moved 2.0 to 2.4 times the input ripple, in phase, against a tracking budget of 0.4. PSRR was 47.0 dB at worst, and SENSE swung 1.6 Vpp at 3 mA, so the replica was cut off over part of each cycle.
      - Serious
@@ -112,3 +112,18 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - Serious
      - Not changed: a soft start is later work with its own review. The behaviour is stated in the README's port notes beside C1.
      - powerup bench: 20 clocks at VIN = 0 (vdd18_first), then a 100 us ramp that prints input_peak_ma and ramp_rises
+   * - L6
+     - The model bench runs without mismatch, so a model built from it alone has no spread and would report a yield of 100 % whatever the circuit does.
+     - Serious
+     - ``make model-yield``, outside CI, runs the block testbenches with ``signoff sim --samples 40`` at each corner, draws 10,000 parameter sets a corner from their spreads, and compares the model's spread of the trimmed figures with the trim testbench's 20 transistor samples a corner. The block testbenches run at 25 C and 5.0 V and at the corner's temperature at both supply ends.
+     - ``make model-yield`` and its table in the behavioural model document
+   * - L7
+     - A stateless model comparator flips at one load in both directions, so the trim's staircase reads no hysteresis from it.
+     - Moderate
+     - The model's comparator is a latch, an internal node with ``ddt`` and positive feedback, scaled so that it folds over exactly at the assert and release voltages of the detector testbench.
+     - model bench (release_error_ma beside threshold_error_ma), and the hysteresis column of the model yield
+   * - L8
+     - A reversed divider string or an inverted select bit is trimmed away, so such a planted fault is caught by nothing.
+     - Moderate
+     - Five divider slips were worked through the regulation bench at all three corners. A transposed bottom length (1930.0 for 1390.0) puts Vout beyond the trim's reach (code 31 at every corner), and the function row misses by 4.3 to 5.2 %. A tap wired twice was trimmed away and was not used.
+     - fault divider_bottom_transposed (function), and fault ota_gain_resistor_tenfold (phase_margin, 6.1 to 14.0 degrees) in another block

@@ -122,3 +122,28 @@ CI CPU time above its aim
 -------------------------
 
 The CI run of 2026-12-23 took 22 minutes on 8 cores, inside the 30 minute aim, but its CPU time was about 160 minutes by the timestamps of the run folders, against an aim near 74. The 60 trim samples took about 140 of them, a mean of 140 s each with eight running at once. A trim sample ran 35 transients where the procedure needs 22 at least (two coarse staircases, sixteen fine ones and four for the trips at 3.6 and 5.5 V), so the rest are second reads with the longer hold and wide searches after a missed window. They have not yet been told apart. The extracted pass array is not the cause: a trim at tt took 89 s with the merged extraction and 92 s on the schematic. A cheaper trip search in the trim is the lever left, and it is not built yet.
+
+Model threshold 0.62 mA off at code 0
+-------------------------------------
+
+The first model bench at tt gave a threshold error of 0.62 mA at code 0 and 0.02 to 0.08 mA at codes 3 to 7. The model took the replica ratio as linear in the SENSE voltage, from 0.6 and 1.2 V, and evaluated it at a SENSE voltage found with the ratio at 0.6 V, which overstated SENSE at the high-current codes. A pass-array sweep at ff_hot then showed that the ratio rises from 75 to 93 between 0.6 and 1.5 V on SENSE at 5 mA, and that its slope falls with load, while one over the ratio is close to linear in the replica's drain voltage against the pass device's. The replica is now modelled as 1 / ratio = (1 + lambda (I / 5 mA)^-a (VOUT - SENSE)) / units, with SENSE found by fixed-point steps. The same bench then gave 0.02 mA at tt and 0.04 mA at ff_hot.
+
+Model parameters not applied between samples
+--------------------------------------------
+
+A first yield run of 100 samples at tt gave the same trips for every sample although the replica's units spread by 3 %. ngspice's altermod applied only the first value of a line that held several. Each parameter now gets its own altermod, and a check that changed the replica alone moved the code 4 trip from 3.84 to 4.66 mA as expected.
+
+Model runs slowing over many samples
+------------------------------------
+
+The same yield run first took 10 minutes for 100 samples on two workers, each at 670 MB. ngspice keeps the vectors of every analysis, and the model's trim makes about 25 a sample. The model now destroys the old plots before each sample, and a trim on the model takes about 0.3 s throughout, of which sending the staircase point by point had been half, so an even staircase is sent as a few vector expressions (checked to give the same trips as the point-by-point wave).
+
+Block characterisation at the corners
+-------------------------------------
+
+Three faults stopped the block testbenches of the model. ngspice's dc command found the gate source only when named in lower case. At ff_hot the pass sweep from 0.5 V already carried 0.10 mA, above the lightest load read, so the sweep now starts at 0.2 V. At ss_cold the sweep below the threshold reads leakage that does not rise with Vsg, so the sweep is read from a tenth of the lightest load upwards. In 4 of 40 mismatch samples at ff_hot Newton's method on FB did not hold the gate 0.70 V below VIN within 12 steps near the top of the buffer's range, so the drive point is now bracketed and found by false position.
+
+Counter floorplan too small for the power grid
+----------------------------------------------
+
+The first run of the counter through the stock flow with a 30 um core stopped in the floorplan's power grid (PDN-0185): after row snapping the core was 27.2 um tall and the stock met5 straps at a 27.2 um pitch did not fit. The die is now 50 um with a 40 um core. With CORNERS = slow fast, 6_finish.rpt gives only the setup worst slack, so the flow script times the final database at each corner in its own OpenROAD session. An empty 5_route_drc.rpt means a clean route, so the bench checks it against the router log's last count.

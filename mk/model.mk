@@ -4,6 +4,8 @@ MODEL_SAMPLES ?= 40
 MODEL_POPULATION ?= 10000
 MODEL_JOBS ?= 4
 MODEL_CORNERS ?= tt,ss_cold,ff_hot
+# the trim testbench's samples of the last whole sign-off run
+TRIM_VALUES ?= build/signoff/umbrid/spec/values.csv
 
 .PHONY: model model-blocks model-yield
 
@@ -21,5 +23,5 @@ model-blocks: venv model layout-extract
 # the trim on the model over the population, against the last whole sign-off run's trim samples
 model-yield: model-blocks
 	$(PYTHON) tools/model_yield.py --samples build/model_yield/blocks/spec/model_blocks \
-		--trim-values build/signoff/umbrid/spec/values.csv --population $(MODEL_POPULATION) \
+		--trim-values $(TRIM_VALUES) --population $(MODEL_POPULATION) \
 		--jobs $(MODEL_JOBS) --out build/model_yield --table doc/model_yield_table.rst

@@ -168,3 +168,19 @@ def test_replica_fit_recovers_units_lambda_and_exponent():
         fit_replica(flipped)
     with pytest.raises(MeasurementError):
         fit_replica({sense: values[:2] for sense, values in ratios.items()})
+
+
+def test_solve_rising_finds_a_steep_root_and_refuses_no_bracket():
+    from trim.characterise import solve_rising
+    root = solve_rising(lambda x: np.tanh(400 * (x - 1.2013)) * 3, 1.1, 1.3, tolerance=1e-9)
+    assert root == pytest.approx(1.2013, abs=1e-8)
+    with pytest.raises(MeasurementError):
+        solve_rising(lambda x: x + 5, 1.1, 1.3)
+
+
+def test_interpolate_ignores_leakage_far_below_the_wanted_loads():
+    load = np.array([1e-12, 3e-13, 2e-12, 1e-4, 1e-3, 1e-2])
+    values = np.array([0.1, 0.2, 0.3, 1.0, 2.0, 3.0])
+    assert interpolate(load, values, [1e-4, 1e-2]) == pytest.approx([1.0, 3.0])
+    with pytest.raises(MeasurementError):
+        interpolate(np.array([1e-4, 2e-3, 1e-3, 1e-2]), values[:4], [1e-4])

@@ -10,6 +10,8 @@ from .measure import MeasurementError, crossings
 PASS_LOADS = (0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3, 20e-3)
 # trim load, where the offset is read, and full load for the gain
 DRIVE_LOADS = (1e-3, 20e-3)
+# FB either side of VREF that brackets every gate level
+DRIVE_SPAN = 0.1
 REPLICA_LOADS = (3e-3, 5e-3, 8e-3)
 # SENSE at the trip of code 7 and of code 0
 REPLICA_SENSE = (0.6, 1.4)
@@ -143,43 +145,72 @@ def pass_array(session, workdir, conditions):
 
 
 def interpolate(load, values, wanted):
-    """Values at the wanted loads from a sweep whose load rises with its index."""
-    order = np.argsort(load)
-    load, values = np.asarray(load)[order], np.asarray(values)[order]
-    if np.any(np.diff(load) <= 0):
-        raise MeasurementError("load does not rise through the sweep")
+    """Values at the wanted loads from a sweep whose load rises, or falls, with its index."""
+    load, values = np.asarray(load, dtype=float), np.asarray(values, dtype=float)
+    if load.size != values.size or load.size < 2:
+        raise MeasurementError("a sweep needs two or more points with a value each")
+    if load[-1] < load[0]:
+        load, values = load[::-1], values[::-1]
     wanted = np.asarray(wanted, dtype=float)
+    # below a tenth of the lightest wanted load the cold sweep reads leakage, which need not rise
+    start = int(np.argmax(load >= 0.1 * wanted.min()))
+    load, values = load[start:], values[start:]
+    if load.size < 2 or np.any(np.diff(load) <= 0):
+        raise MeasurementError("load does not rise through the sweep")
     if wanted.min() < load[0] or wanted.max() > load[-1]:
         raise MeasurementError(f"sweep covers {load[0]:g} to {load[-1]:g} A, not {wanted.min():g} to {wanted.max():g}")
     return np.interp(wanted, load, values)
 
 
 def drive(session, workdir, conditions, headrooms):
-    """FB less VREF that holds the gate at each headroom below VIN, by Newton steps on FB."""
+    """FB less VREF that holds the gate at each headroom below VIN, and the gain from FB to the gate.
+
+    The gate rises with FB, so each point is bracketed and found by the Illinois form of
+    false position; Newton's method was seen to wander near the top of the buffer's range."""
     bench = Bench(session, workdir, "drive", DRIVE)
     result = {}
     for condition in conditions:
         bench.at(condition)
-        offsets = []
+
+        def gate_error(fb, target):
+            bench.command(f"alter VFB dc = {fb:.12g}")
+            gate, vref = bench.op("v(gate)", "v(vref)")
+            return gate - target, vref
+
+        offsets, found = [], []
         for headroom in headrooms[condition]:
-            fb = VREF
-            for _ in range(12):
-                bench.command(f"alter VFB dc = {fb:.9g}")
-                gate, vref = bench.op("v(gate)", "v(vref)")
-                bench.command(f"alter VFB dc = {fb + 20e-6:.9g}")
-                (gate_up,) = bench.op("v(gate)")
-                slope = (gate_up - gate) / 20e-6
-                if slope <= 0:
-                    raise MeasurementError("gate does not rise with FB")
-                error = (condition.supply - headroom) - gate
-                if abs(error) < 20e-6:
-                    break
-                fb += float(np.clip(error / slope, -0.02, 0.02))
-            else:
-                raise MeasurementError(f"gate did not settle at {headroom:.3f} V below VIN")
+            target = condition.supply - headroom
+            fb = solve_rising(lambda value: gate_error(value, target)[0], VREF - DRIVE_SPAN, VREF + DRIVE_SPAN)
+            vref = gate_error(fb, target)[1]
             offsets.append(fb - vref)
-        result[condition] = {"offset": np.array(offsets), "gain_to_gate": slope}
+            found.append(fb)
+        gain = (headrooms[condition][0] - headrooms[condition][-1]) / (found[-1] - found[0])
+        result[condition] = {"offset": np.array(offsets), "gain_to_gate": gain}
     return result
+
+
+def solve_rising(function, low, high, tolerance=20e-6, width=1e-8, steps=80):
+    """Root of a rising function between low and high by false position with the Illinois step."""
+    at_low, at_high = function(low), function(high)
+    if not at_low < 0 < at_high:
+        raise MeasurementError(f"no root between {low:g} and {high:g} ({at_low:g}, {at_high:g})")
+    side = 0
+    for _ in range(steps):
+        middle = (low * at_high - high * at_low) / (at_high - at_low)
+        value = function(middle)
+        if abs(value) < tolerance or high - low < width:
+            return middle
+        if value < 0:
+            low, at_low = middle, value
+            if side == -1:
+                at_high /= 2
+            side = -1
+        else:
+            high, at_high = middle, value
+            if side == 1:
+                at_low /= 2
+            side = 1
+    raise MeasurementError(f"no root to within {tolerance:g} after {steps} steps")
 
 
 def detector(session, workdir, conditions, vdd18):

@@ -84,6 +84,7 @@ class Core:
 
     def __init__(self, workdir, vin, vdd18, load=1e-3, supply_wave="", load_wave=None, logic=DETECTOR_LOAD,
                  log_name="core", session=None):
+        self.device()
         self.workdir = Path(workdir)
         self.vin = vin
         self.vdd18 = vdd18

@@ -47,7 +47,7 @@ class Session:
         self.library = ctypes.CDLL(name)
         self.lines = []
         self.errors = []
-        self.log = open(log_path, "w") if log_path else None
+        self.log = open(log_path, "w", buffering=1) if log_path else None
         self.exited = False
         self._callbacks = (_PRINT(self._print), _STATUS(lambda *_: 0), _EXIT(self._exit),
                            _DATA(lambda *_: 0), _INIT(lambda *_: 0), _THREAD(lambda *_: 0))
