@@ -1,0 +1,128 @@
+umbrid
+======
+
+umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130. It is the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The output voltage and the load threshold are each set by a static trim code.
+
+A folded-cascode error amplifier compares a tap of a 5-bit trimmed res_high_po divider with the 1.2 V reference and drives the gate of the pass array through a PMOS source follower. The load is sensed at the pass gate. A replica of four pass units shares gate and source with the 400 pass units and carries about 1/100 of the load current into a 3-bit trimmed res_high_po string. A hysteretic comparator holds the filtered string voltage against 0.6 V taken from the reference, and its output, shifted to the VDD18 rail, is DET. A 3-bit debounce counter on sky130_fd_sc_hd turns DET into PWM_EN. Every analog device is a g5v0d10v5 transistor or a kit passive.
+
+Block diagram
+-------------
+
+::
+
+    VIN ───┬──────────────┬───────────────┬────────────────────────┐
+           │              │               │                   ┌────┴─────┐
+      ┌────┴───┐ ibota ┌──┴──┐ ota_out ┌──┴─────┐   gate      │ pass     │── VOUT ──┬── 4.7 uF, 20 mOhm, 1 nH
+      │  bias  ├──────►│ OTA ├────────►│ buffer ├────────────►│ replica  │          │
+      └─┬────┬─┘       └┬───┬┘         └────▲───┘             └────┬─────┘     ┌────┴────┐
+        │    │     VREF─┘   └◄─ fb ─────────┼──────────────────────┼───────────┤ divider │◄─ TRIM_V[4:0]
+        │    └──── ibbuf ───────────────────┘                      │ sense     └─────────┘
+        │ ibdet                                                    ▼
+        └──────────────────────────────────────────────────► detector ◄── VREF, TRIM_D[2:0], VDD18
+                                                                 │ DET
+                                                 CLK, RST_N ──► counter ──► PWM_EN
+
+Ports
+-----
+
+The analog top ``umbrid`` in ``ip/umbrid.sp`` carries the ports from VIN to DET. CLK, RST_N and PWM_EN belong to the counter ``umbrid_counter``, whose input DET is the analog top's output.
+
+============  =========  ==============  ==========================================================================
+Name          Direction  Domain          Description
+============  =========  ==============  ==========================================================================
+VIN           supply     3.6 to 5.5 V    Input supply, source of the pass array and the wells
+VSS           ground     0 V             Common ground
+VOUT          output     1.8 V           Regulated output, for an external 4.7 uF with 20 mOhm ESR and 1 nH
+VREF          input      1.2 V           Reference, loaded by gates and a 1 MOhm tap
+TRIM_V[4:0]   input      VIN             Vout code, static levels at 0 or VIN, nominal 16, about 0.39 % of Vout a step, a higher code gives a higher Vout
+TRIM_D[2:0]   input      VIN             Detector code, static levels at 0 or VIN, nominal 4, about 9 % a step, a higher code trips at a lower load
+VDD18         supply     1.62 to 1.98 V  Rail of the level shift and the counter
+DET           output     VDD18           Comparator output after the level shift, high above the trip, also a test pin
+CLK           input      VDD18           1.8 MHz counter clock
+RST_N         input      VDD18           Counter reset, active low, asynchronous assert
+PWM_EN        output     VDD18           Request to enter PWM mode, high after seven consecutive clocks of DET high
+============  =========  ==============  ==========================================================================
+
+PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass array turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement.
+
+An unpowered or unbiased comparator reads as released, so VDD18 may come up before VIN. With VDD18 up, the clock running, RST_N released and VIN at 0, PWM_EN stays low.
+
+Operating conditions
+--------------------
+
+==========================  ==========  =======  ==========  ================================================
+Condition                   Min         Typical  Max         Note
+==========================  ==========  =======  ==========  ================================================
+VIN                         3.6 V       5.0 V    5.5 V
+VDD18                       1.62 V      1.8 V    1.98 V
+Temperature                 -40 C       25 C     125 C
+VREF                                    1.2 V                From a source of 100 Ohm in the testbenches
+Load current                0.1 mA               20 mA
+Output capacitor                        4.7 uF               20 mOhm ESR and 1 nH, loop shown from 5 to 100 mOhm
+CLK                                     1.8 MHz
+==========================  ==========  =======  ==========  ================================================
+
+The figures are taken at three corners, which tie each process to one end of the supply, temperature and passive ranges. Combinations that these corners leave out are covered in Corner crossings.
+
+=======  =======  =====  ======  ===========  ======
+Corner   Process  VIN    Temp    Res and cap  VDD18
+=======  =======  =====  ======  ===========  ======
+tt       tt       5.0 V  25 C    typical      1.8 V
+ss_cold  ss       3.6 V  -40 C   high         1.62 V
+ff_hot   ff       5.5 V  125 C   low          1.98 V
+=======  =======  =====  ======  ===========  ======
+
+Electrical characteristics
+--------------------------
+
+The table holds each row of the specification with its limit and its worst figure at each corner in the last whole sign-off run. The sampled rows (vout_trimmed, vout_untrimmed, detector_assert and detector_hysteresis) take 20 mismatch samples a corner with fixed seeds, each trimmed at its own process, 25 C and 5.0 V before it is measured at the corner. The other rows run the corner's nominal devices. Whole-circuit rows run the analog core as transistors with the counter co-simulated in Icarus through d_cosim.
+
+.. include:: datasheet_rows.rst
+
+Trim
+----
+
+Both codes are found in production at 25 C and 5.0 V, and they then hold over supply and temperature. Vout is read at 1 mA with code 16. The code whose tap ratio gives 1.8 V is computed from the drawn divider, and that code and its two neighbours are measured. The one nearest 1.8 V is kept. The detector's trips are then read at each code from load staircases in 0.02 mA steps, each level held 3 us, one staircase upward from 1 mA and one downward from 12 mA. The code whose rising trip is nearest 4.8 mA is kept. A staircase that leaves DET between its rails is read again with a 4.1 us hold, and a DET off its rails at both holds fails the trim. A code at the end of its range is reported. The procedure and the reasons for the staircases are described in Pass array, buffer, divider and top, section Trim procedure.
+
+Trimmed yield
+~~~~~~~~~~~~~
+
+The trimmed yield comes from the same procedure run on the Verilog-A model over a large mismatch population. The model takes its parameters from block testbenches at the same corner. The table below is generated by ``make model-yield``, not by ``make datasheet``.
+
+.. include:: model_yield_table.rst
+
+Typical curves
+--------------
+
+Supply rejection, loop gain, power-up and the detector trips come from the sign-off benches psrr, stability, powerup and model, read from the last whole sign-off run unless a caption names another run. Output voltage, the load step and the output noise come from the testbenches vout_curves, load_step and noise, which no row reads and which ``make datasheet`` runs through signoff sim at the three corners. The output voltage, load step and noise testbenches first trim the Vout code at 25 C and 5.0 V, as production does, and then run at the corner's supply and temperature with the detector at its nominal code 4. The powerup testbench trims both codes first, and the psrr and stability decks run the nominal codes 16 and 4. Each figure names the run that made it and the netlist it simulated.
+
+.. include:: datasheet_curves.rst
+
+Noise estimate
+--------------
+
+The output noise is an estimate from ngspice's ``.noise`` at the operating point with a 10 mA load. ngspice has no periodic noise analysis, and its devices are silent in transient runs, so the estimate leaves out the clocked counter and everything that the buck's switching adds. The reference, the load current and the testbench sources are noiseless, so the figures give the macro's own noise. The 1.2 V reference's noise reaches VOUT with a gain of 1.5 and must be added for a system budget.
+
+Before it reads the output, the noise testbench checks the kit's noise models at the corner. A lone res_high_po is read against 4kTR at the corner's temperature, and the testbench fails unless the two agree within 10 %. The poly resistors therefore make noise in these runs, and the divider's resistors give most of the output noise (see the noise table). A lone nfet_g5v0d10v5 biased as a tap switch (gate on VIN, channel near 1.2 V, no current) is read in the same way. Its channel term comes out negative. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at zero drain-source voltage. The five conducting switches of the divider's tap tree lie in the feedback path between the tap and fb, so ``.noise`` counts a negative term for each of them and reads the total low.
+
+The testbench takes each tap switch's channel term from ngspice's output per device and scales it by the lone switch's ratio, so that each switch counts as 4kT times its on-resistance, the thermal noise of a channel at zero drain-source voltage. The series resistances of the switch are in that on-resistance, so the figure is slightly high. The curves and the integral give the corrected noise. The table beside them also gives the integral as ngspice reads it and the switches' terms as read. The testbench fails when any other device gives a negative term above 0.1 % of the total noise power, so no other negative term can move the figures.
+
+Power-up and inrush current
+---------------------------
+
+The macro has no soft start and no current limit. While VIN ramps and the loop is not yet in regulation, the pass array charges the discharged 4.7 uF capacitor with a current that only the pass array and the source impedance of VIN limit. That current grows as VIN rises and stops when VOUT reaches regulation. The powerup testbench holds VIN at 0 for 20 clocks with VDD18 up, the clock running and RST_N released, and then ramps VIN through 0.1 Ohm to the corner's supply in 100 us, at a 0.1 mA resistive load. The peak input current of that ramp is given in the power-up table of the curves, and the input supply must deliver it, or VIN must ramp more slowly.
+
+The replica reports the charging current as load, so by estimate PWM_EN rises once during any ramp faster than about 1 V/ms. The controller should ignore PWM_EN until VOUT is in regulation.
+
+Layout
+------
+
+The pass array and its replica form the only drawn analog block, ``umbrid_pass``, an interleaved common-centroid array of 530 units of which 404 are active. It is drawn in Magic from the kit's device generator and simulated from the project's extraction with parallel units merged (see Pass array layout). The other analog blocks are simulated from their schematics with junction areas and estimated wire loads.
+
+.. image:: umbrid_pass.png
+   :width: 50%
+
+The counter is placed and routed by the kit's stock OpenROAD flow.
+
+.. image:: umbrid_counter.png
+   :width: 40%
