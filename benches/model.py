@@ -92,13 +92,13 @@ def main():
                 writer.writerow([condition.celsius, condition.supply, code, load * 1e3, f"{vout:.6f}",
                                  f"{model[condition]['vout'][code, load]:.6f}"])
 
+    if not np.isfinite([threshold_error, release_error, vout_difference]).all():
+        raise SystemExit("error: a comparison is not finite")
     figure("assert_code4_ma", transistors[conditions[-1]]["trips"][4][0] * 1e3)
     figure("model_assert_code4_ma", model[conditions[-1]]["trips"][4][0] * 1e3)
     figure("release_error_ma", release_error * 1e3)
     figure("vout_difference_pct", vout_difference * 100)
     figure("threshold_error_ma", threshold_error * 1e3)
-    if not np.isfinite([threshold_error, release_error, vout_difference]).all():
-        raise SystemExit("error: a comparison is not finite")
 
 
 run(main)

@@ -104,3 +104,15 @@ Step 1 ns before an edge, DET 4.5 T + 2 ns later    13
 ==================================================  ==========
 
 The random part produced 514 rises and 513 falls. The same deck with DET rising 10 ns after a rising edge gave rise_clock 7 at tt, which confirms the falling-edge sample through the bridges.
+
+Placement and routing
+---------------------
+
+The counter is taken through the kit's stock OpenROAD flow on sky130hd by ``flow/run.sh`` (``make counter-flow``), with the design files in ``flow/``. Yosys reads the SystemVerilog through its slang front end. The die is 50 um square with a 40 um core, because a 30 um core left the stock met5 straps no room (PDN-0185). The flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together with a hold margin of 0.1 ns, and the SDC is read again after clock tree synthesis so that the port delays count from the built tree. The kit has no fast view above 1.95 V, the nearest to the 1.98 V top of VDD18.
+
+``flow/constraint.sdc`` holds the 1.8 MHz clock with a 5 % early and late derate on cells and nets. RST_N must be released between an eighth and three eighths of a period after a rising edge. DET is asynchronous and reaches only the synchroniser, so it is bounded by a 5 ns maximum delay instead of timed to an edge. PWM_EN is given half a period.
+
+The flow's finish report gives only the setup slack over both corners, so the script times the final database at each corner in its own OpenROAD session with that corner's Liberty and the extracted parasitics, and writes ``6_corner_slack.rpt``. The command bench ``counter_flow`` runs the script in its own folder and prints the worse setup and hold slack of the two corners and the routing violations of ``5_route_drc.rpt``, checked against the router's last count, for the rows counter_setup, counter_hold and counter_route. A missing or unreadable line fails the bench.
+
+.. image:: ../umbrid_counter.png
+   :width: 40%

@@ -70,16 +70,21 @@ PWM_EN also rises once at power-up. With VDD18 up, the clock running and RST_N r
 
 ## Use
 
-The project needs the machine's ngspice 45 (with its shared library), Icarus Verilog 13, Magic, Netgen and KLayout, the SKY130 kit under PDK_ROOT, Python 3 and the `signoff` command. `signoff` is a required tool: it judges every locked row, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+The project needs the machine's ngspice 45 (with its shared library), Icarus Verilog 13, Magic, Netgen, KLayout, OpenVAF, the stock OpenROAD flow under FLOW_HOME with its OpenROAD and Yosys, the SKY130 kit under PDK_ROOT, Python 3 and the `signoff` command. `signoff` is a required tool: it judges every locked row, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
     make              # trim at tt, then the whole-circuit run, and a table of the typical results
     make test         # pytest, then signoff run on each configuration in signoff/
+    make model        # build/model/umbrid.osdi from model/umbrid.va with OpenVAF
+    make model-yield  # block testbenches under mismatch, then the trim on the model over 10,000 samples a corner
+    make counter-flow # the counter through the stock OpenROAD flow into build/flow
+    make counter-png  # doc/umbrid_counter.png from the routed counter
     make layout       # the pass array's GDS from layout/umbrid_pass.tcl
     make layout-extract   # its extraction with parallel units merged, which the sign-off simulates
     make layout-png   # doc/umbrid_pass.png, with KLayout's Python module ($PYTHON_EXE)
+    make datasheet    # curve testbenches at three corners, then the datasheet's plots and tables from the last sign-off run
     make crossings    # every block's shortest bench at the crossings, outside CI, into doc/crossings_figures.rst
 
-`make` runs the trim and the system bench at one corner. On 2026-12-23 the system bench at tt took 141 s alone, where it took 10.5 minutes before its trim ran without the clock. `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure imports numpy and its tests use pytest. scipy, named for the trim in the specification, is not imported, so it is not installed.
+`make` runs the trim and the system bench at one corner. On 2026-12-23 the system bench at tt took 141 s alone, where it took 10.5 minutes before its trim ran without the clock. `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure and the model's characterisation import numpy, the tests use pytest, and `make datasheet` draws with matplotlib. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
 What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. The CI run of 2026-12-23 took 22 minutes on 8 cores. Its CPU time was not measured directly. From the timestamps of the run folders, the 60 trim samples took about 140 CPU minutes (a mean of 140 s each with eight running at once, 35 transients a sample where 22 are the least), the three system runs about 8 and the three powerup runs about 9, and everything else a few minutes. The pass array simulates as three device lines of its own extraction where Magic's flat extraction gives 530, and the whole core holds 121 transistor lines.
 
@@ -88,12 +93,15 @@ What is not met or not built yet stands in `signoff/pending`, one row each, and 
 | Path | Contents |
 |---|---|
 | ip/ | One SPICE subcircuit a block, and the analog top umbrid.sp with its wire loads |
+| model/ | The Verilog-A model of the macro |
 | layout/ | The pass array's Magic Tcl script, its extraction script and the merge of parallel units |
 | rtl/ | The counter in SystemVerilog |
-| benches/ | ngspice decks and Python command benches, one a locked figure group, and the counter testbench |
-| trim/ | The production trim procedure and its measurements |
-| tests/ | pytest tests of the measurements, the trim's inputs and the crossing collector, and the planted faults in tests/faults/ |
+| flow/ | The counter's design files for the stock OpenROAD flow, the script that runs it and the PNG script |
+| benches/ | ngspice decks and Python command benches, the model bench, the datasheet's curve benches and the counter testbench |
+| trim/ | The production trim procedure, its measurements, the model's interface and the block characterisation |
+| tools/ | The model yield, the datasheet generator and the results table |
+| tests/ | pytest tests of the measurements, the trim's inputs, the model's fits, the flow reports, the datasheet's readers and the crossing collector, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations (the whole macro, and the drawn pass array), the copies of the locked limits and the pending list |
 | crossings/ | The crossing configuration, kept outside signoff/ so that CI does not run it, and its collector |
-| mk/ | Make fragments for the counter, the layout and the crossings |
-| doc/ | Block notes, the design review table and the failure log |
+| mk/ | Make fragments for the counter, its flow, the model, the layout, the datasheet and the crossings |
+| doc/ | The datasheet, the behavioural model, block notes, the design review table and the failure log |
