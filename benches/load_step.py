@@ -8,7 +8,7 @@ import numpy as np
 from trim.bench import corner, figure, run
 from trim.core import DETECTOR_LOAD, Core
 from trim.measure import MeasurementError, crossings
-from trim.procedure import TRIM_SUPPLY, TRIM_TEMPERATURE, Trim, trim_vout
+from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 LIGHT = 0.1e-3
 HEAVY = 20e-3
@@ -38,9 +38,7 @@ def main():
     points = [(0, LIGHT), (STEP_UP, LIGHT), (STEP_UP + EDGE, HEAVY), (STEP_DOWN, HEAVY), (STEP_DOWN + EDGE, LIGHT)]
     core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, load=LIGHT, log_name="load_step_trim",
                 load_wave="pwl(" + " ".join(f"{time:.9g} {amps:.6g}" for time, amps in points) + ")")
-    result = Trim()
-    core.set_temperature(TRIM_TEMPERATURE)
-    trim_vout(core, result)
+    result = trim_vout_only(core)
     figure("vout_code", result.vout_code)
 
     # the detector stays at its nominal code, so DET shows the untrimmed trip

@@ -10,7 +10,7 @@ import numpy as np
 from trim.bench import corner, figure, run
 from trim.core import DETECTOR_LOAD, Core
 from trim.measure import MeasurementError
-from trim.procedure import TRIM_SUPPLY, TRIM_TEMPERATURE, Trim, trim_vout
+from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 LOAD = 10e-3
 BOLTZMANN = 1.380649e-23
@@ -75,9 +75,7 @@ def main():
     here = corner()
     kelvin = here.temperature + 273.15
     core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, logic=DETECTOR_LOAD + CHECKS, log_name="noise")
-    result = Trim()
-    core.set_temperature(TRIM_TEMPERATURE)
-    trim_vout(core, result)
+    result = trim_vout_only(core)
     figure("vout_code", result.vout_code)
 
     core.set_temperature(here.temperature)

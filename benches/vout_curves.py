@@ -8,7 +8,7 @@ import numpy as np
 from trim.bench import corner, figure, run
 from trim.core import VOUT_TARGET, Core
 from trim.measure import error_pct
-from trim.procedure import TRIM_SUPPLY, TRIM_TEMPERATURE, Trim, trim_vout
+from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 LOADS = np.geomspace(0.1e-3, 20e-3, 13)
 SUPPLIES = np.linspace(3.6, 5.5, 11)
@@ -18,9 +18,7 @@ SUPPLY_LOADS = (1e-3, 20e-3)
 def main():
     here = corner()
     core = Core(here.workdir, TRIM_SUPPLY, here.vdd18)
-    result = Trim()
-    core.set_temperature(TRIM_TEMPERATURE)
-    trim_vout(core, result)
+    result = trim_vout_only(core)
     figure("vout_code", result.vout_code)
 
     # load sweep at the corner's supply, each point solved afresh

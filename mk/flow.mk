@@ -13,5 +13,5 @@ counter-png: doc/umbrid_counter.png
 $(FLOW_GDS): $(FLOW_SOURCES)
 	bash flow/run.sh $(FLOW_BUILD)
 
-doc/umbrid_counter.png: $(FLOW_GDS) flow/counter_png.py
-	$(KLAYOUT_PYTHON) flow/counter_png.py $< $@
+doc/umbrid_counter.png: $(FLOW_GDS) tools/gds_png.py
+	$(KLAYOUT_PYTHON) tools/gds_png.py $< $@

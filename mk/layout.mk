@@ -27,5 +27,5 @@ $(LAYOUT_BUILD)/umbrid_pass.spice: $(LAYOUT_BUILD)/umbrid_pass.gds layout/umbrid
 	python3 layout/merge_units.py $(LAYOUT_BUILD)/umbrid_pass_flat.spice $@ \
 		--cell umbrid_pass --ports "VIN GATE VOUT SENSE" --source $<
 
-doc/umbrid_pass.png: $(LAYOUT_BUILD)/umbrid_pass.gds layout/umbrid_pass_png.py
-	$(KLAYOUT_PYTHON) layout/umbrid_pass_png.py $< $@
+doc/umbrid_pass.png: $(LAYOUT_BUILD)/umbrid_pass.gds tools/gds_png.py
+	$(KLAYOUT_PYTHON) tools/gds_png.py $< $@

@@ -117,6 +117,15 @@ def trim_threshold(core, result):
     core.set_codes(detector_code=result.detector_code)
 
 
+def trim_vout_only(core):
+    """The Vout code alone at 25 C and 5.0 V, for runs that keep the detector at its nominal code."""
+    result = Trim()
+    core.set_temperature(TRIM_TEMPERATURE)
+    core.set_supply(TRIM_SUPPLY)
+    trim_vout(core, result)
+    return result
+
+
 def trim(core):
     """Both codes at 25 C and 5.0 V; the core keeps the chosen codes."""
     result = Trim()
