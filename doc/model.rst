@@ -73,3 +73,5 @@ Trimmed yield
 The model bench runs without mismatch, so its parameters carry no spread. ``make model-yield``, outside CI, first runs ``model_blocks`` with ``signoff sim --samples 40`` at each corner, which gives 40 mismatch draws of every block parameter. ``tools/model_yield.py`` then draws 10,000 parameter sets a corner. Each block's parameters are drawn as its sample mean plus a normal combination of its samples' deviations, which keeps the covariance inside a block (the 32 tap ratios move together), and the blocks are drawn independently. Each set is put into the model with ``altermod`` and taken through the production trim at 25 C and 5.0 V, then judged as the trim testbench judges the transistors: Vout over 3.6, 5.0 and 5.5 V and 0.1, 1 and 20 mA at the corner's temperature, and both trips at 3.6 and 5.5 V. A run that fails a measurement counts against every row. The model's spreads are compared with the trim testbench's 20 transistor samples a corner from the last whole sign-off run.
 
 .. include:: model_yield_table.rst
+
+No sample of the 10,000 at any corner missed a trimmed row, so at 95 % confidence fewer than 0.03 % of parts fail one at each corner, by the model. The model's spreads of the trimmed Vout error, the assert load and the hysteresis lie within the scatter of the transistors' 20 samples (a standard deviation from 20 samples is uncertain by about 16 %), and its means agree within 0.12 mA and 0.03 %. Its worst figures reach further than the transistors' because it draws 500 times as many parts. The run took 59 minutes on six cores (about 0.6 s a sample with the trim and the judging), after 7 minutes for the 120 block samples.

@@ -184,3 +184,16 @@ def test_interpolate_ignores_leakage_far_below_the_wanted_loads():
     assert interpolate(load, values, [1e-4, 1e-2]) == pytest.approx([1.0, 3.0])
     with pytest.raises(MeasurementError):
         interpolate(np.array([1e-4, 2e-3, 1e-3, 1e-2]), values[:4], [1e-4])
+
+
+def test_previous_summary_must_hold_every_corner(tmp_path):
+    path = tmp_path / "summary.json"
+    with pytest.raises(MeasurementError):
+        model_yield.previous(path, ["tt"])
+    path.write_text(json.dumps({"tt": {"population": 10}}))
+    assert model_yield.previous(path, ["tt"])["tt"]["population"] == 10
+    with pytest.raises(MeasurementError):
+        model_yield.previous(path, ["tt", "ff_hot"])
+    path.write_text("{tt")
+    with pytest.raises(MeasurementError):
+        model_yield.previous(path, ["tt"])

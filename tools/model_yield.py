@@ -244,7 +244,7 @@ def report(results, bench, arguments):
         "",
         f"Model run: make model-yield on {date}, {arguments.population} samples a corner drawn from "
         f"the model_blocks testbench's mismatch samples, each taken through the production trim on the "
-        f"Verilog-A model. Trim testbench: the transistors' 20 samples a corner from {arguments.trim_values}.",
+        f"Verilog-A model. Trim testbench: the transistors' 20 samples a corner from {arguments.trim_run}.",
         "",
     ]
     yields = [["Corner", "Block samples", "Population", "Runs failed", "Vout within 1.5 %",
@@ -273,6 +273,19 @@ def report(results, bench, arguments):
     return "\n".join(lines) + "\n"
 
 
+def previous(path, chosen):
+    if not path.is_file():
+        raise MeasurementError(f"missing {path}; run the population first")
+    try:
+        results = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path} is not JSON ({error})")
+    missing = [name for name in chosen if name not in results]
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    return {name: results[name] for name in chosen}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", default="build/signoff/umbrid.sim.model_blocks/spec/model_blocks")
@@ -284,9 +297,13 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--out", default="build/model_yield")
     parser.add_argument("--table", default="doc/model_yield_table.rst")
+    parser.add_argument("--trim-run", help="words naming the sign-off run of --trim-values in the table")
+    parser.add_argument("--from-summary", action="store_true",
+                        help="write the table again from the last run's summary.json without simulating")
     arguments = parser.parse_args(argv)
     if arguments.population < 1 or arguments.jobs < 1:
         parser.error("population and jobs must be positive")
+    arguments.trim_run = arguments.trim_run or arguments.trim_values
 
     try:
         known = corners(arguments.limits)
@@ -295,13 +312,17 @@ def main(argv=None):
         if missing:
             raise MeasurementError(f"no corner {', '.join(missing)} in {arguments.limits}")
         bench = {name: trim_bench(arguments.trim_values, name) for name in chosen}
-        results = {}
-        for name in chosen:
-            results[name] = run_corner(known[name], arguments)
-            print(f"{name}: " + json.dumps(results[name]), flush=True)
+        if arguments.from_summary:
+            results = previous(Path(arguments.out, "summary.json"), chosen)
+            arguments.population = results[chosen[0]]["population"]
+        else:
+            results = {}
+            for name in chosen:
+                results[name] = run_corner(known[name], arguments)
+                print(f"{name}: " + json.dumps(results[name]), flush=True)
+            Path(arguments.out, "summary.json").write_text(json.dumps(results, indent=1) + "\n")
     except MeasurementError as error:
         raise SystemExit(f"error: {error}")
-    Path(arguments.out, "summary.json").write_text(json.dumps(results, indent=1) + "\n")
     Path(arguments.table).write_text(report(results, bench, arguments))
 
 
