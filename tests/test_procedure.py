@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from trim.measure import OffRailError
+from trim.measure import MeasurementError, OffRailError
 from trim.procedure import HOLDS, staircase_trip
 
 RAIL = 1.8
@@ -44,3 +44,28 @@ def test_det_off_its_rails_at_every_hold_fails():
     with pytest.raises(OffRailError):
         staircase_trip(core, 1e-3, LEVELS, "up")
     assert core.holds == list(HOLDS)
+
+
+def test_codes_are_searched_outward_from_the_nominal_code():
+    from trim.procedure import code_order
+    order = code_order()
+    assert order[0] == 4 and sorted(order) == list(range(8))
+    assert order.index(3) < order.index(2) < order.index(1) < order.index(0)
+    assert order.index(5) < order.index(6) < order.index(7)
+
+
+def test_expected_trips_extrapolate_from_the_measured_neighbours():
+    from trim.procedure import DETECTOR_RATIO, NARROW_WINDOW, WINDOW, expected_trips
+    coarse = (4.5e-3, 3.4e-3)
+    assert expected_trips({}, 4, coarse) == (coarse, WINDOW)
+    trips = {4: (4.54e-3, 3.44e-3)}
+    (asserted, released), window = expected_trips(trips, 3, coarse)
+    assert asserted == pytest.approx(4.54e-3 * DETECTOR_RATIO) and window == WINDOW
+    (asserted, released), window = expected_trips(trips, 5, coarse)
+    assert asserted == pytest.approx(4.54e-3 / DETECTOR_RATIO) and released == pytest.approx(3.44e-3 / DETECTOR_RATIO)
+    trips[3] = (5.07e-3, 3.83e-3)
+    (asserted, released), window = expected_trips(trips, 2, coarse)
+    assert asserted == pytest.approx(5.07e-3 ** 2 / 4.54e-3) and window == NARROW_WINDOW
+    assert released == pytest.approx(3.83e-3 ** 2 / 3.44e-3)
+    with pytest.raises(MeasurementError):
+        expected_trips(trips, 0, coarse)

@@ -17,8 +17,9 @@ SEARCH_LOW = 1e-3
 SEARCH_HIGH = 12e-3
 # time at each load level, and the longer one used when DET was caught switching
 HOLDS = (3e-6, 4.1e-6)
-# fine steps this far either side of an expected trip
+# fine steps this far either side of an expected trip, and of one extrapolated from two codes
 WINDOW = 0.3e-3
+NARROW_WINDOW = 0.16e-3
 # detector resistor of each code over code 0, 0.70 to 1.28 of nominal in equal ratios
 DETECTOR_RATIO = (1.28 / 0.70) ** (1 / 7)
 # where the trimmed rows are judged, at the corner's temperature
@@ -91,26 +92,52 @@ def coarse_trips(core):
             falling_trip(core, SEARCH_HIGH, SEARCH_LOW, SEARCH_STEP))
 
 
-def fine_trips(core, asserted, released):
-    return (rising_trip(core, asserted - WINDOW, asserted + WINDOW, STEP),
-            falling_trip(core, released + WINDOW, released - WINDOW, STEP))
+def fine_trips(core, asserted, released, window=WINDOW):
+    return (rising_trip(core, asserted - window, asserted + window, STEP),
+            falling_trip(core, released + window, released - window, STEP))
 
 
-def window_trips(core, asserted, released):
+def window_trips(core, asserted, released, window=WINDOW):
     """Trips in 0.02 mA steps around their expected loads, searched wide when one is missed."""
     try:
-        return fine_trips(core, asserted, released)
+        return fine_trips(core, asserted, released, window)
     except MeasurementError:
         return fine_trips(core, *coarse_trips(core))
 
 
+def code_order():
+    """The nominal code first, then outward, so that each code has a measured neighbour."""
+    return ([NOMINAL_DETECTOR_CODE] + list(range(NOMINAL_DETECTOR_CODE - 1, -1, -1))
+            + list(range(NOMINAL_DETECTOR_CODE + 1, 8)))
+
+
+def expected_trips(trips, code, coarse):
+    """Expected trips of a code, and the window to search, from the codes measured beside it.
+
+    The trip does not scale with the sense resistor alone, because the replica's drain voltage
+    changes with it (about 2.5 % a code), so two measured neighbours are extrapolated by their
+    own ratio and one neighbour by the drawn ratio with the wide window."""
+    if code == NOMINAL_DETECTOR_CODE:
+        return coarse, WINDOW
+    toward = 1 if code < NOMINAL_DETECTOR_CODE else -1
+    near, far = code + toward, code + 2 * toward
+    if near not in trips:
+        raise MeasurementError(f"code {code} searched before its neighbour {near}")
+    if far in trips:
+        return tuple(near_trip * near_trip / far_trip for near_trip, far_trip in zip(trips[near], trips[far])), \
+            NARROW_WINDOW
+    scale = DETECTOR_RATIO ** toward
+    return tuple(trip * scale for trip in trips[near]), WINDOW
+
+
 def trim_threshold(core, result):
     core.set_codes(detector_code=NOMINAL_DETECTOR_CODE)
-    asserted, released = coarse_trips(core)
-    for code in range(8):
+    coarse = coarse_trips(core)
+    for code in code_order():
         core.set_codes(detector_code=code)
-        scale = DETECTOR_RATIO ** (NOMINAL_DETECTOR_CODE - code)
-        result.trips[code] = window_trips(core, asserted * scale, released * scale)
+        expected, window = expected_trips(result.trips, code, coarse)
+        result.trips[code] = window_trips(core, *expected, window=window)
+    result.trips = dict(sorted(result.trips.items()))
     result.detector_code = nearest({code: trip[0] for code, trip in result.trips.items()}, THRESHOLD_TARGET)
     if result.detector_code in (0, 7):
         result.notes.append(f"detector code {result.detector_code} is at the end of its range")
