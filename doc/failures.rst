@@ -147,3 +147,8 @@ Counter floorplan too small for the power grid
 ----------------------------------------------
 
 The first run of the counter through the stock flow with a 30 um core stopped in the floorplan's power grid (PDN-0185): after row snapping the core was 27.2 um tall and the stock met5 straps at a 27.2 um pitch did not fit. The die is now 50 um with a 40 um core. With CORNERS = slow fast, 6_finish.rpt gives only the setup worst slack, so the flow script times the final database at each corner in its own OpenROAD session. An empty 5_route_drc.rpt means a clean route, so the bench checks it against the router log's last count.
+
+CI over its 30 minutes
+----------------------
+
+The first CI run with the model bench, the counter flow and the two circuit faults took 31.8 minutes on 8 cores and ended SIGNOFF PASS for both configurations. By the run folders' timestamps the 60 trim samples took 170 of the 215 CPU minutes of the rows, at 28 to 39 transients a sample where 22 are the least. Each code's window had been placed around the code 4 trip scaled by the drawn resistor ratio, but the replica's drain-voltage effect moves the trip by about 2.5 % a code more than that, so the windows of codes 0 to 2 missed and each miss repeated the wide search (two staircases of 111 levels). The codes are now read outward from code 4 and each further code is extrapolated from its two measured neighbours into a window of 0.16 mA. Two samples at tt then took 22 transients each and read the same codes, Vout errors and trips within one step of 0.02 mA.

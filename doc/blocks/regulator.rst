@@ -59,7 +59,7 @@ The worst phase margin is at 20 mA and 5 mOhm at every corner. The headroom row 
 Trim procedure
 --------------
 
-The trim runs at 25 C and 5.0 V with the corner's process, in one ngspice session a sample. Vout is read at 1 mA with code 16, the code whose tap ratio is nearest the one that gives 1.8 V is computed, and that code and its neighbours are measured. The one nearest 1.8 V is kept. The detector's trips at each code are then read from load staircases in 0.02 mA steps, held 3 us each, one transient upward from 1 mA and one downward from 12 mA. The window of each code is placed around the trip that the code 4 search predicts, and the search is repeated wide when the trip falls outside it. A staircase with a DET sample between its rails is read again with a 4.1 us hold, because a comparator with little overdrive can still be switching when a hold ends. A DET off its rails at both holds, a sweep that starts in the wrong state and an output that changes state twice each fail the run. The code whose rising trip is nearest 4.8 mA is kept, and a code at the end of its range is reported.
+The trim runs at 25 C and 5.0 V with the corner's process, in one ngspice session a sample. Vout is read at 1 mA with code 16, the code whose tap ratio is nearest the one that gives 1.8 V is computed, and that code and its neighbours are measured. The one nearest 1.8 V is kept. The detector's trips at each code are then read from load staircases in 0.02 mA steps, held 3 us each, one transient upward from 1 mA and one downward from 12 mA. A wide search in 0.1 mA steps at code 4 places its window of 0.3 mA either side. The codes are then read outward from code 4. The first code on each side is searched 0.3 mA either side of its neighbour's trip scaled by the drawn resistor ratio, and every further code 0.16 mA either side of the trip extrapolated from its two measured neighbours. The extrapolation is needed because the trip does not follow the resistor alone: the replica's drain voltage changes with the code and moves the current ratio by about 2.5 % a code. The search is repeated wide when a trip falls outside its window. A staircase with a DET sample between its rails is read again with a 4.1 us hold, because a comparator with little overdrive can still be switching when a hold ends. A DET off its rails at both holds, a sweep that starts in the wrong state and an output that changes state twice each fail the run. The code whose rising trip is nearest 4.8 mA is kept, and a code at the end of its range is reported.
 
 DC sweeps were planned for the trips. In ngspice every point of a DC sweep of this circuit was solved afresh through gmin stepping, and the comparator's state was lost near the trip, so the steps are taken in a transient instead. The trip is then still read as the first held level at which DET has changed, after 3 us at that level.
 
