@@ -121,7 +121,7 @@ The system bench trimmed its sample on a deck that already held the clock, reset
 CI CPU time above its aim
 -------------------------
 
-The CI run of 2026-12-23 took 22 minutes on 8 cores, inside the 30 minute aim, but its CPU time was about 160 minutes by the timestamps of the run folders, against an aim near 74. The 60 trim samples took about 140 of them, a mean of 140 s each with eight running at once. A trim sample ran 35 transients where the procedure needs 22 at least (two coarse staircases, sixteen fine ones and four for the trips at 3.6 and 5.5 V), so the rest are second reads with the longer hold and wide searches after a missed window. They have not yet been told apart. The extracted pass array is not the cause: a trim at tt took 89 s with the merged extraction and 92 s on the schematic. A cheaper trip search in the trim is the lever left, and it is not built yet.
+The CI run of 2026-12-23 took 22 minutes on 8 cores, inside the 30 minute aim, but its CPU time was about 160 minutes by the timestamps of the run folders, against an aim near 74. The 60 trim samples took about 140 of them, a mean of 140 s each with eight running at once. A trim sample ran 35 transients where the procedure needs 22 at least (two coarse staircases, sixteen fine ones and four for the trips at 3.6 and 5.5 V), so the rest are second reads with the longer hold and wide searches after a missed window. They have not yet been told apart. The extracted pass array is not the cause: a trim at tt took 89 s with the merged extraction and 92 s on the schematic. A cheaper trip search in the trim was the lever left. It was built later, as the entry CI over its 30 minutes describes: the extra transients were wide searches after missed windows.
 
 Model threshold 0.62 mA off at code 0
 -------------------------------------
@@ -151,4 +151,4 @@ The first run of the counter through the stock flow with a 30 um core stopped in
 CI over its 30 minutes
 ----------------------
 
-The first CI run with the model bench, the counter flow and the two circuit faults took 31.8 minutes on 8 cores and ended SIGNOFF PASS for both configurations. By the run folders' timestamps the 60 trim samples took 170 of the 215 CPU minutes of the rows, at 28 to 39 transients a sample where 22 are the least. Each code's window had been placed around the code 4 trip scaled by the drawn resistor ratio, but the replica's drain-voltage effect moves the trip by about 2.5 % a code more than that, so the windows of codes 0 to 2 missed and each miss repeated the wide search (two staircases of 111 levels). The codes are now read outward from code 4 and each further code is extrapolated from its two measured neighbours into a window of 0.16 mA. Two samples at tt then took 22 transients each and read the same codes, Vout errors and trips within one step of 0.02 mA.
+The first CI run with the model bench, the counter flow and the two circuit faults took 31.8 minutes on 8 cores and ended SIGNOFF PASS for both configurations. By the run folders' timestamps the 60 trim samples took 170 of the 215 CPU minutes of the rows, at 28 to 39 transients a sample where 22 are the least. Each code's window had been placed around the code 4 trip scaled by the drawn resistor ratio, but the replica's drain-voltage effect moves the trip by about 2.5 % a code more than that, so the windows of codes 0 to 2 missed and each miss repeated the wide search (two staircases of 111 levels). The codes are now read outward from code 4 and each further code is extrapolated from its two measured neighbours into a window of 0.16 mA. Two samples at tt then took 22 transients each and read the same codes, Vout errors and trips within one step of 0.02 mA. The CI run that followed took 19 minutes and 129 CPU minutes, and its trim samples about 101 CPU minutes, with 22 transients in 52 of the 60 samples.

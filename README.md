@@ -18,7 +18,7 @@ umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load 
 
 ## Results
 
-Every figure below comes from the CI sign-off run of 2026-12-23 (`bash .ci/run` with CI=true in a clean clone, which runs `signoff run` on both configurations). The pass array is simulated from its own extraction (layout/umbrid_pass.tcl, merged by `make layout-extract`, capacitance only), and every other block from its schematic with junction areas and estimated wire loads. signoff's tables call that whole-core netlist the schematic, because most of its blocks are. Rows marked extracted array are the rows that the specification states on an extracted layout, and they are now measured with the drawn array in place. The mismatch figures come from 20 fixed-seed samples a corner. The run ended SIGNOFF OPEN for umbrid, with the four rows marked pending below on the pending list, and SIGNOFF PASS for umbrid_pass.
+Every figure below comes from the CI sign-off run of 2026-12-23 (`bash .ci/run` with CI=true in a clean clone, which runs `signoff run` on both configurations). The pass array is simulated from its own extraction (layout/umbrid_pass.tcl, merged by `make layout-extract`, capacitance only), and every other block from its schematic with junction areas and estimated wire loads. signoff's tables call that whole-core netlist the schematic, because most of its blocks are. Rows marked extracted array are the rows that the specification states on an extracted layout, and they are measured with the drawn array in place. The mismatch figures come from 20 fixed-seed samples a corner. The model rows compare the Verilog-A model with that same netlist. The run ended SIGNOFF PASS for umbrid and for umbrid_pass, with nothing on the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -43,10 +43,12 @@ Every figure below comes from the CI sign-off run of 2026-12-23 (`bash .ci/run` 
 | bias_settle, worst ramp (us) | at most 20 | 0.35 | 0.68 | 0.31 | startup bench, schematic |
 | counter_bench and counter_reset (failures, outputs) | 0 and 0 | 0 and 0 | | | counter testbench, RTL in Icarus |
 | replica_ratio, pass to replica current at 5 mA (umbrid_pass row) | 70 to 128 | 77.05 | 75.03 | 77.49 | pass_block bench, extracted array (umbrid_pass configuration) |
-| model_threshold (mA) | at most 0.3 | not built | | | pending |
-| counter_setup, counter_hold, counter_route | slack at least 0, no violation | not built | | | pending |
+| model_threshold, worst of the eight codes at 25 C and 5.0 V and at the corner (mA) | at most 0.3 | 0.02 | 0.02 | 0.045 | model bench, model against the schematic with the extracted array |
+| model_vout, worst of five codes and three loads (%), project row | at most 0.2 | 0.003 | 0.036 | 0.068 | model bench |
+| counter_setup and counter_hold, worse of the slow and fast Liberty corners with a 5 % derate (ns) | at least 0 | 3.696 and 0.236 | | | counter_flow bench, routed by the stock flow |
+| counter_route (violations) | at most 0 | 0 | | | counter_flow bench |
 
-Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process. The drawn pass array passed Magic's and KLayout's DRC with no violation and matched its schematic in LVS in the same run. The crossings of the supply, temperature and passive ranges are run outside CI and recorded in doc/crossings.rst.
+Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process. The drawn pass array passed Magic's and KLayout's DRC with no violation and matched its schematic in LVS in the same run. The four planted faults were each caught in that run: divider_bottom_transposed by function (5.15 % at ss_cold), ota_gain_resistor_tenfold by phase_margin (6.1 degrees at ss_cold), counter_sixth_sample by counter_bench (4300 failures) and layout_replica_drain by LVS. The trimmed yield of the model over 10,000 samples a corner is in doc/model.rst, and the datasheet is doc/datasheet.rst. The crossings of the supply, temperature and passive ranges are run outside CI and recorded in doc/crossings.rst.
 
 ## Ports
 
@@ -86,7 +88,7 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
 
 `make` runs the trim and the system bench at one corner. On 2026-12-23 the system bench at tt took 141 s alone, where it took 10.5 minutes before its trim ran without the clock. `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure and the model's characterisation import numpy, the tests use pytest, and `make datasheet` draws with matplotlib. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
-What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. The CI run of 2026-12-23 took 22 minutes on 8 cores. Its CPU time was not measured directly. From the timestamps of the run folders, the 60 trim samples took about 140 CPU minutes (a mean of 140 s each with eight running at once, 35 transients a sample where 22 are the least), the three system runs about 8 and the three powerup runs about 9, and everything else a few minutes. The pass array simulates as three device lines of its own extraction where Magic's flat extraction gives 530, and the whole core holds 121 transistor lines.
+What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. Nothing stands there now. The CI run of 2026-12-23 took 19 minutes on 8 cores and 129 CPU minutes (user time of the whole run). From the run folders' timestamps the 60 trim samples took about 101 CPU minutes (22 transients in 52 samples, at most 26), the three model runs about 7, and the three powerup and the three system runs about 6 each. The pass array simulates as three device lines of its own extraction where Magic's flat extraction gives 530, and the whole core holds 121 transistor lines.
 
 ## Contents
 
