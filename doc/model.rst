@@ -86,4 +86,4 @@ The model bench runs without mismatch, so its parameters carry no spread. ``make
 
 .. include:: model_yield_table.rst
 
-No sample of the 10,000 at any corner missed a trimmed row, so at 95 % confidence fewer than 0.03 % of parts fail one at each corner, by the model. The model's spreads of the trimmed Vout error, the assert load and the hysteresis lie within the scatter of the transistors' 20 samples (a standard deviation from 20 samples is uncertain by about 16 %), and its means agree within 0.12 mA and 0.03 %. Its worst figures reach further than the transistors' because it draws 500 times as many parts. The run took 59 minutes on six cores (about 0.6 s a sample with the trim and the judging), after 7 minutes for the 120 block samples.
+No sample of the 10,000 at any corner missed a trimmed row, so at 95 % confidence fewer than 0.03 % of parts fail one at each corner, by the model. The model's spreads of the trimmed Vout error, the assert load and the hysteresis lie within the scatter of the transistors' 20 samples (a standard deviation from 20 samples is uncertain by about 16 %), and its means agree within 0.12 mA and 0.03 %. Its worst figures reach further than the transistors' because it draws 500 times as many parts. The run took 24 minutes on six cores (about 0.3 s of CPU a sample with the trim and the judging), after 7 minutes on four cores for the 120 block samples.
