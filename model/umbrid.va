@@ -1,9 +1,6 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Every parameter is taken from a block testbench at the corner: its value at 25 C and 5.0 V,
-// and a slope in temperature (per kelvin) and in supply (per volt) from the same testbench
-// at the corner's own temperature and both supply ends.
 module umbrid_model(vin, vss, vout, vref, trim_v4, trim_v3, trim_v2, trim_v1, trim_v0,
                     trim_d2, trim_d1, trim_d0, vdd18, det);
 inout vin, vss, vout, vref, trim_v4, trim_v3, trim_v2, trim_v1, trim_v0;
@@ -109,6 +106,7 @@ real celsius, supply, load, ratio, gain, offset, vsg, headroom, vout_target;
 real sense_current, sense_voltage, replica_scale, lambda, tap, vassert, vrelease, centre, half;
 real state, overdrive, fold_state, fold_input;
 
+// a value at 25 C and 5.0 V with its slopes per kelvin and per volt
 analog function real drift;
     input nominal, tc, vc, celsius, supply;
     real nominal, tc, vc, celsius, supply;
