@@ -9,7 +9,7 @@ import numpy as np
 
 from trim.bench import corner, figure, run
 from trim.characterise import Condition, characterise
-from trim.core import ROOT, Core
+from trim.core import NOMINAL_VOUT_CODE, ROOT, Core
 from trim.model import ModelCore, card
 from trim.procedure import TRIM_SUPPLY, TRIM_TEMPERATURE, Trim, trim_threshold
 from trim.spice import Session
@@ -27,7 +27,7 @@ def vout_table(core):
         for load in LOADS:
             core.set_load(load)
             table[code, load] = core.operating_point("v(vout)")["v(vout)"]
-    core.set_codes(vout_code=16)
+    core.set_codes(vout_code=NOMINAL_VOUT_CODE)
     return table
 
 

@@ -40,7 +40,6 @@ class ModelCore(Core):
 
     def __init__(self, workdir, vin, vdd18, parameters, osdi, session=None, log_name="model"):
         self.parameters = dict(parameters)
-        card(self.parameters)
         self.osdi = Path(osdi)
         if not self.osdi.is_file():
             raise MeasurementError(f"missing {self.osdi}; build it with make model")

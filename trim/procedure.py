@@ -155,10 +155,7 @@ def trim_vout_only(core):
 
 def trim(core):
     """Both codes at 25 C and 5.0 V; the core keeps the chosen codes."""
-    result = Trim()
-    core.set_temperature(TRIM_TEMPERATURE)
-    core.set_supply(TRIM_SUPPLY)
-    trim_vout(core, result)
+    result = trim_vout_only(core)
     trim_threshold(core, result)
     return result
 
