@@ -88,7 +88,7 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
 
 `make` runs the trim and the system bench at one corner. On 2026-12-23 the system bench at tt took 141 s alone, where it took 10.5 minutes before its trim ran without the clock. `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure and the model's characterisation import numpy, the tests use pytest, and `make datasheet` draws with matplotlib. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
-What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. Nothing stands there now. The CI run of 2026-12-23 took 19 minutes on 8 cores and 129 CPU minutes (user time of the whole run). From the run folders' timestamps the 60 trim samples took about 101 CPU minutes (22 transients in 52 samples, at most 26), the three model runs about 7, and the three powerup and the three system runs about 6 each. The pass array simulates as three device lines of its own extraction where Magic's flat extraction gives 530, and the whole core holds 121 transistor lines.
+What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. Nothing stands there now. The last CI run of 2026-12-23 took 15 minutes on 8 cores and 101 CPU minutes (user time of the whole run), and every figure in its values.csv equals that of the run before it on the same day, which took 19 minutes. From the run folders' timestamps the 60 trim samples took about 79 CPU minutes (22 transients in 52 samples, at most 26), the three model runs about 6 and the three powerup and the three system runs about 4 each. The pass array simulates as three device lines of its own extraction where Magic's flat extraction gives 530, and the whole core holds 121 transistor lines.
 
 ## Contents
 
