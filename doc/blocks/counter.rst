@@ -78,7 +78,7 @@ The counter's lines in the deck form one group, so the system bench can take the
 Results
 -------
 
-The testbench figures come from ``signoff sim`` of the counter_tb command bench (Icarus 13.0), and the co-simulation figures from ``signoff sim`` of the counter_cosim deck at each corner (ngspice 45, schematic kit cells).
+Every figure below comes from runs at commit 85989b9e16e5. The testbench figures come from ``signoff sim signoff/umbrid.toml counter_tb`` (Icarus 13.0), and the co-simulation figures from ``signoff sim signoff/umbrid.toml counter_cosim --corner CORNER`` at each corner in turn (ngspice 45, schematic kit cells). No row reads the counter_cosim bench, so the sign-off run leaves it out. It must be run one corner at a time, because signoff refuses a list of corners for a deck that does not use ``{vdd}``, and the counter has no VIN.
 
 ==========================  =========  ========  ========  ===============
 Figure                      tt         ss_cold   ff_hot    Source
@@ -103,7 +103,7 @@ Step 1 ns after an edge, DET 4.5 T later            12
 Step 1 ns before an edge, DET 4.5 T + 2 ns later    13
 ==================================================  ==========
 
-The random part produced 514 rises and 513 falls. The same deck with DET rising 10 ns after a rising edge gave rise_clock 7 at tt, which confirms the falling-edge sample through the bridges.
+The random part produced 514 rises and 513 falls. A copy of the deck edited so that DET rose 10 ns after a rising edge gave rise_clock 7 at tt, which confirms the falling-edge sample through the bridges. That case is not in the configured deck, and the commit of its run is not recorded.
 
 Placement and routing
 ---------------------
