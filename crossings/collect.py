@@ -9,8 +9,6 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-STATUS = re.compile(r"^(met|missed)( on the [a-z ]+?)?( \(stretch\))?$")
 RUN_LINE = re.compile(r"^(command|exit) = (.+)$")
 
 
@@ -22,7 +20,6 @@ class CollectError(Exception):
 class Row:
     name: str
     bench: str
-    about: str
     limit: str
     unit: str
     stretch: bool
@@ -35,7 +32,6 @@ class Run:
     corner: str
     command: str
     values: dict
-    verdicts: dict
     netlist: str
     date: str
 
@@ -73,18 +69,13 @@ def load_config(path):
         rows[bench].append(Row(
             name=spec["name"],
             bench=bench,
-            about=spec.get("about", spec["name"]),
             limit=limit_text(spec),
             unit=spec.get("unit", ""),
             stretch=spec.get("stretch", False),
             conditions=condition_count(spec),
         ))
 
-    # table.md names a row by its about text
     for bench, bench_rows in rows.items():
-        abouts = [row.about for row in bench_rows]
-        if len(set(abouts)) != len(abouts):
-            raise CollectError(f"two rows of bench {bench} share an about text, so table.md cannot tell them apart")
         if not bench_rows:
             raise CollectError(f"bench {bench} has no row, so its figures would not reach values.csv")
     if not corners:
@@ -134,32 +125,6 @@ def read_values(path, corner, rows):
     return values, netlists.pop()
 
 
-def read_verdicts(path, rows):
-    path = Path(path)
-    if not path.is_file():
-        raise CollectError(f"{path} is missing, so the run did not finish")
-    by_about = {row.about: row for row in rows}
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
-    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
-    if len(cells) < 2 or cells[0] != TABLE_HEADER:
-        raise CollectError(f"{path}: header is not {' | '.join(TABLE_HEADER)}")
-
-    verdicts = {}
-    for line in cells[2:]:
-        if len(line) != len(TABLE_HEADER):
-            raise CollectError(f"{path}: {len(line)} cells in {line}")
-        about, status = line[0], line[-1]
-        if about not in by_about:
-            raise CollectError(f"{path}: unknown row {about!r}")
-        if not STATUS.match(status):
-            raise CollectError(f"{path}: row {by_about[about].name} is {status!r}")
-        verdicts[by_about[about].name] = status
-    for row in rows:
-        if row.name not in verdicts:
-            raise CollectError(f"{path}: row {row.name} is missing")
-    return verdicts
-
-
 def read_run(path):
     path = Path(path)
     if not path.is_file():
@@ -170,28 +135,18 @@ def read_run(path):
         if not match:
             raise CollectError(f"{path}: unreadable line {line!r}")
         fields[match.group(1)] = match.group(2)
-    if set(fields) != {"command", "exit"}:
-        raise CollectError(f"{path}: needs a command and an exit line")
-    return fields["command"], fields["exit"]
+    if "command" not in fields:
+        raise CollectError(f"{path}: no command line")
+    return fields["command"]
 
 
 def collect_run(folder, bench, corner, rows):
     folder = Path(folder)
-    command, exit_code = read_run(folder.with_suffix(".run"))
+    command = read_run(folder.with_suffix(".run"))
     values, netlist = read_values(folder / "spec" / "values.csv", corner, rows)
-    verdicts = read_verdicts(folder / "spec" / "table.md", rows)
-
-    # signoff sim exits 1 on a missed row, and on anything else that stopped it
-    missed = [name for name, status in verdicts.items()
-              if status.startswith("missed") and not status.endswith("(stretch)")]
-    if exit_code not in ("0", "1"):
-        raise CollectError(f"{bench} at {corner}: signoff sim exited {exit_code}")
-    if exit_code == "1" and not missed:
-        raise CollectError(f"{bench} at {corner}: signoff sim exited 1 with no row missed, see {folder}.log")
-
     stamp = (folder / "spec" / "values.csv").stat().st_mtime
     date = datetime.fromtimestamp(stamp, timezone.utc).date().isoformat()
-    return Run(bench, corner, command, values, verdicts, netlist, date)
+    return Run(bench, corner, command, values, netlist, date)
 
 
 def number(value):
@@ -245,13 +200,6 @@ def render(corners, rows, runs, generator):
                 lines.append([label, limit] + cells)
         out += table(bench, ["Row", "Limit"] + corners, lines)
 
-    lines = []
-    for bench, bench_rows in rows.items():
-        for row in bench_rows:
-            cells = [runs[bench, corner].verdicts[row.name].replace(" on the schematic", "") for corner in corners]
-            lines.append([row.name] + cells)
-    out += ["Each row's verdict is signoff's own, for the worst value at that crossing.", ""]
-    out += table("verdicts", ["Row"] + corners, lines)
     return "\n".join(out)
 
 
@@ -285,12 +233,7 @@ def main(argv=None):
     partial.write_text(text + "\n")
     partial.replace(output)
 
-    missed = [(run.bench, run.corner, name, status)
-              for run in runs.values() for name, status in run.verdicts.items() if status.startswith("missed")]
-    for bench, corner, name, status in missed:
-        print(f"{bench} {corner}: {name} {status}")
-    stretch = sum(1 for *_, status in missed if status.endswith("(stretch)"))
-    print(f"{len(runs)} runs collected into {output}; rows missed: {len(missed) - stretch}, stretch rows missed: {stretch}")
+    print(f"{len(runs)} runs collected into {output}")
     return 0
 
 

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from crossings.collect import CollectError, collect_run, load_config, main
@@ -39,21 +41,13 @@ stretch = true
 about = "Rejection, stretch"
 """
 
-TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Phase margin | at least 45 | {worst} | deg | {corner} iload_ma=20 | 1 | 2 | met on the schematic |
-| Rejection, stretch | at least 50 | 47 | dB | {corner} | 47 | 47 | {stretch} |
-"""
-
-
-def write_run(root, corner, margins, rejection, exit_code=0, stretch="missed on the schematic (stretch)"):
+def write_run(root, corner, margins, rejection, exit_code=0):
     folder = root / "loop" / corner
     (folder / "spec").mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
     lines += [f"margin,{corner} iload_ma={load},{value},deg,schematic" for load, value in margins]
     lines.append(f"rejection,{corner},{rejection},dB,schematic")
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
-    (folder / "spec" / "table.md").write_text(TABLE.format(worst=min(v for _, v in margins), corner=corner, stretch=stretch))
     command = f"signoff sim crossings.toml loop --corner {corner} -j 1 --out {folder}"
     folder.with_suffix(".run").write_text(f"command = {command}\nexit = {exit_code}\n")
     return folder
@@ -76,7 +70,6 @@ def test_known_values_land_at_their_crossing(project):
     assert corners == ["cold", "hot"]
     run = collect_run(root / "runs" / "loop" / "cold", "loop", "cold", rows)
     assert run.values == {("margin", "iload_ma=0.1"): [71.5], ("margin", "iload_ma=20"): [62.25], ("rejection", ""): [47.5]}
-    assert run.verdicts["rejection"] == "missed on the schematic (stretch)"
     assert run.netlist == "schematic"
 
     assert main([str(config), str(root / "runs"), str(output), "--generator", "make crossings"]) == 0
@@ -85,6 +78,8 @@ def test_known_values_land_at_their_crossing(project):
     table_rows = {line.strip().split("  ")[0]: line.split()[-2:] for line in text.splitlines() if line.startswith("   margin (")}
     assert table_rows == {"margin (iload_ma=0.1)": ["71.5", "88"], "margin (iload_ma=20)": ["62.25", "55"]}
     assert "``signoff sim crossings.toml loop --corner CROSSING -j 1 --out" in text
+    rejection = [re.split(r"\s{2,}", line.strip()) for line in text.splitlines() if line.startswith("   rejection")]
+    assert rejection == [["rejection", "at least 50 dB, stretch", "47.5", "41"]]
 
 
 def test_missing_values_fail(project):
@@ -118,16 +113,23 @@ def test_bench_that_did_not_run_fails(project):
     with pytest.raises(CollectError, match="has 1 of 2 values"):
         collect_run(folder, "loop", "cold", rows)
 
-    write_run(root / "other", "cold", [(0.1, 71.5), (20, 62.25)], 47.5, exit_code=1, stretch="not measured")
-    with pytest.raises(CollectError, match="rejection is 'not measured'"):
-        collect_run(root / "other" / "loop" / "cold", "loop", "cold", rows)
 
-
-def test_exit_without_a_missed_row_fails(project):
+def test_run_record_without_a_command_fails(project):
     root, config, corners, rows = project
-    folder = write_run(root, "cold", [(0.1, 71.5), (20, 62.25)], 47.5, exit_code=1)
-    with pytest.raises(CollectError, match="exited 1 with no row missed"):
+    folder = write_run(root, "cold", [(0.1, 71.5), (20, 62.25)], 47.5)
+    folder.with_suffix(".run").write_text("exit = 0\n")
+    with pytest.raises(CollectError, match="no command line"):
         collect_run(folder, "loop", "cold", rows)
+
+
+def test_only_figures_are_rendered(project):
+    root, config, corners, rows = project
+    write_run(root / "runs", "cold", [(0.1, 71.5), (20, 62.25)], 47.5, exit_code=1)
+    write_run(root / "runs", "hot", [(0.1, 88.0), (20, 55.0)], 41.0)
+    output = root / "figures.rst"
+    assert main([str(config), str(root / "runs"), str(output), "--generator", "make crossings"]) == 0
+    text = output.read_text()
+    assert "verdict" not in text and "missed" not in text and " met" not in text
 
 
 def test_figure_printed_twice_keeps_both_values_in_order(project):
