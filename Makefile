@@ -13,6 +13,7 @@ include mk/crossings.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/datasheet.mk
+include mk/results.mk
 
 venv: $(PYTHON_VENV)/.installed
 

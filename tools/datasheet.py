@@ -1,14 +1,11 @@
 """Curves and tables of the datasheet, drawn from sign-off and datasheet runs."""
 
 import argparse
-import csv
 import math
 import re
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass, field
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -18,6 +15,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools.results import ResultsError, netlist_of, run_commit  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 GENERATOR = "make datasheet"
@@ -26,7 +28,6 @@ DPI = 90
 # the load_step bench steps up at 20 us and back at 220 us
 STEP_WINDOWS = ((15, 50), (215, 320))
 
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TRIPS_HEADER = ["code", "transistor_assert_ma", "transistor_release_ma", "model_assert_ma", "model_release_ma"]
 LOAD_HEADER = ["load_ma", "vout_v"]
 SUPPLY_HEADER = ["vin_v", "vout_1ma_v", "vout_20ma_v"]
@@ -120,122 +121,14 @@ def figure_of(figures, name, path):
     return figures[name]
 
 
-def read_values(path):
-    lines = read_text(path).splitlines()
-    reader = csv.reader(lines)
-    header = next(reader, None)
-    if header != VALUES_HEADER:
-        raise DataError(f"{path}: header is {header}, expected {','.join(VALUES_HEADER)}")
-    values = []
-    for index, fields in enumerate(reader, start=2):
-        if len(fields) != len(VALUES_HEADER):
-            raise DataError(f"{path}:{index}: {len(fields)} fields where {len(VALUES_HEADER)} are expected")
-        row, where, value, unit, netlist = fields
-        corner = where.split()[0] if where.split() else ""
-        if corner not in CORNERS:
-            raise DataError(f"{path}:{index}: '{where}' names no corner of {', '.join(CORNERS)}")
-        values.append(dict(row=row, corner=corner, value=number(value, f"{path}:{index}"), unit=unit, netlist=netlist))
-    if not values:
-        raise DataError(f"{path}: no values")
-    return values
-
-
-def worst(values, low=None, high=None):
-    """The value nearest its limit: the lowest under a floor, the highest under a ceiling."""
-    if not values:
-        raise DataError("no values to choose the worst of")
-    if low is None and high is None:
-        raise DataError("a row with neither limit has no worst value")
-    if high is None:
-        return min(values)
-    if low is None:
-        return max(values)
-    return min(values, key=lambda value: (min(value - low, high - value), value))
-
-
-@dataclass
-class Spec:
-    name: str
-    figure: str
-    unit: str
-    low: float | None
-    high: float | None
-    corners: tuple
-    stretch: bool
-    about: str
-
-    @property
-    def bench(self):
-        return self.figure.split(".")[0]
-
-    def limit(self):
-        if self.low is not None and self.high is not None:
-            text = f"{self.low:g} to {self.high:g} {self.unit}"
-        elif self.low is not None:
-            text = f"at least {self.low:g} {self.unit}"
-        else:
-            text = f"at most {self.high:g} {self.unit}"
-        return text + (" (stretch)" if self.stretch else "")
-
-
-def read_config(path, seen=None):
-    """Every [[spec]] of a configuration and the files it includes, in order."""
-    path = Path(path)
-    seen = seen or set()
-    if path.resolve() in seen:
-        raise DataError(f"{path} includes itself")
-    seen.add(path.resolve())
-    try:
-        data = tomllib.loads(read_text(path))
-    except tomllib.TOMLDecodeError as error:
-        raise DataError(f"{path}: {error}") from None
-    specs = []
-    if "include" in data:
-        specs += read_config(path.resolve().parent.parent / data["include"], seen)
-    for entry in data.get("spec", []):
-        try:
-            specs.append(Spec(name=entry["name"], figure=entry["figure"], unit=entry.get("unit", ""),
-                              low=entry.get("min"), high=entry.get("max"),
-                              corners=tuple(entry.get("corners", CORNERS)), stretch=entry.get("stretch", False),
-                              about=entry.get("about", "")))
-        except KeyError as missing:
-            raise DataError(f"{path}: a [[spec]] lacks {missing.args[0]}") from None
-        if specs[-1].low is None and specs[-1].high is None:
-            raise DataError(f"{path}: row {specs[-1].name} has no limit")
-    return specs
-
-
-def read_pending(path, config_name):
-    pending = set()
-    for line in read_text(path).splitlines():
-        key = line.split("#")[0].split()
-        if key and key[0].startswith(f"{config_name}:spec:"):
-            pending.add(key[0].split(":")[2])
-    return pending
-
-
 # runs
-
-def file_date(paths):
-    dates = sorted({datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
-                    for path in paths})
-    return dates[0] if len(dates) == 1 else f"{dates[0]} to {dates[-1]}"
-
-
-def netlist_of(folder):
-    """What a run simulated, from the cells that signoff gave it."""
-    text = read_text(Path(folder) / "cells.spice")
-    if "* umbrid_pass, extracted" in text:
-        return "extracted pass array, other blocks schematic"
-    if re.search(r"^\.subckt\s", text, re.IGNORECASE | re.MULTILINE):
-        return "schematic"
-    return "no cells"
-
 
 @dataclass
 class Source:
     root: Path
     command: str
+    allow_dirty: bool = False
+    ignore: tuple = ()
     used: list = field(default_factory=list)
 
     def folder(self, bench, name):
@@ -252,17 +145,23 @@ class Source:
         return path
 
     def netlist(self, bench, names):
-        found = {netlist_of(self.folder(bench, name)) for name in names}
+        try:
+            found = {netlist_of(self.folder(bench, name)) for name in names}
+        except ResultsError as error:
+            raise DataError(str(error)) from None
         if len(found) != 1:
             raise DataError(f"runs of {bench} under {self.root} simulated different netlists: {', '.join(sorted(found))}")
         return found.pop()
 
     def run(self):
-        """The command and the date of the files read so far."""
-        return self.command, file_date(self.used)
+        """The command and the commit that wrote the files read so far."""
+        try:
+            return self.command, str(run_commit(self.used, self.allow_dirty, self.ignore))
+        except ResultsError as error:
+            raise DataError(str(error)) from None
 
 
-def source_of(root):
+def source_of(root, allow_dirty=False, ignore=()):
     """The run folder with the command that made it, from its record or from signoff's folder names."""
     root = Path(root)
     if not (root / "spec").is_dir():
@@ -271,12 +170,12 @@ def source_of(root):
     if record.is_file():
         for line in read_text(record).splitlines():
             if line.startswith("command = "):
-                return Source(root, line[len("command = "):].strip())
+                return Source(root, line[len("command = "):].strip(), allow_dirty, ignore)
         raise DataError(f"{record}: no command line")
     match = re.fullmatch(r"(.+)\.sim\.(.+)", root.name)
     if match:
-        return Source(root, f"signoff sim signoff/{match.group(1)}.toml {match.group(2)}")
-    return Source(root, f"signoff run signoff/{root.name}.toml")
+        return Source(root, f"signoff sim signoff/{match.group(1)}.toml {match.group(2)}", allow_dirty, ignore)
+    return Source(root, f"signoff run signoff/{root.name}.toml", allow_dirty, ignore)
 
 
 def stability_folders(source):
@@ -458,8 +357,8 @@ READERS = {"vout": ("vout_curves", vout_curve), "psrr": ("psrr", psrr_curve), "l
 # drawing
 
 def footer(figure, curve):
-    command, date = curve.run
-    text = f"{command}, data of {date}. {curve.netlist[0].upper()}{curve.netlist[1:]}."
+    command, commit = curve.run
+    text = f"{command} at {commit}. {curve.netlist[0].upper()}{curve.netlist[1:]}."
     figure.text(0.01, 0.005, textwrap.fill(text, int(figure.get_figwidth() * 22)), fontsize=6, color="0.35",
                 va="bottom")
 
@@ -625,76 +524,6 @@ def simple_table(header, rows):
     return "\n".join(lines + [rule])
 
 
-def formatted(value):
-    if value == int(value) and abs(value) < 1e6:
-        return f"{int(value)}"
-    return f"{value:.4g}"
-
-
-def netlist_name(csv_netlist, run_netlist):
-    if csv_netlist == "schematic" and run_netlist.startswith("extracted"):
-        return "extracted array"
-    if csv_netlist == "schematic" and run_netlist == "schematic":
-        return "schematic"
-    if csv_netlist == "extracted":
-        return "extracted"
-    if csv_netlist == "configured" and run_netlist == "no cells":
-        return "no cells"
-    raise DataError(f"netlist '{csv_netlist}' with a run that simulated '{run_netlist}'")
-
-
-def rows_table(specs, values, pending, source):
-    lines = []
-    for spec in specs:
-        found = [value for value in values if value["row"] == spec.name]
-        if not found:
-            if spec.name not in pending:
-                raise DataError(f"row {spec.name} has no value in the run and is not on the pending list")
-            lines.append([spec.name, spec.limit(), *["not measured"] * len(CORNERS), "pending", spec.bench])
-            continue
-        names = {value["netlist"] for value in found}
-        if len(names) != 1:
-            raise DataError(f"row {spec.name} has values from several netlists: {', '.join(sorted(names))}")
-        folders = sorted(path.name for path in (source.root / "spec" / spec.bench).glob("*") if path.is_dir())
-        if not folders:
-            raise DataError(f"{source.root}/spec/{spec.bench} holds no run of row {spec.name}")
-        netlist = netlist_name(names.pop(), source.netlist(spec.bench, folders))
-        cells = []
-        for corner in CORNERS:
-            here = [value["value"] for value in found if value["corner"] == corner]
-            if here:
-                cells.append(formatted(worst(here, spec.low, spec.high)))
-            elif corner in spec.corners:
-                raise DataError(f"row {spec.name} has no value at {corner}")
-            else:
-                cells.append("not stated")
-        lines.append([spec.name, spec.limit(), *cells, netlist, spec.bench])
-    known = {spec.name for spec in specs}
-    strays = sorted({value["row"] for value in values} - known)
-    if strays:
-        raise DataError(f"rows in the run that the configuration lacks: {', '.join(strays)}")
-    return simple_table(["Row", "Limit", *CORNERS, "Netlist", "Bench"], lines)
-
-
-def rows_file(specs, values, pending, source, command):
-    text = [
-        f"This file is generated by ``{command}`` (tools/datasheet.py) from the values.csv of the sign-off run "
-        "named below and is rewritten by every run of that target.",
-        "",
-        f"Figures from ``{source.command}``, values of {file_date([source.root / 'spec' / 'values.csv'])}. "
-        "Each cell is the worst figure "
-        "at that corner over the row's samples and conditions, the one nearest its limit. "
-        "Extracted array means the pass array simulated from its own extraction and every other block from its "
-        "schematic with junction areas and estimated wire loads. No cells means that the bench simulated no "
-        "SPICE cell. Not stated marks a corner at which the specification does not state the row, and not measured "
-        "a row that stood on the pending list.",
-        "",
-        rows_table(specs, values, pending, source),
-        "",
-    ]
-    return "\n".join(text)
-
-
 def figure_table(curve):
     names = list(curve.figures[CORNERS[0]])
     for corner in CORNERS:
@@ -714,8 +543,8 @@ def curves_file(curves, left_out, command):
             text += [f"Not drawn in this run: {left_out[name]}", ""]
             continue
         curve = curves[name]
-        command, date = curve.run
-        text += [f".. figure:: umbrid_{name}.png", "", f"   {curve.title}. Run ``{command}``, data of {date}. "
+        command, commit = curve.run
+        text += [f".. figure:: umbrid_{name}.png", "", f"   {curve.title}. Run ``{command}`` at {commit}. "
                  f"Netlist: {curve.netlist}.", "", figure_table(curve), ""]
     return "\n".join(text)
 
@@ -735,8 +564,8 @@ def parse(argv):
                         help="take this sign-off bench from the datasheet runs folder instead")
     parser.add_argument("--without", action="append", default=[], choices=CURVES,
                         help="leave a curve out, saying so in the generated file")
-    parser.add_argument("--config", help="configuration of the rows, by default the one of the checkout that made the run")
-    parser.add_argument("--pending", help="pending list, by default the one of the checkout that made the run")
+    parser.add_argument("--allow-dirty", action="store_true",
+                        help="name a tree with uncommitted changes as such instead of refusing it")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--generator", default=GENERATOR, help="command named at the top of each generated file")
     return parser.parse_args(argv)
@@ -749,26 +578,18 @@ def main(argv=None):
         if bench not in SIGNOFF_BENCHES:
             errors.append(f"--take {bench}: only {', '.join(SIGNOFF_BENCHES)} come from the sign-off run")
     curves = {}
-    rows = None
-    try:
-        signoff = source_of(arguments.signoff)
-        checkout = signoff.root.resolve().parents[2]
-        config = Path(arguments.config or checkout / "signoff" / f"{signoff.root.name}.toml")
-        values = read_values(signoff.root / "spec" / "values.csv")
-        specs = read_config(config)
-        pending = read_pending(arguments.pending or checkout / "signoff" / "pending", config.stem)
-        rows = rows_file(specs, values, pending, signoff, arguments.generator)
-    except DataError as error:
-        errors.append(str(error))
+    doc = Path(arguments.doc)
+    # the files written here do not change a run, so their own edits do not make the tree dirty
+    outputs = tuple(doc / f"umbrid_{name}.png" for name in CURVES) + (doc / "datasheet_curves.rst",)
     for name in CURVES:
         if name in arguments.without:
             continue
         bench, reader = READERS[name]
         try:
             if bench in OWN_BENCHES or bench in arguments.take:
-                source = source_of(Path(arguments.runs) / bench)
+                source = source_of(Path(arguments.runs) / bench, arguments.allow_dirty, outputs)
             else:
-                source = source_of(arguments.signoff)
+                source = source_of(arguments.signoff, arguments.allow_dirty, outputs)
             curves[name] = reader(source)
         except DataError as error:
             errors.append(f"{name}: {error}")
@@ -778,7 +599,6 @@ def main(argv=None):
         print("error: nothing written", file=sys.stderr)
         return 1
 
-    doc = Path(arguments.doc)
     try:
         for name, curve in curves.items():
             DRAWERS[name](curve, doc / f"umbrid_{name}.png")
@@ -787,11 +607,10 @@ def main(argv=None):
         return 1
     left_out = {name: f"this file was generated with --without {name}, so no input of this curve was read."
                 for name in arguments.without}
-    (doc / "datasheet_rows.rst").write_text(rows)
     (doc / "datasheet_curves.rst").write_text(curves_file(curves, left_out, arguments.generator))
     for name in curves:
         print(f"wrote {doc / f'umbrid_{name}.png'}")
-    print(f"wrote {doc / 'datasheet_rows.rst'} and {doc / 'datasheet_curves.rst'}")
+    print(f"wrote {doc / 'datasheet_curves.rst'}")
     return 0
 
 

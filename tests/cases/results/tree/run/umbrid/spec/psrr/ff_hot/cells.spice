@@ -1,4 +1,4 @@
-* The cells of bench x
+* The cells of bench psrr
 * umbrid_pass, extracted by the project
 * umbrid_pass
 .subckt umbrid_pass VIN GATE VOUT SENSE

@@ -18,6 +18,8 @@ umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load 
 
 ## Results
 
+<!-- results: written by make results from one sign-off run's values.csv; edits between these lines are lost -->
+
 Every figure below comes from the CI sign-off run of 2026-12-23 (`bash .ci/run` with CI=true in a clean clone, which runs `signoff run` on both configurations). The pass array is simulated from its own extraction (layout/umbrid_pass.tcl, merged by `make layout-extract`, capacitance only), and every other block from its schematic with junction areas and estimated wire loads. signoff's tables call that whole-core netlist the schematic, because most of its blocks are. Rows marked extracted array are the rows that the specification states on an extracted layout, and they are measured with the drawn array in place. The mismatch figures come from 20 fixed-seed samples a corner. The model rows compare the Verilog-A model with that same netlist. The run ended SIGNOFF PASS for umbrid and for umbrid_pass, with nothing on the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
@@ -47,6 +49,8 @@ Every figure below comes from the CI sign-off run of 2026-12-23 (`bash .ci/run` 
 | model_vout, worst of five codes and three loads (%), project row | at most 0.2 | 0.003 | 0.036 | 0.068 | model bench |
 | counter_setup and counter_hold, worse of the slow and fast Liberty corners with a 5 % derate (ns) | at least 0 | 3.696 and 0.236 | | | counter_flow bench, routed by the stock flow |
 | counter_route (violations) | at most 0 | 0 | | | counter_flow bench |
+
+<!-- end of results -->
 
 Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process. The drawn pass array passed Magic's and KLayout's DRC with no violation and matched its schematic in LVS in the same run. The four planted faults were each caught in that run: divider_bottom_transposed by function (5.15 % at ss_cold), ota_gain_resistor_tenfold by phase_margin (6.1 degrees at ss_cold), counter_sixth_sample by counter_bench (4300 failures) and layout_replica_drain by LVS. The trimmed yield of the model over 10,000 samples a corner is in doc/model.rst, and the datasheet is doc/datasheet.rst. The crossings of the supply, temperature and passive ranges are run outside CI and recorded in doc/crossings.rst.
 
@@ -98,12 +102,12 @@ What is not met or not built yet stands in `signoff/pending`, one row each, and 
 | model/ | The Verilog-A model of the macro |
 | layout/ | The pass array's Magic Tcl script, its extraction script and the merge of parallel units |
 | rtl/ | The counter in SystemVerilog |
-| flow/ | The counter's design files for the stock OpenROAD flow, the script that runs it and the PNG script |
+| flow/ | The counter's design files for the stock OpenROAD flow and the script that runs it |
 | benches/ | ngspice decks and Python command benches, the model bench, the datasheet's curve benches and the counter testbench |
 | trim/ | The production trim procedure, its measurements, the model's interface and the block characterisation |
-| tools/ | The model yield, the datasheet generator and the results table |
-| tests/ | pytest tests of the measurements, the trim's inputs, the model's fits, the flow reports, the datasheet's readers and the crossing collector, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tools/ | The model yield, the datasheet's curves, the results tables of this README and the datasheet (`make results`), the typical corner's figure table and the GDS PNG script (gds_png.py) |
+| tests/ | pytest tests of the measurements, the trim's inputs, the model's fits, the flow reports, the datasheet's readers, the results tables and the crossing collector, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations (the whole macro, and the drawn pass array), the copies of the locked limits and the pending list |
 | crossings/ | The crossing configuration, kept outside signoff/ so that CI does not run it, and its collector |
-| mk/ | Make fragments for the counter, its flow, the model, the layout, the datasheet and the crossings |
+| mk/ | Make fragments for the counter, its flow, the model, the layout, the datasheet, the results tables and the crossings |
 | doc/ | The datasheet, the behavioural model, block notes, the design review table and the failure log |
