@@ -51,7 +51,7 @@ The model bench ``model`` and the spread bench ``model_blocks`` run the same blo
      - the same sweep with SENSE at 0.6 and 1.4 V
      - pass over replica current at 3, 5 and 8 mA
    * - drive_offset, drive_gain, drive_headroom
-     - bias, OTA and buffer, FB stepped by Newton's method
+     - bias, OTA and buffer, FB bracketed and found by false position (Illinois form)
      - FB less VREF that holds the gate at Vsg(1 mA) and Vsg(20 mA) below VIN
    * - sense_0 to sense_7, sense_tc
      - detector on the bias block, a current into SENSE
@@ -67,7 +67,7 @@ Agreement with the transistors
 
 The model bench drives the transistors (``trim.core.Core``) and the model (``trim.model.ModelCore``) through the same trim interface, at 25 C and 5.0 V and at the corner's own temperature and supply. It reads both trips at all eight detector codes with the trim's own staircase search and Vout at codes 0, 8, 16, 24 and 31 and loads of 0.1, 1 and 20 mA. It prints ``threshold_error_ma``, the largest difference in assert load over the codes and both conditions, for the row model_threshold (0.3 mA), and ``vout_difference_pct`` for the project's row model_vout. That row's limit of 0.2 % is half of one Vout code step, so a trim on the model picks the transistors' code or its neighbour. It also writes ``trips.csv`` and ``vout.csv`` for the datasheet.
 
-In the CI sign-off run of 2026-12-23 (model against the schematic with the extracted pass array) the model agreed with the transistors as follows.
+In the CI sign-off run of 2026-12-23, whose commit is not recorded, the model agreed with the transistors as follows (model against the schematic with the extracted pass array).
 
 =======  ====================  ==================  ====================  ===============================
 Corner   threshold_error_ma    release error (mA)  vout_difference_pct   Assert at code 4, both (mA)
@@ -86,4 +86,4 @@ The model bench runs without mismatch, so its parameters carry no spread. ``make
 
 .. include:: model_yield_table.rst
 
-No sample of the 10,000 at any corner missed a trimmed row, so at 95 % confidence fewer than 0.03 % of parts fail one at each corner, by the model. The model's spreads of the trimmed Vout error, the assert load and the hysteresis lie within the scatter of the transistors' 20 samples (a standard deviation from 20 samples is uncertain by about 16 %), and its means agree within 0.12 mA and 0.03 %. Its worst figures reach further than the transistors' because it draws 500 times as many parts. The run took 24 minutes on six cores (about 0.3 s of CPU a sample with the trim and the judging), after 7 minutes on four cores for the 120 block samples.
+No sample of the 10,000 at any corner missed a trimmed row, so at 95 % confidence fewer than 0.03 % of parts fail one at each corner, by the model. The model's spreads of the trimmed Vout error, the assert load and the hysteresis lie within the scatter of the transistors' 20 samples (a standard deviation from 20 samples is uncertain by about 16 %), and its means agree within 0.12 mA and 0.03 %. Its worst figures reach further than the transistors' because it draws 500 times as many parts. The run took 24 minutes with the target's four jobs (``MODEL_JOBS``), about 0.3 s of CPU a sample with the trim and the judging, after 7 minutes for the 120 block samples.

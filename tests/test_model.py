@@ -1,4 +1,6 @@
 import json
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -197,3 +199,23 @@ def test_previous_summary_must_hold_every_corner(tmp_path):
     path.write_text("{tt")
     with pytest.raises(MeasurementError):
         model_yield.previous(path, ["tt"])
+
+
+def test_yield_table_names_its_runs_by_commit(tmp_path):
+    stats = {"mean": 1.0, "std": 0.1, "min": 0.8, "max": 1.2, "count": 20}
+    result = {"blocks": 40, "population": 10000, "failed_runs": 0, "yield_all": 1.0, "untrimmed_within": 1.0,
+              "yield": {"vout": 1.0, "assert": 1.0, "hysteresis": 1.0},
+              **{key: stats for key in ("vout_error_pct", "vout_untrimmed_pct", "assert_low_ma", "assert_high_ma",
+                                        "hysteresis_ma")}}
+    bench = {"tt": {key: stats for key in model_yield.TRIM_ROWS}}
+    arguments = SimpleNamespace(population=10000, from_summary=True, trim_run=None,
+                                trim_values=str(tmp_path / "values.csv"))
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    sentence = model_yield.report({"tt": result}, bench, arguments).splitlines()[2]
+    committed = (Path(__file__).parent.parent / "doc" / "model_yield_table.rst").read_text().splitlines()[2]
+    assert sentence == committed
+    assert "whose commit is not recorded" in sentence
+
+    arguments.from_summary = False
+    sentence = model_yield.report({"tt": result}, bench, arguments).splitlines()[2]
+    assert sentence.startswith("Model run: make model-yield at commit ")
