@@ -4,7 +4,7 @@ Pass array, buffer, divider and top
 Pass array
 ----------
 
-``umbrid_pass`` holds the pass device and its replica as two kit instances of one unit, W 10 um and L 0.5 um. The pass device is 400 units and the replica 4, each written with both ``m`` and the kit's ``mult`` at the unit count so that the mismatch draw is that of the whole array. The table is from the pass_block bench, a DC sweep of the gate with the pass drain at 1.8 V and the replica drain at 0.6 V, on the schematic at each corner.
+``umbrid_pass`` holds the pass device and its replica as two kit instances of one unit, W 10 um and L 0.5 um. The pass device is 400 units and the replica 4, each written with both ``m`` and the kit's ``mult`` at the unit count so that the mismatch draw is that of the whole array. The table is from the pass_block bench, a DC sweep of the gate with the pass drain at 1.8 V and the replica drain at 0.6 V, run on the schematic at each corner before the array was drawn.
 
 ======== ======== ========== ============ =============
 Corner   Load     Vsg (V)    gm (mS)      Current ratio
@@ -22,7 +22,7 @@ The drawn ratio is 100, but the replica runs with 1.2 V more Vsd at L = 0.5 um, 
 Buffer
 ------
 
-``umbrid_buffer`` is a PMOS source follower (W 40 um, four fingers, L 0.5 um) with its body on its source in its own well, and a 12 uA pull-up of six 4/2 units mirrored from the 2 uA that IBBUF draws. Near weak inversion the follower gives well over 110 uS at 12 uA. The lowest gate it can drive, with the OTA overdriven by 100 mV, is 1.10 V at tt and 1.22 V at ss_cold (headroom bench), against a regulating gate of 2.24 V at ss_cold and 20 mA.
+``umbrid_buffer`` is a PMOS source follower (W 40 um, four fingers, L 0.5 um) with its body on its source in its own well, and a 12 uA pull-up of six 4/2 units mirrored from the 2 uA that IBBUF draws. Near weak inversion the follower gives well over 110 uS at 12 uA. The lowest gate it can drive, with the OTA overdriven by 100 mV, is 1.10 V at tt and 1.22 V at ss_cold (headroom bench on the schematic, before the array was drawn), against a regulating gate of 2.24 V at ss_cold and 20 mA.
 
 Divider
 -------
@@ -31,7 +31,7 @@ Divider
 
 The tap tree has five levels of NMOS switches (W 2 um, L 0.5 um) decoded by inverter pairs. The inverters run from a code rail, VIN filtered by 0.8 MOhm of res_high_po onto a 1.8 pF MIM capacitor (a pole near 0.1 MHz), because a switch gate on raw VIN couples supply ripple into fb through the switch channel (see the supply rejection section below). The plan's transmission gates were dropped, because a PMOS well on VIN at every tap coupled input ripple into fb (see the failure log). The NMOS switches pass taps of 1.13 to 1.27 V with at least 2.3 V of gate overdrive at 3.6 V.
 
-A 5 pF MIM capacitor (50 by 50 um) runs from the divider's VOUT line to fb. It holds fb to the quiet output at 1.8 MHz against ripple coupled in through the OTA's input pair, and it adds a lead zero and pole between 100 and 200 kHz at code 16. This capacitor is not in the plan. With it the psrr bench read 47.2 dB at tt in the CI sign-off run of 2026-12-22, before the OTA changes described under supply rejection below. During design, with an earlier draft of the OTA, the same bench read 40.2 dB with 1.8 pF and 27.4 dB with none. All figures in this note are schematic simulations by signoff sim or the CI sign-off run, at the bench and corner named.
+A 5 pF MIM capacitor (50 by 50 um) runs from the divider's VOUT line to fb. It holds fb to the quiet output at 1.8 MHz against ripple coupled in through the OTA's input pair, and it adds a lead zero and pole between 100 and 200 kHz at code 16. This capacitor is not in the plan. With it the psrr bench read 47.2 dB at tt on the schematic in the CI sign-off run of 2026-12-22, before the OTA changes described under supply rejection below. During design, with an earlier draft of the OTA, the same bench read 40.2 dB with 1.8 pF and 27.4 dB with none. The commits of these runs are not recorded.
 
 Top
 ---
@@ -41,7 +41,7 @@ Top
 Supply rejection and loop
 -------------------------
 
-Input ripple reaches VOUT mainly as pass current, gm_pass times the ripple across Vsg. The psrr bench prints that ripple as gate_tracking_error, the magnitude of 1 - v(gate)/v(vin) at 1.8 MHz and 10 mA, against the plan's budget of 0.4. Two paths put ripple on OTA_OUT. The divider's code buffers held the tap switch gates on VIN, so the conducting switch at every level of the tree coupled about 15 mV per volt of input ripple into fb at tt, which the OTA's gain turned into 2.3 of the 3.2 V per volt seen on OTA_OUT. The code buffers now run from the filtered code rail. The OTA keeps its own ripple currents away from OTA_OUT (see the bias and error amplifier note). The table gives signoff sim runs of the psrr, stability and headroom benches of 2026-12-23 with the extracted pass array and the other blocks as schematics with wire loads.
+Input ripple reaches VOUT mainly as pass current, gm_pass times the ripple across Vsg. The psrr bench prints that ripple as gate_tracking_error, the magnitude of 1 - v(gate)/v(vin) at 1.8 MHz and 10 mA, against the plan's budget of 0.4. Two paths put ripple on OTA_OUT. The divider's code buffers held the tap switch gates on VIN, so the conducting switch at every level of the tree coupled about 15 mV per volt of input ripple into fb at tt, which the OTA's gain turned into 2.3 of the 3.2 V per volt seen on OTA_OUT. The code buffers now run from the filtered code rail. The OTA keeps its own ripple currents away from OTA_OUT (see the bias and error amplifier note). The table gives signoff sim runs of the psrr, stability and headroom benches of 2026-12-23, whose commit is not recorded. These runs simulated the pass array from its extraction and the other blocks from their schematics with wire loads.
 
 =============================================  =======  =======  =======
 Figure                                         tt       ss_cold  ff_hot
