@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each finding below was shown with a failing case worked by hand. The table keeps the case, its severity, the fix and the run that covers it. A second review of the plan added cases C1 and C2, and the review of the first landing added cases L1 to L8.
+The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each of their cases (R1 to R13) was worked through from the plan and the kit's device curves, without simulation. A second review of the plan added cases C1 and C2. The review of the first landing (L1 to L8) simulated the landed design at the corners it names. The review of the second landing (V1 to V10) simulated cases beyond the specification's table on the corner netlists of a CI run, with the corner's trimmed codes. The review of the plan for the power-up, protection and test modes (P1 to P8) worked cases through that plan and the landed netlists, and simulated the landed circuit where a case rests on its figures. The table keeps the case, its severity, the fix and the row, run or test that covers it. P1 to P8 concern parts that are not built yet, except the cases covered by psrr_band, line_immunity and current_limit.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,93 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - Moderate
      - Five divider slips were worked through the regulation bench at all three corners. A transposed bottom length (1930.0 for 1390.0) puts Vout beyond the trim's reach (code 31 at every corner), and the function row misses by 4.3 to 5.2 %. A tap wired twice was trimmed away and was not used.
      - fault divider_bottom_transposed (function), and fault ota_gain_resistor_tenfold (phase_margin, 6.1 to 14.0 degrees) in another block
+   * - V1
+     - A VIN step of 0.5 V in 1 us at 3 mA held DET high for 5.3 to 9.4 us against the 3.89 us that seven falling-edge samples need. The code rail's 0.11 MHz filter had moved the VIN injection into fb into the loop's crossover band, and PSRR at 10 mA dipped to 42.3 to 45.2 dB near 110 kHz.
+     - Serious
+     - A code rail referred to ground (P8), and supply tracking budgeted over the band from 10 kHz to 2 MHz (P4).
+     - psrr_band and line_immunity
+   * - V2
+     - At ss_cold, 20 mA and 5 mOhm the phase margin fell from 62.2 degrees with 4.7 uF to 39.8 degrees with 2.35 uF, the value a derated ceramic capacitor can reach at 1.8 V and -40 C. The 100 fF from OTA_OUT to VIN had lowered the OTA pole to 0.84 to 1.27 MHz.
+     - Moderate
+     - The margin is won back for the derated capacitor.
+     - stability_derated
+   * - V3
+     - With no current limit, a 0.1 Ohm short at 5.5 V drew 1.07 A (5.5 W), and the VOUT bus carried 74 mA/um against 14.9 mA/um for met3 at 90 C in the kit's technology LEF.
+     - Serious
+     - A current limit on replica units of its own, with straps and vias sized for the limited current.
+     - current_limit, short_current, short_recovery and limit_quiet
+   * - V4
+     - At ff_hot and 5.5 V the detector's tail device (l = 2, Vsd near 3.8 V) drew 0.78 uA of substrate current by impact ionisation, which made its mirror 1.37:1.
+     - Minor
+     - A longer or cascoded tail device.
+     - detector_assert and detector_hysteresis, read at both supply ends
+   * - V5
+     - The README's results mixed two runs. Three cells came from the run before the trim's search changed, and a date did not tell the two runs apart.
+     - Moderate
+     - The README's results table and the datasheet's rows are written by one generator from one sign-off run's values.csv, and name that run by the commit that ran. A row missing from the run fails the generator.
+     - ``make results`` (tools/results.py) and its tests
+   * - V6
+     - The psrr, stability, headroom and quiescent decks tied the trim pins to codes 16 and 4, where the corners' trims give Vout codes 15, 16 and 15 and detector codes 4, 3 and 5.
+     - Moderate
+     - These decks run at the corner's trimmed codes.
+     - psrr, phase_margin, gate_headroom and quiescent
+   * - V7
+     - The counter co-simulation deck was in no configuration, so the figures that the counter note quotes from it could not be run again.
+     - Minor
+     - The deck has a bench entry that no row reads, and the counter note names the commit of its runs.
+     - ``signoff sim signoff/umbrid.toml counter_cosim`` at each corner, quoted in Counter, section Results
+   * - V8
+     - CI did not check for the shared ngspice library that the trim procedure loads through ctypes, and requirements.txt left the package versions open.
+     - Minor
+     - The CI script checks that the library loads (NGSPICE_LIBRARY or the system's libngspice) before the build and stops with a clear message. requirements.txt pins the versions that CI installs.
+     - The CI script at every landing
+   * - V9
+     - The crossing collector read signoff's verdict strings and exit codes back, which the project does not audit.
+     - Minor
+     - The collector renders the figures only.
+     - The collector's tests
+   * - V10
+     - Document slips. The model document named Newton's method for the drive solver, which uses the Illinois form of false position, and six cores where MODEL_JOBS is 4. This table said its cases were worked by hand. The regulator note called figures from the extracted array schematic. The README placed the GDS PNG script in flow/. The model yield table's run sentence was not its generator's. The specification's test mux was missing from the pending list.
+     - Minor
+     - Each corrected at its place. The yield generator names its runs by commit, or says that a commit is not recorded, and the committed table carries that sentence. The test mux stands on the pending list as umbrid_testmux.
+     - The documents, the yield sentence's test, and the pending list that signoff prints
+   * - P1
+     - Released after a shutdown at a static VIN, the bias started after 4.0 ms at tt, 0.48 ms at ff_hot and not within 5 ms at ss_cold, because the start-up kick node is charged only by a VIN edge or by leakage.
+     - Serious
+     - EN's rise starts the start-up again.
+     - Not built yet. Planned row enable_startup, at a static VIN after a long shutdown at every corner.
+   * - P2
+     - 0.1 uA into 20 pF over 1.2 V gave ramps of 240 us at tt, 351 us at ss_cold and 151 us at ff_hot with the bias's corner currents and the MIM capacitor's spread, and the peak-current reason could not hold with a 20 mA load.
+     - Serious
+     - The ramp current is set by VREF over a res_high_po, so the ramp time is an RC product. A current-limited start is normal and has its own limits.
+     - Not built yet. Planned rows ramp_time, start_current_light, start_current_heavy and start_overshoot.
+   * - P3
+     - Where the ramp equals VREF, both input devices share the current and 12 to 28 mA of charging current still flows, so READY at that point lets PWM_EN pulse.
+     - Serious
+     - READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF. The PWM_EN row runs 100 clocks past READY.
+     - Not built yet. Planned rows ready_time and start_pwm_en.
+   * - P4
+     - 50 dB from 10 kHz to 2 MHz fails at ss_cold even with a quiet code rail. With an ideal quiet rail the psrr bench gave 55.3, 48.8 and 62.5 dB at tt, ss_cold and ff_hot.
+     - Serious
+     - The band row asks 45 dB and prints the tracking error over the band. 1.8 MHz keeps its 50 dB stretch row.
+     - psrr_band, built in this landing
+   * - P5
+     - Eight start, ramp and short runs a corner of 0.5 to 1.1 ms each with the counter co-simulated cost about 240 CPU-minutes, two to four times the plan's estimate.
+     - Serious
+     - Rows that the counter does not act on run without the clock. One start with the counter a corner stands in CI if a timed ss_cold run allows it, and the other counter variants run in a make target whose results are recorded.
+     - Not built yet. CI's own time once the mode rows land, with start_pwm_en as the start that runs the counter.
+   * - P6
+     - VIN at 1 V for 1 ms left the ramp charged near 1.7 V, so on recovery the output recharged at the limit (30 to 80 mA) and DET stayed high for 70 to 200 clocks.
+     - Moderate
+     - A VIN undervoltage lockout discharges the ramp and clears READY.
+     - Not built yet. Planned rows uvlo_rising, uvlo_hysteresis and brownout.
+   * - P7
+     - In a hard short the pass device has 1.7 V more Vsd than the replica and carries 6 to 17 % more current, so a part that limits near 80 mA in regulation draws 85 to 94 mA into the short.
+     - Moderate
+     - The limit is defined as the load at which Vout falls to 1.71 V, within 30 to 68 mA.
+     - current_limit, built in this landing
+   * - P8
+     - The plan gave the ground-referenced code rail no level. One NMOS tap switch passing 1.2 V at ss_cold measured 250 kOhm with its gate at 2.4 V, 4 kOhm at 2.8 V, and was open at 1.62 V.
+     - Moderate
+     - A code rail of at least 2.8 V referred to ground, with at least 20 dB of rejection from VIN from 10 kHz to 2 MHz.
+     - psrr_band and line_immunity, built in this landing
