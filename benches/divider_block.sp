@@ -4,7 +4,11 @@ VIN vin 0 {vdd}
 VOUT vout 0 1.8
 VCODE4 code4 0 0
 VCODE0 code0 0 0
-XDUT vin 0 vout fb code4 code0 code0 code0 code0 umbrid_divider
+VREFERENCE vref_source 0 1.2
+RREFERENCE vref_source vref 100
+* code rail bias, as the bias block's sink
+IRAIL ibrail 0 1u
+XDUT vin 0 vout fb vref ibrail code4 code0 code0 code0 code0 umbrid_divider
 
 .control
 set num_threads=1

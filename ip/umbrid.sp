@@ -8,7 +8,7 @@ XBIAS VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM umbrid_bias
 XOTA VIN VSS VREF FB IBOTA OTA_OUT umbrid_ota
 XBUFFER VIN VSS OTA_OUT GATE IBBUF umbrid_buffer
 XPASS VIN_ARRAY GATE DRAIN SENSE umbrid_pass
-XDIVIDER VIN VSS VOUT_SENSE FB TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
+XDIVIDER VIN VSS VOUT_SENSE FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
 
 * estimated wire loads
@@ -23,4 +23,5 @@ CWIRESENSE SENSE VSS 60f
 CWIREBIAS1 IBOTA VSS 20f
 CWIREBIAS2 IBBUF VSS 40f
 CWIREBIAS3 IBDET VSS 40f
+CWIREBIAS4 IBRAIL VSS 30f
 .ends

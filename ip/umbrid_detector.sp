@@ -70,9 +70,10 @@ XRR2 refmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=502.1
 XCR refmid VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * bias and tail
-* 2 uA each at long length for mirror accuracy
-XMPB IBDET IBDET VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPT tail IBDET VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 uA each. l = 8 because at l = 2 the model's impact ionisation in the tail, near 3.8 V
+* of Vsd at 5.5 V, raised its current well past the diode's at ff_hot
+XMPB IBDET IBDET VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPT tail IBDET VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pair in its own well
 * W/L of 2 keeps the pair near strong inversion, which sets the hysteresis

@@ -1,4 +1,4 @@
-.subckt umbrid_divider VIN VSS VOUT FB TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0
+.subckt umbrid_divider VIN VSS VOUT FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0
 * string, 720 kOhm of res_high_po at w = 1 um: 2.5 uA and a tap near 160 kOhm
 * top section, 210.3 kOhm
 XRTOP VOUT TAP0 VSS sky130_fd_pr__res_high_po w=1 l=645.8
@@ -40,9 +40,24 @@ XRSTEP30 TAP30 TAP31 VSS sky130_fd_pr__res_high_po w=1 l=4.55
 XRBOTTOM TAP31 VSS VSS sky130_fd_pr__res_high_po w=1 l=1390.0
 
 * code rail
-* the buffers hold the switch gates, so their rail is filtered to about 0.1 MHz: a gate on raw VIN
-* couples supply ripple into fb through the switch channel, which the ota then amplifies
-XRCODE VIN CODERAIL VSS sky130_fd_pr__res_high_po w=0.35 l=800
+* A switch gate that follows VIN couples supply ripple into fb through its channel, and the ota
+* amplifies it, so the rail is regulated to 3.0 V from VREF. The switches need 2.8 V at ss_cold.
+* 1 uA from the bias block, long l for the mirror's output resistance
+XPRB IBRAIL IBRAIL VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 uA into the rail, half for the sense string and half for the shunt
+XPRS CODERAIL IBRAIL VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XPRT railtail IBRAIL VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos pair in its own well, as in the detector
+XPRA railgate VREF railtail railtail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRF raildump railtap railtail railtail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNRD railgate railgate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRE raildump raildump VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* shunt, twice XNRD, so the pair balances at 1 uA of shunt current
+XNRS CODERAIL railgate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+* 3 MOhm sense string, tap at 0.4 of the rail
+XRRT CODERAIL railtap VSS sky130_fd_pr__res_high_po w=0.35 l=1800
+XRRB railtap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+* dominant pole of the rail loop, and the rail's impedance above its crossover
 XCCODE CODERAIL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * code buffers on the code rail, true and complement

@@ -36,8 +36,6 @@ XPCO OTA_OUT pcas pmo VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2
 * 0.82 MOhm for 44 dB with gm1, same type and width as the bias resistor
 * over an n-well on VIN, so that its own capacitance ties OTA_OUT to VIN rather than to ground
 XRL VIN OTA_OUT VIN sky130_fd_pr__res_high_po w=0.35 l=815
-* about 100 fF, outweighs the wire and follower capacitance to ground at 1.8 MHz
-XCV OTA_OUT VIN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * cascode and sink biases
 * 1 uA each

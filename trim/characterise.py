@@ -37,7 +37,10 @@ DIVIDER = """* divider alone
 VIN vin 0 {supply}
 VOUT vout 0 1.8
 {codes}
-XDUT vin 0 vout fb bit4 bit3 bit2 bit1 bit0 umbrid_divider
+VREFERENCE vref_source 0 {vref}
+RREFERENCE vref_source vref 100
+IRAIL ibrail 0 1u
+XDUT vin 0 vout fb vref ibrail bit4 bit3 bit2 bit1 bit0 umbrid_divider
 """
 
 DRIVE = """* bias, error amplifier and gate buffer

@@ -83,7 +83,8 @@ class Core:
     """Analog core at the corner given by signoff's header and netlist."""
 
     def __init__(self, workdir, vin, vdd18, load=1e-3, supply_wave="", load_wave=None, logic=DETECTOR_LOAD,
-                 log_name="core", session=None):
+                 log_name="core", session=None, device=DEVICE):
+        self.device_lines = device
         self.device()
         self.workdir = Path(workdir)
         self.vin = vin
@@ -99,7 +100,7 @@ class Core:
     def device(self):
         """Includes and the instance of the macro, here its transistors at signoff's corner."""
         header, netlist = corner_files()
-        return [header, netlist, ROOT / "ip" / "umbrid.sp"], DEVICE
+        return [header, netlist, ROOT / "ip" / "umbrid.sp"], self.device_lines
 
     def reload(self, logic, name):
         """Parse a new deck at the present supply and codes, in the same session.

@@ -110,3 +110,57 @@ def clock_of(edges, step, event):
     if edges.size == 0 or edges[-1] < event:
         raise MeasurementError("no clock edge reaches the event")
     return int(np.sum((edges > step) & (edges <= event)))
+
+
+def phase_margin(frequency, gain_db, phase_deg):
+    """Worst margin over every unity crossing, the first crossing's frequency, and the count.
+
+    Gain and phase are interpolated linearly between points, and each margin is wrapped into
+    -180 to 180 degrees, so a loop that crosses with its phase past -180 reads negative."""
+    frequency, gain_db, phase_deg = _vectors(frequency, gain_db, phase_deg)
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency does not increase")
+    above = gain_db >= 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if index.size == 0:
+        raise MeasurementError(f"no unity crossing between {frequency[0]:g} and {frequency[-1]:g} Hz")
+    share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+    phase = phase_deg[index] + share * (phase_deg[index + 1] - phase_deg[index])
+    margin = 180.0 + phase
+    margin = margin - 360.0 * np.floor((margin + 180.0) / 360.0)
+    first = frequency[index[0]] + share[0] * (frequency[index[0] + 1] - frequency[index[0]])
+    return float(np.min(margin)), float(first), int(index.size)
+
+
+def worst_in_band(frequency, value, low, high):
+    """Lowest value between two frequencies, inclusive, with its frequency and index."""
+    frequency, value = _vectors(frequency, value)
+    if not low < high:
+        raise MeasurementError(f"band from {low:g} to {high:g} Hz is empty")
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasurementError(f"sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover the band")
+    inside = np.nonzero((frequency >= low) & (frequency <= high))[0]
+    if inside.size == 0:
+        raise MeasurementError("no point inside the band")
+    index = int(inside[np.argmin(value[inside])])
+    return float(value[index]), float(frequency[index]), index
+
+
+def longest_high(time, signal, level):
+    """Longest stretch of time for which the signal stays at or above the level.
+
+    A stretch still high at the end of the record counts up to the end."""
+    time, signal = _vectors(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    if signal[0] >= level:
+        rises = np.concatenate([[time[0]], rises])
+    if signal[-1] >= level:
+        falls = np.concatenate([falls, [time[-1]]])
+    if rises.size != falls.size:
+        raise MeasurementError("rises and falls do not pair")
+    if rises.size == 0:
+        return 0.0
+    return float(np.max(falls - rises))
