@@ -9,18 +9,21 @@ set pitch_y 12.4
 # replica units about the centre (row 4.5, column 26), each with a pass unit between it and its pair
 set replica {{4 25} {4 27} {5 25} {5 27}}
 
-# Gate risers by column. Each met3 riser adds about 25 fF from the gate to the
-# stripes beside it, so three are drawn.
-set risers {8 26 44}
+# limit units on the centre column, one row outside the replica rows on each side
+set limit {{3 26} {6 26}}
 
 # n-tap strips by the row below them
 set taps {0 2 4 6 8}
 
-# The kit's technology LEF gives 6.8 mA/um on met3 and met4 and 2.8 mA/um on met1
-# and met2 (DCCURRENTDENSITY AVERAGE, Iavg_max at Tj = 90 C). A quarter of that is
-# used at 125 C, where Black's law (n = 2, Ea near 0.9 eV) gives about 3.5, so 20 mA
-# needs 11.8 um of met4 and each bus is 15 um wide.
-set bus_width 15.0
+# Every path is sized for 80 mA at 125 C, the most that a short draws under the
+# current limit. The kit's technology LEF gives 6.8 mA/um on met3 and met4, 2.8 mA/um
+# on met1 and met2, and per cut 0.29 mA for via1 and 0.48 mA for via2 and via3
+# (DCCURRENTDENSITY AVERAGE, Iavg_max at Tj = 90 C). A quarter of each is used at
+# 125 C, where Black's law (n = 2, Ea near 0.9 eV) gives about 3.5. A met4 bus then
+# needs 47.1 um, because the block's own strap may take all 80 mA off at one end,
+# and a met3 stripe that carries seven rows of its two columns (2.77 mA) needs 1.63 um.
+set bus_width 48.0
+set stripe_width 1.7
 
 proc um {value} {
     return [expr {round($value * 200)}]
@@ -48,7 +51,20 @@ proc role {row column} {
     if {[lsearch -exact $::replica [list $row $column]] >= 0} {
         return replica
     }
+    if {[lsearch -exact $::limit [list $row $column]] >= 0} {
+        return limit
+    }
     return pass
+}
+
+# A drain stack notches the stripes beside it. It leans 0.1 um towards the stripe that
+# carries fewer rows at its height, so that the heavier stripe keeps 1.48 um: below
+# the middle that is the VIN stripe, fed from the top, and above it the VOUT stripe.
+# VIN stripes lie right of odd columns and left of even ones.
+proc lean {row column} {
+    set vin_lighter [expr {$row - 1 <= $::rows - 1 - $row}]
+    set vin_right [expr {$column % 2}]
+    return [expr {$vin_lighter == $vin_right ? 0.1 : -0.1}]
 }
 
 # box values are read in lambda unless units are internal (5 nm here)
@@ -119,17 +135,63 @@ for {set row 0} {$row < $rows} {incr row} {
     rect via1 [expr {$last_x + 1.03}] [expr {$y + 0.6}] [expr {$last_x + 1.57}] [expr {$y + 4.4}]
 }
 
-# VOUT band over the lower half of every active row, opened at each replica drain
+# VOUT band over the lower half of every active row
 for {set row 1} {$row < $rows - 1} {incr row} {
     set y [unit_y $row]
     rect metal2 [expr {[gap_x 0] - 0.5}] [expr {$y - 4.5}] [expr {[unit_x [expr {$columns - 2}]] + 0.8}] [expr {$y - 0.5}]
 }
-foreach place $replica {
+
+# met3 stripes in the gaps, VIN in odd gaps and VOUT in even ones. Below row 1 the
+# VOUT stripes merge into a met3 plate under the VOUT bus, and above row 8 the VIN
+# stripes into one under the VIN bus, so no stripe runs past a row of the other net.
+set first_row_y [unit_y 1]
+set last_row_y [unit_y [expr {$rows - 2}]]
+set vout_plate_high [expr {$first_row_y - 0.5}]
+set vin_plate_low [expr {$last_row_y + 0.3}]
+set bus_left -1.6
+set bus_right [expr {$last_x + 1.6}]
+set vout_low [expr {$vout_plate_high - $bus_width}]
+set vin_high [expr {$vin_plate_low + $bus_width}]
+set half [expr {$stripe_width / 2}]
+for {set gap 0} {$gap < $columns - 1} {incr gap} {
+    set x [gap_x $gap]
+    if {$gap % 2} {
+        rect metal3 [expr {$x - $half}] [expr {$first_row_y + 0.3}] [expr {$x + $half}] [expr {$vin_plate_low + 1.0}]
+        for {set row 1} {$row < $rows} {incr row} {
+            set y [unit_y $row]
+            rect via2 [expr {$x - 0.4}] [expr {$y + 0.6}] [expr {$x + 0.4}] [expr {$y + 4.4}]
+        }
+    } else {
+        rect metal3 [expr {$x - $half}] [expr {$vout_plate_high - 1.0}] [expr {$x + $half}] [expr {$last_row_y - 0.5}]
+        for {set row 1} {$row < $rows - 1} {incr row} {
+            set y [unit_y $row]
+            rect via2 [expr {$x - 0.4}] [expr {$y - 4.4}] [expr {$x + 0.4}] [expr {$y - 0.6}]
+        }
+    }
+}
+
+# met4 buses over the plates, each joined by one via3 strip outside the guard ring
+rect metal3 $bus_left $vout_low $bus_right $vout_plate_high
+rect metal4 $bus_left $vout_low $bus_right $vout_plate_high
+rect via3 [expr {$bus_left + 0.3}] -9.9 [expr {$bus_right - 0.3}] -7.1
+rect metal3 $bus_left $vin_plate_low $bus_right $vin_high
+rect metal4 $bus_left $vin_plate_low $bus_right $vin_high
+rect via3 [expr {$bus_left + 0.3}] [expr {$last_y + 7.1}] [expr {$bus_right - 0.3}] [expr {$last_y + 9.9}]
+
+# drain stacks of the replica and limit units: the VOUT band and the stripes are
+# cleared around each before it is drawn
+set stacks {}
+foreach place [concat $replica $limit] {
     lassign $place row column
     set x [unit_x $column]
     set y [unit_y $row]
-    box values [um [expr {$x - 0.53}]] [um [expr {$y - 4.6}]] [um [expr {$x + 1.04}]] [um [expr {$y - 0.4}]]
+    set centre [expr {$x + [lean $row $column]}]
+    lappend stacks [list $row $column $x $y $centre]
+    box values [um [expr {$centre - 0.48}]] [um [expr {$y - 4.6}]] [um [expr {$x + 0.9}]] [um [expr {$y - 0.4}]]
     erase metal2
+    erase via2
+    box values [um [expr {$centre - 0.47}]] [um [expr {$y - 4.3}]] [um [expr {$centre + 0.47}]] [um [expr {$y - 0.7}]]
+    erase metal3
 }
 
 # source, drain and gate straps of each unit
@@ -147,22 +209,22 @@ for {set row 0} {$row < $rows} {incr row} {
                 rect metal1 [expr {$x - 0.58}] [expr {$y + 4.9}] [expr {$x + 0.58}] [expr {$y + 5.435}]
                 rect metal1 [expr {$x - 0.58}] [expr {$y - 5.435}] [expr {$x + 0.58}] [expr {$y - 4.9}]
             }
-            pass {
+            default {
                 rect via1 [expr {$x + 0.3}] [expr {$y - 4.4}] [expr {$x + 0.56}] [expr {$y - 0.6}]
-            }
-            replica {
-                rect metal2 [expr {$x - 0.25}] [expr {$y - 4.5}] [expr {$x + 0.76}] [expr {$y - 0.5}]
-                rect via1 [expr {$x + 0.3}] [expr {$y - 4.4}] [expr {$x + 0.56}] [expr {$y - 0.6}]
-                rect metal3 [expr {$x - 0.2}] [expr {$y - 3.6}] [expr {$x + 0.2}] [expr {$y - 1.4}]
-                rect via2 [expr {$x - 0.14}] [expr {$y - 3.5}] [expr {$x + 0.14}] [expr {$y - 2.7}]
-                rect via3 [expr {$x - 0.16}] [expr {$y - 2.3}] [expr {$x + 0.16}] [expr {$y - 1.5}]
             }
         }
     }
 }
+foreach stack $stacks {
+    lassign $stack row column x y centre
+    rect metal2 [expr {$centre - 0.2}] [expr {$y - 4.5}] [expr {$x + 0.62}] [expr {$y - 0.5}]
+    rect metal3 [expr {$centre - 0.17}] [expr {$y - 4.0}] [expr {$centre + 0.17}] [expr {$y - 1.0}]
+    rect via2 [expr {$centre - 0.14}] [expr {$y - 3.9}] [expr {$centre + 0.14}] [expr {$y - 2.5}]
+    rect via3 [expr {$centre - 0.16}] [expr {$y - 2.3}] [expr {$centre + 0.16}] [expr {$y - 1.1}]
+}
 
-# gate grid: a strap above and below each active row, met2 over every strap
-# out to the spine on the right, and met3 risers across the rows
+# gate grid: a strap above and below each active row, with met2 over every strap
+# out to the spine on the right
 set spine_x [expr {$last_x + 2.4}]
 for {set row 1} {$row < $rows - 1} {incr row} {
     set first 1
@@ -178,66 +240,41 @@ for {set row 1} {$row < $rows - 1} {incr row} {
         rect metal1 $x1 $y1 $x2 $y2
         rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.07}] [expr {$x2 - 0.1}] [expr {$y2 - 0.07}]
         rect metal2 $x1 $y1 [expr {$spine_x + 1.0}] $y2
-        foreach column $risers {
-            set x [unit_x $column]
-            rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.06}] [expr {$x + 0.14}] [expr {$y2 - 0.06}]
-        }
     }
-}
-foreach column $risers {
-    set x [unit_x $column]
-    rect metal3 [expr {$x - 0.2}] [expr {$first_active_y - 5.6}] [expr {$x + 0.2}] [expr {$last_active_y + 5.6}]
 }
 rect metal2 $spine_x [expr {$first_active_y - 5.6}] [expr {$spine_x + 1.0}] [expr {$last_active_y + 5.6}]
 
-# met3 stripes in the gaps, VIN in odd gaps and VOUT in even ones, onto met4 buses
-set vin_low [expr {$last_y + 7.5}]
-set vin_high [expr {$vin_low + $bus_width}]
-set vout_high -7.5
-set vout_low [expr {$vout_high - $bus_width}]
-set bus_left -1.6
-set bus_right [expr {$last_x + 1.6}]
-rect metal4 $bus_left $vin_low $bus_right $vin_high
-rect metal4 $bus_left $vout_low $bus_right $vout_high
-for {set gap 0} {$gap < $columns - 1} {incr gap} {
-    set x [gap_x $gap]
-    if {$gap % 2} {
-        rect metal3 [expr {$x - 0.45}] 0.4 [expr {$x + 0.45}] [expr {$vin_high - 0.3}]
-        rect via3 [expr {$x - 0.4}] [expr {$vin_low + 0.3}] [expr {$x + 0.4}] [expr {$vin_high - 0.4}]
-        for {set row 0} {$row < $rows} {incr row} {
-            set y [unit_y $row]
-            rect via2 [expr {$x - 0.4}] [expr {$y + 0.6}] [expr {$x + 0.4}] [expr {$y + 4.4}]
-        }
-    } else {
-        rect metal3 [expr {$x - 0.45}] [expr {$vout_low + 0.3}] [expr {$x + 0.45}] [expr {$last_active_y - 0.4}]
-        rect via3 [expr {$x - 0.4}] [expr {$vout_low + 0.4}] [expr {$x + 0.4}] [expr {$vout_high - 0.3}]
-        for {set row 1} {$row < $rows - 1} {incr row} {
-            set y [unit_y $row]
-            rect via2 [expr {$x - 0.4}] [expr {$y - 4.4}] [expr {$x + 0.4}] [expr {$y - 0.6}]
-        }
-    }
-}
-
-# SENSE leaves on met4 to the left, away from the VOUT bus
+# SENSE leaves on met4 to the left and ILIM to the right, each on its own spine
 set sense_x -4.0
-set sense_rows {}
-foreach place $replica {
-    lassign $place row column
-    if {[lsearch $sense_rows $row] < 0} { lappend sense_rows $row }
-    set y [unit_y $row]
-    rect metal4 $sense_x [expr {$y - 2.4}] [expr {[unit_x $column] + 0.3}] [expr {$y - 1.4}]
+set limit_x [expr {$spine_x + 1.6}]
+foreach {net places} [list SENSE $replica ILIM $limit] {
+    set low {}
+    set high {}
+    foreach stack $stacks {
+        lassign $stack row column x y centre
+        if {[lsearch -exact $places [list $row $column]] < 0} { continue }
+        if {$net eq "SENSE"} {
+            rect metal4 $sense_x [expr {$y - 2.4}] [expr {$centre + 0.3}] [expr {$y - 1.0}]
+        } else {
+            rect metal4 [expr {$centre - 0.3}] [expr {$y - 2.4}] [expr {$limit_x + 1.0}] [expr {$y - 1.0}]
+        }
+        if {$low eq "" || $y - 2.4 < $low} { set low [expr {$y - 2.4}] }
+        if {$high eq "" || $y - 1.0 > $high} { set high [expr {$y - 1.0}] }
+    }
+    set spine_left [expr {$net eq "SENSE" ? $sense_x : $limit_x}]
+    rect metal4 $spine_left $low [expr {$spine_left + 1.0}] $high
+    set pin($net) [list $spine_left $low [expr {$spine_left + 1.0}] $high]
 }
-set sense_low [expr {[unit_y [tcl::mathfunc::min {*}$sense_rows]] - 2.4}]
-set sense_high [expr {[unit_y [tcl::mathfunc::max {*}$sense_rows]] - 1.4}]
-rect metal4 $sense_x $sense_low [expr {$sense_x + 1.0}] $sense_high
 
 # ports, in the schematic's order
 set index 0
-foreach {name layer x1 y1 x2 y2} [list \
-        VIN metal4 $bus_left $vin_low $bus_right $vin_high \
-        GATE metal2 $spine_x $first_active_y [expr {$spine_x + 1.0}] $last_active_y \
-        VOUT metal4 $bus_left $vout_low $bus_right $vout_high \
-        SENSE metal4 $sense_x $sense_low [expr {$sense_x + 1.0}] $sense_high] {
+foreach {name layer box} [list \
+        VIN metal4 [list $bus_left $vin_plate_low $bus_right $vin_high] \
+        GATE metal2 [list $spine_x $first_active_y [expr {$spine_x + 1.0}] $last_active_y] \
+        VOUT metal4 [list $bus_left $vout_low $bus_right $vout_plate_high] \
+        SENSE metal4 $pin(SENSE) \
+        ILIM metal4 $pin(ILIM)] {
+    lassign $box x1 y1 x2 y2
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port $name make [incr index]
