@@ -1,10 +1,11 @@
-umbrid pass array and replica against gate drive
+umbrid pass array, replica and limit replica against gate drive
 
 VIN vin 0 {vdd}
 VGATE vin gate 1.2
 VOUT vout 0 1.8
 VSENSE sense 0 0.6
-XDUT vin gate vout sense umbrid_pass
+VLIMIT ilim 0 0.6
+XDUT vin gate vout sense ilim umbrid_pass
 
 .control
 set num_threads=1
@@ -23,5 +24,12 @@ let gm5 = gm_5ma_s * 1000
 let gm20 = gm_20ma_s * 1000
 echo "gm_5ma_ms = $&gm5"
 echo "gm_20ma_ms = $&gm20"
+
+* limit ratio where Vout has fallen to the limit's definition
+alter VOUT dc = 1.71
+dc VGATE 0.5 2.2 0.0005
+let limit_load = i(VOUT)
+let limit_ratio = i(VOUT) / i(VLIMIT)
+meas dc limit_ratio_45ma find limit_ratio when limit_load = 45e-3
 .endc
 .end

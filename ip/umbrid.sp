@@ -7,7 +7,7 @@ XCORE VIN VSS VOUT VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRI
 XBIAS VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM umbrid_bias
 XOTA VIN VSS VREF FB IBOTA OTA_OUT umbrid_ota
 XBUFFER VIN VSS OTA_OUT GATE IBBUF umbrid_buffer
-XPASS VIN_ARRAY GATE DRAIN SENSE umbrid_pass
+XPASS VIN_ARRAY GATE DRAIN SENSE ILIM umbrid_pass
 XDIVIDER VIN VSS VOUT_SENSE FB TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
 

@@ -58,7 +58,8 @@ VIN vin 0 {supply}
 VGATE vin gate 1.2
 VOUT vout 0 1.8
 VSENSE sense 0 0.6
-XDUT vin gate vout sense umbrid_pass
+VLIMIT ilim 0 0.6
+XDUT vin gate vout sense ilim umbrid_pass
 """
 
 DETECTOR = """* detector on the bias block, sense current from a source
