@@ -152,3 +152,13 @@ CI over its 30 minutes
 ----------------------
 
 The first CI run with the model bench, the counter flow and the two circuit faults took 31.8 minutes on 8 cores and ended SIGNOFF PASS for both configurations. By the run folders' timestamps the 60 trim samples took 170 of the 215 CPU minutes of the rows, at 28 to 39 transients a sample where 22 are the least. Each code's window had been placed around the code 4 trip scaled by the drawn resistor ratio, but the replica's drain-voltage effect moves the trip by about 2.5 % a code more than that, so the windows of codes 0 to 2 missed and each miss repeated the wide search (two staircases of 111 levels). The codes are now read outward from code 4 and each further code is extrapolated from its two measured neighbours into a window of 0.16 mA. Two samples at tt then took 22 transients each and read the same codes, Vout errors and trips within one step of 0.02 mA. The CI run that followed took 19 minutes and 129 CPU minutes, and its trim samples about 101 CPU minutes, with 22 transients in 52 of the 60 samples.
+
+Pass array metal rated for 20 mA
+--------------------------------
+
+The pass array's straps, stripes and buses were sized for the 20 mA load range, and a short from VOUT to ground drew 1.07 A through them with no current limit. Under the limit a short may still draw 80 mA, four times the old rating. Every path is now sized for 80 mA at 125 C from the kit's technology LEF. The buses grew from 15 to 48 um and the met3 stripes from 0.9 to 1.7 um. The wider stripes leave no room for met3 gate risers, so the gate grid is fed from its spine alone, and its extracted capacitance fell from 0.98 to 0.96 pF.
+
+Layout fault shorting SENSE to ILIM
+-----------------------------------
+
+The planted layout fault first swapped the column digits of the last replica place (72 for 27), as it had before the limit units were added. The SENSE line then ran out to column 72 on met4 and crossed the new ILIM spine, so SENSE and ILIM became one net. The merge step stopped because ILIM was no longer a net of its own, and a fault whose build fails is no catch. The fault now swaps the digits of the first place (52 for 25), which lands on the dummy column, so the build completes and LVS refuses the array for its 3 replica units.

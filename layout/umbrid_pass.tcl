@@ -20,8 +20,10 @@ set taps {0 2 4 6 8}
 # on met1 and met2, and per cut 0.29 mA for via1 and 0.48 mA for via2 and via3
 # (DCCURRENTDENSITY AVERAGE, Iavg_max at Tj = 90 C). A quarter of each is used at
 # 125 C, where Black's law (n = 2, Ea near 0.9 eV) gives about 3.5. A met4 bus then
-# needs 47.1 um, because the block's own strap may take all 80 mA off at one end,
+# needs 47.1 um, because the strap that meets it may take all 80 mA off at one end,
 # and a met3 stripe that carries seven rows of its two columns (2.77 mA) needs 1.63 um.
+# The via arrays are counted against the same ratings. The closest are the drain
+# stacks, whose three via2 and three via3 cuts are rated for 0.36 mA and carry 0.22 mA.
 set bus_width 48.0
 set stripe_width 1.7
 
