@@ -7,10 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from trim.bench import corner, figure, run
-from trim.core import DETECTOR_LOAD, Core
+from trim.bench import corner, figure, run, trimmed_core
+from trim.core import DETECTOR_LOAD
 from trim.measure import MeasurementError
-from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 LOAD = 10e-3
 BOLTZMANN = 1.380649e-23
@@ -74,12 +73,7 @@ def density_at(core, plot, frequency):
 def main():
     here = corner()
     kelvin = here.temperature + 273.15
-    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, logic=DETECTOR_LOAD + CHECKS, log_name="noise")
-    result = trim_vout_only(core)
-    figure("vout_code", result.vout_code)
-
-    core.set_temperature(here.temperature)
-    core.set_supply(here.vin)
+    core = trimmed_core(here, logic=DETECTOR_LOAD + CHECKS, log_name="noise")
     core.set_load(LOAD)
     point = core.operating_point("v(rcheck)", "v(ncheck)", "v(vout)")
     figure("vout_v", point["v(vout)"])

@@ -6,6 +6,11 @@ import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from .core import Core
+from .procedure import TRIM_SUPPLY, trim_vout_only
+
 
 @dataclass
 class Corner:
@@ -44,3 +49,39 @@ def run(main):
     except Exception:
         traceback.print_exc()
         sys.exit(1)
+
+
+def trimmed_core(here, **options):
+    """The core at the corner with its Vout code found by the trim at 25 C and 5.0 V."""
+    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, **options)
+    result = trim_vout_only(core)
+    figure("vout_code", result.vout_code)
+    core.set_temperature(here.temperature)
+    core.set_supply(here.vin)
+    return core
+
+
+def evaluate(core, **expressions):
+    """Each expression of the last analysis as a real vector of its own name.
+
+    The library does not find inner nodes such as v(xdut.xcore.gate) by name, so every
+    expression is copied into a plain vector first."""
+    result = {}
+    for name, expression in expressions.items():
+        core.command(f"let {name} = {expression}")
+        result[name] = core.session.vector(name)
+    return result
+
+
+def ac_vectors(core, sweep, **expressions):
+    """One AC sweep about the operating point, its frequencies and the expressions."""
+    core.command("op")
+    core.command(f"ac {sweep}")
+    return evaluate(core, frequency="real(frequency)", **expressions)
+
+
+def at_frequency(frequency, values, hertz):
+    """Value at one frequency, interpolated on a log-frequency axis."""
+    if not frequency[0] <= hertz <= frequency[-1]:
+        raise ValueError(f"{hertz:g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(hertz), np.log10(frequency), values))

@@ -1,0 +1,38 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from trim.bench import corner, evaluate, figure, run, trimmed_core
+from trim.core import DETECTOR_LOAD, VREF, tap_ratio
+
+LOAD = 20e-3
+OVERDRIVE = 0.1
+
+# the divider's line held so that fb sits below VREF and the ota drives the gate to its lowest
+HELD = """VHELD sense_held 0 {level:.6g}
+XDUT vin 0 vout sense_held vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det umbrid_core"""
+
+
+def main():
+    here = corner()
+    core = trimmed_core(here)
+    core.set_load(LOAD)
+    core.command("op")
+    gate = evaluate(core, gate="v(xdut.xcore.gate)")["gate"][0]
+    figure("gate_v", gate)
+
+    core.load = LOAD
+    core.load_wave = f"pwl(0 {LOAD} 1 {LOAD})"
+    core.device_lines = HELD.format(level=(VREF - OVERDRIVE) / tap_ratio(core.vout_code))
+    core.reload(DETECTOR_LOAD, "headroom_held")
+    core.set_temperature(here.temperature)
+    core.command("op")
+    held = evaluate(core, gate="v(xdut.gate)", fb="v(xdut.fb)")
+    lowest = held["gate"][0]
+    figure("gate_lowest_v", lowest)
+    figure("fb_overdriven_v", held["fb"][0])
+    figure("gate_margin_v", gate - lowest)
+
+
+run(main)
