@@ -162,3 +162,18 @@ Layout fault shorting SENSE to ILIM
 -----------------------------------
 
 The planted layout fault first swapped the column digits of the last replica place (72 for 27), as it had before the limit units were added. The SENSE line then ran out to column 72 on met4 and crossed the new ILIM spine, so SENSE and ILIM became one net. The merge step stopped because ILIM was no longer a net of its own, and a fault whose build fails is no catch. The fault now swaps the digits of the first place (52 for 25), which lands on the dummy column, so the build completes and LVS refuses the array for its 3 replica units.
+
+Supply steps through the filtered code rail
+-------------------------------------------
+
+The divider's code buffers ran from VIN filtered by 0.8 MOhm into 1.8 pF, a pole near 0.11 MHz. That kept 1.8 MHz ripple off the switch gates but moved the injection into fb from 1.8 MHz down into the loop's crossover band, where the loop rejects little. At tt and 3 mA the gate followed VIN with a gain of 1.60 near 200 kHz, the rejection at 10 mA dipped to 42.3 to 45.2 dB near 110 kHz at the three corners, and a VIN step of 0.5 V in 1 us held DET high for 5.3 to 9.4 us, longer than the seven samples that raise PWM_EN. The rail is now a shunt regulator at 3.0 V from VREF with its own 1.8 pF, which rejects VIN by about 28 dB or more from 10 kHz to 2 MHz in a scratch run of the core at the three corners (schematic blocks, extracted array, commit 1d7a6a7). The psrr_band and line_immunity rows hold the repair.
+
+Phase margin with a derated output capacitor
+--------------------------------------------
+
+A 4.7 uF ceramic keeps about half its value at 1.8 V and -40 C. With 2.35 uF the loop's crossover at 20 mA roughly doubles, and at ss_cold, 20 mA and 5 mOhm the phase margin was 39.8 degrees. The 100 fF capacitor from OTA_OUT to VIN, added for tracking at 1.8 MHz, had lowered the OTA's output pole to 0.84 to 1.27 MHz. With the regulated code rail the tracking holds without it, so it was removed, and the same case read 59 degrees in a scratch run at commit 1d7a6a7 (schematic blocks, extracted array, nominal Vout code). The stability_derated row holds the repair at every load and ESR case.
+
+Impact ionisation in the detector's tail mirror
+-----------------------------------------------
+
+At ff_hot and 5.5 V the comparator's tail (W 4 um, L 2 um, about 3.8 V across it) carried 3.02 uA of drain current and 0.78 uA of substrate current against 2.78 uA in its diode, a 1.37:1 mirror that moved the hysteresis with the supply. The model's impact ionisation falls with the channel length, so the tail and its diode are now 16/8, which keeps their Vsg. The trips at both supply ends (detector_assert, detector_hysteresis) hold it.

@@ -12,7 +12,7 @@ XDIVIDER VIN VSS VOUT_SENSE FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
 
 * estimated wire loads
-* supply and output straps of the pass array, sized for 20 mA
+* supply and output straps to the pass array's buses, sized for 80 mA
 RWIREVIN VIN VIN_ARRAY 0.05
 RWIREOUT DRAIN VOUT 0.05
 * gate route from the buffer to the array's port; the array's own gate grid is extracted

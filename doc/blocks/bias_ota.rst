@@ -1,12 +1,12 @@
 Bias and error amplifier
 ========================
 
-The bias block ``umbrid_bias`` gives three 2 uA sink currents, and the error amplifier ``umbrid_ota`` takes one of them and sets the regulation loop's gain. Both are hand-written SPICE on g5v0d10v5 devices and res_high_po resistors (``ip/umbrid_bias.sp``, ``ip/umbrid_ota.sp``).
+The bias block ``umbrid_bias`` gives three 2 uA and two 1 uA sink currents, and the error amplifier ``umbrid_ota`` takes one of them and sets the regulation loop's gain. Both are hand-written SPICE on g5v0d10v5 devices and res_high_po resistors (``ip/umbrid_bias.sp``, ``ip/umbrid_ota.sp``).
 
 Bias block
 ----------
 
-The core is a beta multiplier whose degenerated device is a PMOS (XP2, eight times XP1) with a 40 kOhm res_high_po of width 0.35 um in its source. The OTA input pair is a PMOS at nearly the same current density, and the OTA's gain resistor is the same resistor type and width, so gm1 follows 1/R and A_ota = gm1·R_L holds over process, supply and temperature. The NMOS mirror of the core and the three sinks are cascoded by devices whose gate (casc) is two diode drops above ground, so that every NMOS of the core and the sinks sees the same drain voltage. The degenerated PMOS is cascoded too (XP2C), with a gate from two small diodes at XP1's density, which keeps XP2's source-drain voltage equal to XP1's at any VIN. The reference current then moves by less than 1.5% from 3.6 to 5.5 V at every corner. Each sink returns its user's current from a diode-connected PMOS on VIN, so its pin sits near VIN - 1.3 V.
+The core is a beta multiplier whose degenerated device is a PMOS (XP2, eight times XP1) with a 40 kOhm res_high_po of width 0.35 um in its source. The OTA input pair is a PMOS at nearly the same current density, and the OTA's gain resistor is the same resistor type and width, so gm1 follows 1/R and A_ota = gm1·R_L holds over process, supply and temperature. The NMOS mirror of the core and the three sinks are cascoded by devices whose gate (casc) is two diode drops above ground, so that every NMOS of the core and the sinks sees the same drain voltage. The two 1 uA sinks (IBRAIL and IBLIM) are half-width copies for the divider's code rail and the current limit. The degenerated PMOS is cascoded too (XP2C), with a gate from two small diodes at XP1's density, which keeps XP2's source-drain voltage equal to XP1's at any VIN. The reference current then moves by less than 1.5% from 3.6 to 5.5 V at every corner. Each sink returns its user's current from a diode-connected PMOS on VIN, so its pin sits near VIN - 1.3 V.
 
 The start-up node kick has no static pull-up. It rests high on the leakage of a wide off PMOS (XS1) and is coupled to VIN by a MOS capacitor (XS2). While the core is off, kick turns on two injectors. XS4 pulls ref_p down, and XS5 pulls the PMOS cascode's gate down, because that gate has no current of its own in the zero state. Once the core runs, XS3 (a copy of the core's NMOS at one fifth of its current) holds kick at ground and both injectors carry only leakage. An operating point started from the zero state (ref_n at 0 V, ref_p at VIN) converges to the running state at every corner, also with gmin at 1e-15.
 
@@ -19,12 +19,12 @@ The OTA is a PMOS-input folded cascode. Its tail (24 units) is mirrored in stron
 
 The DC current of R_L would need the input pair to unbalance by that current, an offset of about 13 mV at fb. The output-side sink is three units larger than the other side, which carries about the same current. The sink scales with the bias current and R_L's current with 1/R_L, so the two track over corners and a few millivolts remain (table below). Trim removes the rest.
 
-Because R_L returns to VIN, OTA_OUT and with it the pass gate follow input ripple, as long as no ripple current reaches OTA_OUT and its capacitance returns to VIN. The tail and the two bias sources (XPT, XPB1, XPB2) take their gate from IBOTA through a 0.3 MOhm res_high_po (XRG). With their own 1.5 pF of gate capacitance to VIN it forms a pole near 0.35 MHz. The bias sink's current carries part of the input ripple, and without this filter the 12:1 tail mirror turned it into about 7 uA of tail current per volt of ripple at 1.8 MHz. R_L is placed over an n-well tied to VIN, so its own capacitance (about 90 fF at each end) returns to VIN. A MIM capacitor of about 100 fF (XCV) from OTA_OUT to VIN outweighs the wire and the buffer's capacitance to ground. For the loop VIN is an AC ground, so XCV counts in the output pole and XRL's well does not change it.
+Because R_L returns to VIN, OTA_OUT and with it the pass gate follow input ripple, as long as no ripple current reaches OTA_OUT and its capacitance returns to VIN. The tail and the two bias sources (XPT, XPB1, XPB2) take their gate from IBOTA through a 0.3 MOhm res_high_po (XRG). With their own 1.5 pF of gate capacitance to VIN it forms a pole near 0.35 MHz. The bias sink's current carries part of the input ripple, and without this filter the 12:1 tail mirror turned it into about 7 uA of tail current per volt of ripple at 1.8 MHz. R_L is placed over an n-well tied to VIN, so its own capacitance (about 90 fF at each end) returns to VIN. A MIM capacitor of about 100 fF from OTA_OUT to VIN was removed, because it lowered the output pole to 0.84 to 1.27 MHz and cost phase margin with a derated output capacitor (see the failure log). Once the code rail was regulated from VREF, the gate tracked the input well enough without it.
 
 Ports
 -----
 
-The bias block's port order is VIN VSS IBOTA IBBUF IBDET.
+The bias block's port order is VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM.
 
 ==========  =========  =========================================================
 Port        Direction  Function
@@ -34,6 +34,8 @@ VSS         ground     Ground
 IBOTA       sink       2 uA into the bias block, to the OTA
 IBBUF       sink       2 uA into the bias block, to the buffer
 IBDET       sink       2 uA into the bias block, to the detector
+IBRAIL      sink       1 uA into the bias block, to the divider's code rail
+IBLIM       sink       1 uA into the bias block, to the current limit
 ==========  =========  =========================================================
 
 The OTA's port order is VIN VSS VREF FB IBOTA OTA_OUT.
@@ -88,7 +90,7 @@ Departures from the plan
 
 The OTA draws 39 uA at tt and 5.0 V against the plan's 38 uA. At the current density that keeps gm1 tracking the bias core, the input pair reaches gm/Id of about 18, so gm1 of 200 uS at ss_cold needs about 12 uA a side rather than the plan's lower figure.
 
-The output pole is 0.84 to 1.27 MHz in the block bench, below the plan's 1.5 MHz, because XCV adds about 100 fF to the 60 fF load. Before XCV it was 1.75 to 2.69 MHz. The pole is lowest at ss_cold, because R_L rises with the high resistor corner. The pole budget served the phase margin, which the stability bench still reads at 62.8 degrees or more at every corner and load (table in the regulator note), against 55 degrees before extraction.
+With the 100 fF capacitor to VIN the output pole was 0.84 to 1.27 MHz in the block bench, below the plan's 1.5 MHz. Without it the block bench had read 1.75 to 2.69 MHz, lowest at ss_cold because R_L rises with the high resistor corner. The commits of both block runs are not recorded. The capacitor is now removed, and the loop's margins stand in the results tables of the README and the datasheet.
 
 The output-side folding sink cancels most of R_L's offset, so the trim sees a few millivolts where the plan budgeted about 16 mV.
 

@@ -28,7 +28,7 @@ The string totals 15.36 kOhm. Tap k sits 0.70·1.0900^k of R_nom = 12 kOhm above
 
 The filter is a 180 kOhm resistor into 1.3 pF, then 600 kOhm into 0.33 pF, about 0.23 and 0.2 us. Scaling the second section's impedance up by three leaves the 1.8 MHz attenuation set by the product of the two time constants but removes most of the loading term, which shortens the step response. The reference tap is two 500 kOhm resistors with 1.4 pF at the midpoint.
 
-The comparator tail is a 4/2 PMOS mirrored 1:1 from the 4/2 diode into IBDET, so it carries 2 uA. The input pair (4/2) sits in its own well. Each load is a 2/2 diode with a 4/2 cross-coupled device, a ratio of two, which gives about ±60 mV of hysteresis around the tap. The output stage mirrors both loads. It draws 2 uA when asserted and nothing when released. A 0.42/20 NMOS with its gate on VDD18 holds the output low when IBDET sinks nothing, so an unbiased comparator reads as released. With VIN at 0 the output cannot rise above ground, so DET reads low as well.
+The comparator tail is a 16/8 PMOS mirrored 1:1 from the 16/8 diode into IBDET, so it carries 2 uA. At L = 2 um the tail, with about 3.8 V across it at 5.5 V, carried 3.02 uA of drain and 0.78 uA of substrate current at ff_hot against 2.78 uA in its diode, a 1.37:1 mirror made by the model's impact ionisation. That term falls with the channel length, so both devices are 8 um long and four times as wide, which keeps their Vsg. The input pair (4/2) sits in its own well. Each load is a 2/2 diode with a 4/2 cross-coupled device, a ratio of two, which gives about ±60 mV of hysteresis around the tap. The output stage mirrors both loads. It draws 2 uA when asserted and nothing when released. A 0.42/20 NMOS with its gate on VDD18 holds the output low when IBDET sinks nothing, so an unbiased comparator reads as released. With VIN at 0 the output cannot rise above ground, so DET reads low as well.
 
 When the tap rises past VIN minus a threshold, the sense-side input device turns off and the reference side keeps the tail, so DET stays asserted up to 20 mA with no clamp.
 
@@ -42,7 +42,7 @@ XRS0-XRS7     w 2, l 50.56 then 3.43-6.59  Tap ratios, 200 uA at 20 mA
 XRF1, XCF1    w 0.35 l 180.1, 25x25        First section, about 0.23 us
 XRF2, XCF2    w 0.35 l 602.6, 12.8x12.8    Second section, about 0.20 us
 XRR1, XRR2    w 0.35 l 502.1 each          1 MOhm, 1.2 uA from VREF
-XMPB, XMPT    4/2                          2 uA bias and tail
+XMPB, XMPT    16/8                         2 uA bias and tail, long against impact ionisation
 XM1, XM2      4/2                          Input pair near strong inversion
 XMN3, XMN4    2/2                          Diode loads
 XMN3X, XMN4X  4/2                          Hysteresis ratio of two

@@ -4,7 +4,7 @@ Pass array, buffer, divider and top
 Pass array
 ----------
 
-``umbrid_pass`` holds the pass device and its replica as two kit instances of one unit, W 10 um and L 0.5 um. The pass device is 400 units and the replica 4, each written with both ``m`` and the kit's ``mult`` at the unit count so that the mismatch draw is that of the whole array. The table is from the pass_block bench, a DC sweep of the gate with the pass drain at 1.8 V and the replica drain at 0.6 V, run on the schematic at each corner before the array was drawn.
+``umbrid_pass`` holds the pass device, its replica and the limit replica as three kit instances of one unit, W 10 um and L 0.5 um. The pass device is 398 units, the replica 4 and the limit replica 2, each written with both ``m`` and the kit's ``mult`` at the unit count so that the mismatch draw is that of the whole array. The table is from the pass_block bench, a DC sweep of the gate with the pass drain at 1.8 V and the replica drain at 0.6 V, run on the schematic at each corner before the array was drawn, with 400 pass units and no limit units.
 
 ======== ======== ========== ============ =============
 Corner   Load     Vsg (V)    gm (mS)      Current ratio
@@ -29,32 +29,25 @@ Divider
 
 ``umbrid_divider`` is a 720 kOhm res_high_po string of width 1 um: 210.3 kOhm at the top, 31 steps of 1.858 kOhm and 452.1 kOhm at the bottom. Code k selects tap k, which lies (452.1 + (31 - k)·1.858)/720 of VOUT above ground. Code 16 gives 1.800 V from a 1.2 V reference, code 0 gives 1.695 V and code 31 gives 1.911 V, so a step is about 0.39 % of Vout. The divider_block bench read tap ratios of 0.7080, 0.6667 and 0.6279 at codes 0, 16 and 31 at all three corners, within 0.01 % of the drawn values that the trim procedure uses.
 
-The tap tree has five levels of NMOS switches (W 2 um, L 0.5 um) decoded by inverter pairs. The inverters run from a code rail, VIN filtered by 0.8 MOhm of res_high_po onto a 1.8 pF MIM capacitor (a pole near 0.1 MHz), because a switch gate on raw VIN couples supply ripple into fb through the switch channel (see the supply rejection section below). The plan's transmission gates were dropped, because a PMOS well on VIN at every tap coupled input ripple into fb (see the failure log). The NMOS switches pass taps of 1.13 to 1.27 V with at least 2.3 V of gate overdrive at 3.6 V.
+The tap tree has five levels of NMOS switches (W 2 um, L 0.5 um) decoded by inverter pairs. The inverters run from a code rail of 3.0 V referred to ground, because a switch gate that follows VIN couples supply ripple into fb through the switch channel (see the supply rejection section below). One switch passing 1.2 V at ss_cold measured 250 kOhm with its gate at 2.4 V and 4 kOhm at 2.8 V, so the rail must stay at 2.8 V or more.
+
+The rail is a shunt regulator inside the divider block. A PMOS mirror of the 1 uA IBRAIL sink feeds 2 uA into the rail and 1 uA into the tail of a PMOS pair, which compares VREF with a tap at 0.4 of the rail on a 3 MOhm res_high_po string. The pair's VREF side drives an NMOS diode, and a shunt at twice its size returns to ground whatever current the string does not take. The rail's 1.8 pF MIM capacitor sets the loop's dominant pole, and above the loop's crossover it holds the rail by itself. The rail needs about 0.6 V of headroom under VIN, which 3.6 V leaves. The block draws 3 uA from VIN besides the sink. The plan's transmission gates were dropped, because a PMOS well on VIN at every tap coupled input ripple into fb (see the failure log). The NMOS switches pass taps of 1.13 to 1.27 V with at least 2.3 V of gate overdrive at 3.6 V.
 
 A 5 pF MIM capacitor (50 by 50 um) runs from the divider's VOUT line to fb. It holds fb to the quiet output at 1.8 MHz against ripple coupled in through the OTA's input pair, and it adds a lead zero and pole between 100 and 200 kHz at code 16. This capacitor is not in the plan. With it the psrr bench read 47.2 dB at tt on the schematic in the CI sign-off run of 2026-12-22, before the OTA changes described under supply rejection below. During design, with an earlier draft of the OTA, the same bench read 40.2 dB with 1.8 pF and 27.4 dB with none. The commits of these runs are not recorded.
 
 Top
 ---
 
-``ip/umbrid.sp`` holds ``umbrid``, the macro with the plan's ports, and ``umbrid_core``, which brings out the divider's own line from the VOUT pad (VOUT_SENSE). The macro ties that line to VOUT. The loop and headroom benches use the core so that they can inject into, or hold, the divider's line. The estimated wire loads are 50 mOhm on each strap of the pass array, 20 fF on the gate route from the buffer to the array, 20 fF on fb, 15 fF on OTA_OUT, 60 fF on the sense line and 20 to 40 fF on the bias lines. The pass array itself is simulated from its extraction (see the pass array layout note), which puts 0.98 pF on the gate. A capacitance-only extraction gives no strap resistance, so the 50 mOhm strap resistors stay.
+``ip/umbrid.sp`` holds ``umbrid``, the macro with the plan's ports, and ``umbrid_core``, which brings out the divider's own line from the VOUT pad (VOUT_SENSE). The macro ties that line to VOUT. The loop and headroom benches use the core so that they can inject into, or hold, the divider's line. The estimated wire loads are 50 mOhm on each strap of the pass array, 20 fF on the gate route from the buffer to the array, 20 fF on fb, 15 fF on OTA_OUT, 60 fF on the sense line and 20 to 40 fF on the bias lines. The pass array itself is simulated from its extraction (see the pass array layout note), which puts 0.96 pF on the gate. A capacitance-only extraction gives no strap resistance, so the 50 mOhm strap resistors stay.
 
 Supply rejection and loop
 -------------------------
 
-Input ripple reaches VOUT mainly as pass current, gm_pass times the ripple across Vsg. The psrr bench prints that ripple as gate_tracking_error, the magnitude of 1 - v(gate)/v(vin) at 1.8 MHz and 10 mA, against the plan's budget of 0.4. Two paths put ripple on OTA_OUT. The divider's code buffers held the tap switch gates on VIN, so the conducting switch at every level of the tree coupled about 15 mV per volt of input ripple into fb at tt, which the OTA's gain turned into 2.3 of the 3.2 V per volt seen on OTA_OUT. The code buffers now run from the filtered code rail. The OTA keeps its own ripple currents away from OTA_OUT (see the bias and error amplifier note). The table gives signoff sim runs of the psrr, stability and headroom benches of 2026-12-23, whose commit is not recorded. These runs simulated the pass array from its extraction and the other blocks from their schematics with wire loads.
+Input ripple reaches VOUT mainly as pass current, gm_pass times the ripple across Vsg. The psrr bench prints that ripple as gate_tracking_error, the magnitude of 1 - v(gate)/v(vin) at 1.8 MHz and 10 mA, against the plan's budget of 0.4, and it prints the worst rejection from 10 kHz to 2 MHz with its frequency and the tracking error there (psrr_band). In that band the output capacitor's current C dVout/dt is load to the replica, so the band rejection is also the detector's immunity to supply steps.
 
-=============================================  =======  =======  =======
-Figure                                         tt       ss_cold  ff_hot
-=============================================  =======  =======  =======
-psrr_db (1.8 MHz, 10 mA)                       65.7     66.3     64.8
-gate_tracking_error (1.8 MHz)                  0.24     0.20     0.31
-pm_deg, worst of the six load and ESR cases    68.1     62.2     77.7
-pm_5ma_deg at 100 mOhm                         124.1    118.5    123.4
-ugf_5ma_khz at 100 mOhm                        439      537      243
-gate_margin_v (20 mA, OTA overdriven)          2.72     1.03     3.61
-=============================================  =======  =======  =======
+Three paths have put ripple on OTA_OUT. The divider's code buffers first held the tap switch gates on VIN, so the conducting switch at every level of the tree coupled about 15 mV per volt of input ripple into fb at tt, which the OTA's gain turned into 2.3 of the 3.2 V per volt seen on OTA_OUT. An RC filter on the code rail then moved that injection from 1.8 MHz into the loop's crossover band (see the failure log), and the rail is now regulated from VREF. The OTA keeps its own ripple currents away from OTA_OUT (see the bias and error amplifier note).
 
-The worst phase margin is at 20 mA and 5 mOhm at every corner. The headroom row is stated at ss_cold alone, and the other corners are shown for reference. Before the code rail was filtered, with the OTA changes alone, the same benches gave 49.8, 51.9 and 49.1 dB with a tracking error of 1.63, 1.19 and 1.99 (schematic array with its 400 fF gate estimate).
+The loop and supply benches (psrr, stability, headroom, quiescent) run the core at the corner's trimmed Vout code, which each finds by the operating points of the Vout trim at 25 C and 5.0 V before it moves to the corner. The stability bench reads every case twice, with the 4.7 uF capacitor and with it derated to 2.35 uF (stability_derated), and prints the crossover at 5 mA for both. Its figures, with those of the other benches, are in the results tables of the README and the datasheet, which are written from one sign-off run.
 
 Trim procedure
 --------------
