@@ -166,7 +166,7 @@ The planted layout fault first swapped the column digits of the last replica pla
 Supply steps through the filtered code rail
 -------------------------------------------
 
-The divider's code buffers ran from VIN filtered by 0.8 MOhm into 1.8 pF, a pole near 0.11 MHz. That kept 1.8 MHz ripple off the switch gates but moved the injection into fb from 1.8 MHz down into the loop's crossover band, where the loop rejects little. At tt and 3 mA the gate followed VIN with a gain of 1.60 near 200 kHz, the rejection at 10 mA dipped to 42.3 to 45.2 dB near 110 kHz at the three corners, and a VIN step of 0.5 V in 1 us held DET high for 5.3 to 9.4 us, longer than the seven samples that raise PWM_EN. The rail is now a shunt regulator at 3.0 V from VREF with its own 1.8 pF, which rejects VIN by about 28 dB or more from 10 kHz to 2 MHz in a scratch run of the core at the three corners (schematic blocks, extracted array, commit 1d7a6a7). The psrr_band and line_immunity rows hold the repair.
+The divider's code buffers ran from VIN filtered by 0.8 MOhm into 1.8 pF, a pole near 0.11 MHz. That kept 1.8 MHz ripple off the switch gates but moved the injection into fb from 1.8 MHz down into the loop's crossover band, where the loop rejects little. At tt and 3 mA the gate followed VIN with a gain of 1.60 near 200 kHz, the rejection at 10 mA dipped to 42.3 to 45.2 dB near 110 kHz at the three corners, and a VIN step of 0.5 V in 1 us held DET high for 5.3 to 9.4 us, longer than the seven samples that raise PWM_EN. The rail is now a shunt regulator at 3.0 V from VREF with its own 1.8 pF, which rejects VIN by 25.3 dB or more from 10 kHz to 2 MHz at the three corners (psrr bench at commit 47f093a, schematic blocks and extracted array), where the plan asks for 20 dB. The psrr_band and line_immunity rows hold the repair.
 
 Phase margin with a derated output capacitor
 --------------------------------------------
