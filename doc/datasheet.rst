@@ -59,6 +59,7 @@ Temperature                 -40 C       25 C     125 C
 VREF                                    1.2 V                From a source of 100 Ohm in the testbenches
 Load current                0.1 mA               20 mA
 Output capacitor                        4.7 uF               20 mOhm ESR and 1 nH, loop shown from 5 to 100 mOhm
+Effective capacitance       2.35 uF     4.7 uF               After DC-bias and temperature derating
 CLK                                     1.8 MHz
 ==========================  ==========  =======  ==========  ================================================
 
