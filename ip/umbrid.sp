@@ -7,9 +7,10 @@ XCORE VIN VSS VOUT VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRI
 XBIAS VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM umbrid_bias
 XOTA VIN VSS VREF FB IBOTA OTA_OUT umbrid_ota
 XBUFFER VIN VSS OTA_OUT GATE IBBUF umbrid_buffer
-XPASS VIN_ARRAY GATE DRAIN SENSE umbrid_pass
+XPASS VIN_ARRAY GATE DRAIN SENSE ILIM umbrid_pass
 XDIVIDER VIN VSS VOUT_SENSE FB TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
+XLIMIT VIN VSS VREF ILIM IBLIM OTA_OUT umbrid_limit
 
 * estimated wire loads
 * supply and output straps of the pass array, sized for 20 mA
@@ -23,4 +24,6 @@ CWIRESENSE SENSE VSS 60f
 CWIREBIAS1 IBOTA VSS 20f
 CWIREBIAS2 IBBUF VSS 40f
 CWIREBIAS3 IBDET VSS 40f
+CWIREILIM ILIM VSS 40f
+CWIREBIAS5 IBLIM VSS 40f
 .ends

@@ -1,0 +1,35 @@
+.subckt umbrid_limit VIN VSS VREF ILIM IBLIM OTA_OUT
+
+* limit sense resistor
+* 5 kOhm reaches VREF at about 240 uA of limit replica current, near 46 mA of load at tt
+XRSENSE ILIM VSS VSS sky130_fd_pr__res_high_po w=2 l=29
+
+* bias, 1 uA from IBLIM
+XPBIAS IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPTAIL tail IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* degenerated input pair
+* 0.5 MOhm in each source brings the pair's gm near 1 uS, so that about 1 pF compensates the loop
+XRDSENSE tail source_sense tail sky130_fd_pr__res_high_po w=0.35 l=500
+XRDREF tail source_ref tail sky130_fd_pr__res_high_po w=0.35 l=500
+XPSENSE down ILIM source_sense tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPREF up VREF source_ref tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output mirrors, 2:1 on both sides
+* below the threshold the pull-down wins and drive rests at VSS with no current in either side
+XNDOWN down down VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDOWNOUT drive down VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XNUP up up VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNUPOUT mirror up VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPMIRROR mirror mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUPOUT drive mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+
+* compensation
+* about 1.3 pF puts the crossover near 1 MHz in a short with 75 degrees of margin
+XCC drive VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* output follower
+* holds OTA_OUT from below once drive rises, and is off with its gate at VSS otherwise
+* 8 um leaves 0.6 V below VIN at ff_hot with twice the OTA's present sink current
+XNOUT VIN drive OTA_OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
