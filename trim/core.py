@@ -55,6 +55,8 @@ LESL cap_esl 0 1n
 {device}
 """
 
+LIMIT_INSTANCE = "XLIMIT"
+
 DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det umbrid"
 
 # det into the counter's input inverter
@@ -75,6 +77,17 @@ def corner_files():
     return header, netlist
 
 
+def without_limit(top, workdir):
+    """A copy of the analog top with the current limit block left out, for comparisons against it."""
+    lines = Path(top).read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.upper().startswith(LIMIT_INSTANCE + " ")]
+    if len(kept) != len(lines) - 1:
+        raise MeasurementError(f"{top} holds {len(lines) - len(kept)} instances of {LIMIT_INSTANCE}, not one")
+    copy = Path(workdir) / "umbrid_without_limit.sp"
+    copy.write_text("".join(kept))
+    return copy
+
+
 def code_bits(code, bits):
     return [(code >> bit) & 1 for bit in reversed(range(bits))]
 
@@ -83,9 +96,10 @@ class Core:
     """Analog core at the corner given by signoff's header and netlist."""
 
     def __init__(self, workdir, vin, vdd18, load=1e-3, supply_wave="", load_wave=None, logic=DETECTOR_LOAD,
-                 log_name="core", session=None):
-        self.device()
+                 log_name="core", session=None, limit=True):
         self.workdir = Path(workdir)
+        self.limit = limit
+        self.device()
         self.vin = vin
         self.vdd18 = vdd18
         self.load = load
@@ -99,7 +113,10 @@ class Core:
     def device(self):
         """Includes and the instance of the macro, here its transistors at signoff's corner."""
         header, netlist = corner_files()
-        return [header, netlist, ROOT / "ip" / "umbrid.sp"], DEVICE
+        top = ROOT / "ip" / "umbrid.sp"
+        if not self.limit:
+            top = without_limit(top, self.workdir)
+        return [header, netlist, top], DEVICE
 
     def reload(self, logic, name):
         """Parse a new deck at the present supply and codes, in the same session.

@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from trim.bench import corner, figure, run
+from trim.core import DETECTOR_LOAD, Core
+from trim.procedure import TRIM_SUPPLY, trim_vout_only
+
+# resistive loads from open to a hard short, denser through the limit
+RESISTANCES = np.concatenate([[1e9], np.geomspace(1.8e3, 60.0, 12), np.geomspace(55.0, 25.0, 25),
+                              np.geomspace(22.0, 0.1, 12)])
+
+LOAD = """
+RLOAD vout 0 1e9
+"""
+
+
+def main():
+    here = corner()
+    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, logic=DETECTOR_LOAD + LOAD, log_name="limit_curve")
+    result = trim_vout_only(core)
+    figure("vout_code", result.vout_code)
+
+    core.set_temperature(here.temperature)
+    core.set_supply(here.vin)
+    core.set_load(0.0)
+    rows = []
+    for resistance in RESISTANCES:
+        core.command(f"alter RLOAD resistance = {resistance:.9g}")
+        point = core.operating_point("v(vout)", "i(vsupply)")
+        rows.append((1e3 * point["v(vout)"] / resistance, point["v(vout)"], -1e3 * point["i(vsupply)"]))
+    curve = np.array(rows)
+    np.savetxt(here.workdir / "limit_curve.csv", curve, delimiter=",", header="load_ma,vout_v,input_ma",
+               comments="", fmt="%.9g")
+    figure("short_load_ma", curve[-1, 0])
+    figure("short_input_ma", curve[-1, 2])
+
+
+run(main)

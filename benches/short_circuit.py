@@ -1,0 +1,59 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from trim.bench import corner, figure, run
+from trim.core import DETECTOR_LOAD, Core
+from trim.limit import recovery, settled_level
+from trim.procedure import TRIM_SUPPLY, trim_vout_only
+
+LOAD = 1e-3
+SHORT_ON = 20e-6
+SHORT_OFF = 120e-6
+STOP = SHORT_OFF + 1.3e-3
+EDGE = 10e-9
+STRETCH = 10e-6
+MAX_STEP = 50e-9
+
+# 0.1 Ohm from VOUT to ground through a bench switch
+SHORT = f"""
+VSHORTCONTROL short_control 0 pwl(0 0 {SHORT_ON:.9g} 0 {SHORT_ON + EDGE:.9g} 1 {SHORT_OFF:.9g} 1 {SHORT_OFF + EDGE:.9g} 0)
+SSHORT vout shorted short_control 0 short_switch
+RSHORT shorted 0 0.1
+.model short_switch sw vt=0.5 vh=0.1 ron=1m roff=1g
+"""
+
+
+def main():
+    here = corner()
+    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, load=LOAD, log_name="short_trim")
+    result = trim_vout_only(core)
+    figure("vout_code", result.vout_code)
+
+    core.set_supply(here.vin)
+    session = core.transient(DETECTOR_LOAD + SHORT, "short", here.temperature, ["v(vout)", "i(vsupply)"], STOP,
+                             MAX_STEP)
+    time = session.vector("time")
+    vout = session.vector("v(vout)")
+    supply = -1e3 * session.vector("i(vsupply)")
+    np.savetxt(here.workdir / "short.csv", np.column_stack([time * 1e6, vout, supply]), delimiter=",",
+               header="time_us,vout_v,input_ma", comments="", fmt="%.9g")
+
+    # settled input current before the short is released
+    shorted = settled_level(time, supply, SHORT_ON, SHORT_OFF, STRETCH)
+    during = (time > SHORT_ON) & (time < SHORT_OFF)
+    figure("input_ma", shorted.level)
+    figure("input_peak_ma", float(np.max(supply[during])))
+    figure("ripple_ma", shorted.ripple)
+    figure("ringing_decay", shorted.decay)
+
+    released = recovery(time, vout, SHORT_OFF)
+    figure("vout_final_v", released.final)
+    figure("recovery_us", 1e6 * released.settle)
+    figure("overshoot_pct", released.overshoot_pct)
+
+
+run(main)
