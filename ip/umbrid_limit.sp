@@ -4,7 +4,8 @@
 * 5 kOhm reaches VREF at about 240 uA of limit replica current, near 46 mA of load at tt
 XRSENSE ILIM VSS VSS sky130_fd_pr__res_high_po w=2 l=29
 
-* bias, 1 uA from IBLIM
+* bias and tail
+* 4/4 so that the 1:1 tail copies the 1 uA of IBLIM closely
 XPBIAS IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPTAIL tail IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -12,11 +13,13 @@ XPTAIL tail IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1
 * 0.5 MOhm in each source brings the pair's gm near 1 uS, so that about 1 pF compensates the loop
 XRDSENSE tail source_sense tail sky130_fd_pr__res_high_po w=0.35 l=500
 XRDREF tail source_ref tail sky130_fd_pr__res_high_po w=0.35 l=500
+* 4/2 leaves the tail 0.6 V of headroom at 3.6 V and ss_cold with both gates at 1.2 V
 XPSENSE down ILIM source_sense tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPREF up VREF source_ref tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output mirrors, 2:1 on both sides
-* below the threshold the pull-down wins and drive rests at VSS with no current in either side
+* output mirrors, 1:2 on both sides
+* below the threshold the pull-down wins and drive rests at VSS with no current in either output device
+* long l for matching at 1 uA, since a mirror error of 0.1 uA moves the threshold by about 4 %
 XNDOWN down down VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNDOWNOUT drive down VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XNUP up up VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
