@@ -152,3 +152,13 @@ CI over its 30 minutes
 ----------------------
 
 The first CI run with the model bench, the counter flow and the two circuit faults took 31.8 minutes on 8 cores and ended SIGNOFF PASS for both configurations. By the run folders' timestamps the 60 trim samples took 170 of the 215 CPU minutes of the rows, at 28 to 39 transients a sample where 22 are the least. Each code's window had been placed around the code 4 trip scaled by the drawn resistor ratio, but the replica's drain-voltage effect moves the trip by about 2.5 % a code more than that, so the windows of codes 0 to 2 missed and each miss repeated the wide search (two staircases of 111 levels). The codes are now read outward from code 4 and each further code is extrapolated from its two measured neighbours into a window of 0.16 mA. Two samples at tt then took 22 transients each and read the same codes, Vout errors and trips within one step of 0.02 mA. The CI run that followed took 19 minutes and 129 CPU minutes, and its trim samples about 101 CPU minutes, with 22 transients in 52 of the 60 samples.
+
+Headroom bench reads the current limit
+--------------------------------------
+
+With the limit block in the core, the headroom bench at ss_cold gave gate_margin_v = 0.13 V against 1.03 V before, and gate_headroom missed (schematic, commit a4583fe). Its overdriven core holds fb 100 mV low, so the pass device runs in triode at 20 mA with VOUT near 3.4 V. The limit replica still sees VIN - 1.2 V, and the limit holds the gate at 2.12 V, the level of its threshold, above the buffer's lowest output. The limit is behaving as designed there. The fix is to measure the buffer's lowest output with the limit block left out of the overdriven core, in the headroom bench, and it has not been made yet.
+
+Integration ringing in a short
+------------------------------
+
+The first short_circuit runs at tt with a 100 ns step limit showed the VIN current alternating by 0.08 mA from one time point to the next through the whole short, which decayed by only 4 % in 200 us. It is the trapezoidal rule's ringing at the shorted output, since Gear integration removed it. The bench now limits the step to 50 ns, which brings the alternation below 0.001 mA at tt, and judges settling by the last 10 us's peak-to-peak against 1 % of the current.

@@ -1,0 +1,88 @@
+Current limit
+=============
+
+``umbrid_limit`` (``ip/umbrid_limit.sp``) limits the pass current by holding OTA_OUT up, and with it the pass gate, once the current of the limit replica passes a threshold taken from VREF. The limit replica is two units of the pass array (port ILIM) beside 398 pass units, so it carries about 1/199 of the load current. Its drain feeds a 5 kOhm res_high_po to VSS, and the limit amplifier compares the drain voltage with VREF. Below the threshold the amplifier's output device is off with its gate at VSS and draws nothing from OTA_OUT.
+
+Ports
+-----
+
+The port order is VIN VSS VREF ILIM IBLIM OTA_OUT.
+
+==========  =========  ==============================================================
+Port        Direction  Function
+==========  =========  ==============================================================
+VIN         supply     Input supply, wells, source of the output follower
+VSS         ground     Ground, sense resistor return
+VREF        input      1.2 V reference, one gate
+ILIM        input      Limit replica drain, 1.2 V at the threshold
+IBLIM       output     Bias diode, draws 1 uA through the bias block's IBLIM sink
+OTA_OUT     output     Error amplifier output, held from below while the limit acts
+==========  =========  ==============================================================
+
+Design
+------
+
+The threshold is 1.2 V across the sense resistor, about 240 uA of replica current. Because it comes from VREF and a res_high_po rather than from a threshold voltage, it moves only with the resistor's corner and temperature, the replica ratio and the amplifier's offset. The replica sees VIN - 1.2 V at the threshold, while the pass device sees VIN - 1.71 V at the limit point and VIN in a short. With L = 0.5 um the pass device therefore draws about 20 % more current in a short than at the limit point, which is why the limit is set near 46 mA at tt, in the lower half of the window of 30 to 68 mA.
+
+The amplifier is a PMOS pair with 0.5 MOhm of res_high_po in each source, biased by a 1 uA tail mirrored from IBLIM. ILIM drives the device whose current is mirrored 1:2 into the pull-down of the output node (drive), and VREF drives the device whose current is mirrored 1:2 twice into its pull-up. Below the threshold the pull-down wins, drive rests at VSS and neither output device carries current. Above it drive rises. The degeneration lowers the pair's transconductance to about 1 uS, so that 1.3 pF of MIM capacitance on drive sets the dominant pole of the limit loop.
+
+Drive is the gate of an NMOS follower from VIN to OTA_OUT. While the limit acts, the follower sources what the error amplifier sinks (up to about 22 uA at ff_hot) and holds OTA_OUT, so the buffer and the pass gate follow drive. The follower makes OTA_OUT a low-impedance node in the limit loop, so the loop does not depend on the error amplifier's output pole or its compensation. Below the threshold drive stays within 50 mV of VSS while OTA_OUT is at least 0.9 V, so the follower is held off with a negative Vgs and leaks far less than the 73 nA that would move Vout by 0.5 mV at ff_hot.
+
+In a short the error amplifier is overdriven (fb near 0 V) and sinks its full current, but OTA_OUT is held at the level that gives the limit current, not at a rail. When the short is removed, Vout charges at the limit current, about 10 mV/us into 4.7 uF. The error amplifier takes over as fb comes within its linear range, with OTA_OUT already close to its regulating level, so no windup remains to unwind and Vout settles without overshoot.
+
+The limit acts only after drive has slewed from VSS to the follower's threshold above OTA_OUT. The 2 uA of the output mirrors into 1.3 pF gives about 1.6 V/us. A hard short therefore draws 0.3 to 1 A for about 2 us (0.3 to 1.1 uC) before the current settles, because the error amplifier pulls the gate to the buffer's lowest output within a fraction of a microsecond.
+
+Sizes
+-----
+
+==================  ==========================  ==========================================================
+Device              Size                        Reason
+==================  ==========================  ==========================================================
+XRSENSE             res_high_po w 2, l 29       5 kOhm, 1.2 V at about 240 uA, 2 um for matching and current
+XPBIAS, XPTAIL      4/4                         1:1 copy of the 1 uA of IBLIM
+XRDSENSE, XRDREF    res_high_po w 0.35, l 500   0.5 MOhm each, pair gm near 1 uS
+XPSENSE, XPREF      4/2                         0.6 V of tail headroom at 3.6 V and ss_cold
+XNDOWN, XNUP        2/4                         Long L, a 0.1 uA mirror error moves the threshold about 4 %
+XNDOWNOUT, XPUPOUT  2/4 and 4/4, two units      1:2 into drive, 2 uA of slew current
+XNUPOUT, XPMIRROR   2/4, 4/4                    Folds the VREF side up to VIN
+XCC                 MIM 25 by 25 um             About 1.3 pF, crossover near 1 MHz in a short
+XNOUT               8/0.5                       0.6 V below VIN at ff_hot with twice the present OTA sink
+==================  ==========================  ==========================================================
+
+Measured figures
+----------------
+
+All figures are schematic simulations of the whole core (blocks as schematics with their wire loads, the pass array as its 398, 4 and 2 unit schematic) by ``signoff sim --schematic`` at commit a4583fe. Each bench trims the Vout code at 25 C and 5.0 V with ``trim_vout_only`` (codes 15, 16 and 15) and then runs at the corner's temperature and supply, without the clock and the counter.
+
+=================================================  ==============  ==============  ==============
+Figure                                             tt              ss_cold         ff_hot
+=================================================  ==============  ==============  ==============
+limit_ma at the corner's supply                    46.30 (5.0 V)   41.18 (3.6 V)   51.69 (5.5 V)
+limit_ma at the other supply end                   45.40 (3.6 V)   42.06 (5.5 V)   49.94 (3.6 V)
+short_circuit input_ma, settled                    55.58           50.71           62.28
+short_circuit input_peak_ma                        847             302             1033
+short_circuit ringing_decay                        7.0e-7          3.3e-4          4.0e-3
+short_circuit recovery_us                          169.3           187.4           152.7
+short_circuit overshoot_pct                        0.0002          0.0000          0.0002
+limit_quiet vout_difference_mv, 20 mA              0.00004         0.00006         0.0003
+limit_quiet vout_difference_mv, step to 20 mA      0.008           0.092           0.020
+limit_curve short_load_ma (0.1 Ohm)                54.97           50.23           61.58
+=================================================  ==============  ==============  ==============
+
+limit_ma is the load at which Vout falls to 1.71 V, found by bisecting a resistive load's conductance (a current sink past the limit has no operating point). The short_circuit bench holds 1 mA, closes a 0.1 Ohm short at 20 us through a bench switch, opens it at 120 us and runs 1.3 ms more. Its input_ma is the mean VIN current over the last 10 us of the short, ringing_decay is the peak-to-peak over those 10 us divided by that over the first 10 us after the current comes within 25 % of its final value, and the run fails if the last peak-to-peak exceeds 1 % of the current. recovery_us is the time after release until Vout stays within 1 % of its value at the end of the run. The limit_quiet bench runs Vout at 20 mA and a step from 0.1 to 20 mA in 100 ns with the limit block in place, then again with its instance left out of the core, and compares the two on a 5 ns grid. limit_curve writes ``limit_curve.csv`` (load, Vout and VIN current from open to 0.1 Ohm) in its run folder, and no row reads it.
+
+The benches take 10 to 14 s (current_limit), 31 to 39 s (short_circuit), 23 to 25 s (limit_quiet) and 12 to 21 s (limit_curve) of one core per corner.
+
+An AC run outside the benches, with a voltage source between drive and the follower's gate in a 0.1 Ohm short, gave a limit loop crossover of 0.96 to 1.17 MHz with 75 to 77 degrees of phase margin and 34 to 49 dB of DC loop gain, at each corner at both ends of the supply (tt at 5.0 and 3.6 V). With the error amplifier's currents doubled, or 1 pF more from OTA_OUT to VIN, the same run at ss_cold and ff_hot moved the margin by less than 3 degrees and the limit point by less than 0.2 mA.
+
+Effect on the other rows
+------------------------
+
+The block adds 3.1 uA at 0.1 mA, 3.6 V and tt (quiescent bench 69.0 uA against 65.9 uA without it), of which 1 uA is the bias diode, 1 uA the tail and 1 uA the limit replica into the sense resistor. Against the same benches at the commit before the block (138c54b, 400 pass units), the worst phase margin fell by 0.4 degrees to 68.7 at tt and 62.8 at ss_cold (78.1 at ff_hot), and the PSRR at 1.8 MHz by 0.4 dB to 65.3 and 65.5 dB (64.8 dB at ff_hot). The load_step bench at tt gave a step of 3.705 mV against 3.701 mV and the same settling time of 4.17 us.
+
+The headroom bench's overdriven core now reads the limit rather than the buffer. With fb held 100 mV low the pass device runs in triode at 20 mA with VOUT near 3.4 V, but the limit replica still sees VIN - 1.2 V and the limit holds the gate at the level of its threshold, 2.12 V at ss_cold. gate_margin_v therefore reads 0.13 V against 1.03 V without the limit, and gate_headroom misses. A limit high enough to leave 0.3 V of gate below the 20 mA point at ss_cold would by estimate put ff_hot above the 68 mA ceiling, so the row needs the buffer's lowest output measured with the limit block left out of the overdriven core. That change is in the headroom bench and has not been made.
+
+Planted fault
+-------------
+
+``tests/faults/limit_sense_tenth.patch`` types the sense resistor's length as 2.9 for 29. Applied to a copy at commit a4583fe, the current_limit bench read 339 and 315 mA at tt, 268 and 308 mA at ss_cold and 371 and 355 mA at ff_hot (schematic), and the current_limit row missed at every corner.
