@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from trim.core import ROOT, without_limit
 from trim.limit import falling_point, largest_difference, recovery, settled_level
 from trim.measure import MeasurementError
 
@@ -171,3 +172,19 @@ def test_garbled_waveform_fails():
         largest_difference(time, wave, time, np.ones_like(time), 1e-6, 79e-6, 5e-9)
     with pytest.raises(MeasurementError, match="does not increase"):
         largest_difference(time[::-1], np.ones_like(time), time, np.ones_like(time), 1e-6, 79e-6, 5e-9)
+
+
+def test_core_without_limit_drops_only_its_instance(tmp_path):
+    top = ROOT / "ip" / "umbrid.sp"
+    copy = without_limit(top, tmp_path).read_text().splitlines()
+    original = top.read_text().splitlines()
+    assert [line for line in original if line not in copy] == \
+        [line for line in original if line.startswith("XLIMIT ")]
+    assert len(copy) == len(original) - 1
+
+
+def test_core_without_a_limit_instance_fails(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(MeasurementError, match="not one"):
+        without_limit(top, tmp_path)
