@@ -11,7 +11,7 @@ from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 # resistive loads from open to a hard short, denser through the limit
 RESISTANCES = np.concatenate([[1e9], np.geomspace(1.8e3, 60.0, 12), np.geomspace(55.0, 25.0, 25),
-                              np.geomspace(22.0, 0.1, 12)])
+                              np.geomspace(22.0, 0.1, 24)])
 
 LOAD = """
 RLOAD vout 0 1e9
