@@ -71,7 +71,7 @@ limit_curve short_load_ma (0.1 Ohm)                54.97           50.23        
 
 limit_ma is the load at which Vout falls to 1.71 V, found by bisecting a resistive load's conductance (a current sink past the limit has no operating point). The short_circuit bench holds 1 mA, closes a 0.1 Ohm short at 20 us through a bench switch, opens it at 120 us and runs 1.3 ms more. Its input_ma is the mean VIN current over the last 10 us of the short, ringing_decay is the peak-to-peak over those 10 us divided by that over the first 10 us after the current comes within 25 % of its final value, and the run fails if the last peak-to-peak exceeds 1 % of the current. recovery_us is the time after release until Vout stays within 1 % of its value at the end of the run. The limit_quiet bench runs Vout at 20 mA and a step from 0.1 to 20 mA in 100 ns with the limit block in place, then again with its instance left out of the core, and compares the two on a 5 ns grid. limit_curve writes ``limit_curve.csv`` (load, Vout and VIN current from open to 0.1 Ohm) in its run folder, and no row reads it.
 
-The benches take 10 to 14 s (current_limit), 31 to 39 s (short_circuit), 23 to 25 s (limit_quiet) and 12 to 21 s (limit_curve) of one core per corner.
+The benches take 10 to 14 s (current_limit), 31 to 39 s (short_circuit), 23 to 25 s (limit_quiet) and 14 to 24 s (limit_curve, commit 92dccca) of one core per corner.
 
 An AC run outside the benches, with a voltage source between drive and the follower's gate in a 0.1 Ohm short, gave a limit loop crossover of 0.96 to 1.17 MHz with 75 to 77 degrees of phase margin and 34 to 49 dB of DC loop gain, at each corner at both ends of the supply (tt at 5.0 and 3.6 V). With the error amplifier's currents doubled, or 1 pF more from OTA_OUT to VIN, the same run at ss_cold and ff_hot moved the margin by less than 3 degrees and the limit point by less than 0.2 mA.
 
