@@ -177,3 +177,13 @@ Impact ionisation in the detector's tail mirror
 -----------------------------------------------
 
 At ff_hot and 5.5 V the comparator's tail (W 4 um, L 2 um, about 3.8 V across it) carried 3.02 uA of drain current and 0.78 uA of substrate current against 2.78 uA in its diode, a 1.37:1 mirror that moved the hysteresis with the supply. The model's impact ionisation falls with the channel length, so the tail and its diode are now 16/8, which keeps their Vsg. The trips at both supply ends (detector_assert, detector_hysteresis) hold it.
+
+Headroom bench reads the current limit
+--------------------------------------
+
+With the limit block in the core, the headroom bench at ss_cold gave gate_margin_v = 0.13 V against 1.03 V before, and gate_headroom missed (schematic, commit a4583fe). Its overdriven core holds fb 100 mV low, so the pass device runs in triode at 20 mA with VOUT near 3.4 V. The limit replica still sees VIN - 1.2 V, and the limit holds the gate at 2.12 V, the level of its threshold, above the buffer's lowest output. The limit is behaving as designed there. The fix is to measure the buffer's lowest output with the limit block left out of the overdriven core, in the headroom bench, and it has not been made yet.
+
+Integration ringing in a short
+------------------------------
+
+The first short_circuit runs at tt with a 100 ns step limit showed the VIN current alternating by 0.08 mA from one time point to the next through the whole short, which decayed by only 4 % in 200 us. It is the trapezoidal rule's ringing at the shorted output, since Gear integration removed it. The bench now limits the step to 50 ns, which brings the alternation below 0.001 mA at tt, and judges settling by the last 10 us's peak-to-peak against 1 % of the current.

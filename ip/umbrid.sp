@@ -10,6 +10,7 @@ XBUFFER VIN VSS OTA_OUT GATE IBBUF umbrid_buffer
 XPASS VIN_ARRAY GATE DRAIN SENSE ILIM umbrid_pass
 XDIVIDER VIN VSS VOUT_SENSE FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
+XLIMIT VIN VSS VREF ILIM IBLIM OTA_OUT umbrid_limit
 
 * estimated wire loads
 * supply and output straps to the pass array's buses, sized for 80 mA
@@ -24,4 +25,6 @@ CWIREBIAS1 IBOTA VSS 20f
 CWIREBIAS2 IBBUF VSS 40f
 CWIREBIAS3 IBDET VSS 40f
 CWIREBIAS4 IBRAIL VSS 30f
+CWIREBIAS5 IBLIM VSS 40f
+CWIREILIM ILIM VSS 40f
 .ends
