@@ -9,7 +9,9 @@ from trim.core import DETECTOR_LOAD, VREF, tap_ratio
 LOAD = 20e-3
 OVERDRIVE = 0.1
 
-# the divider's line held so that fb sits below VREF and the ota drives the gate to its lowest
+# The divider's line is held so that fb sits below VREF and the ota drives the gate to its lowest.
+# The held core runs the pass device in triode far past 20 mA, where the current limit would take
+# the gate over, so the limit block is left out of it: the row is the ota and buffer's reach.
 HELD = """VHELD sense_held 0 {level:.6g}
 XDUT vin 0 vout sense_held vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det umbrid_core"""
 
@@ -25,6 +27,7 @@ def main():
     core.load = LOAD
     core.load_wave = f"pwl(0 {LOAD} 1 {LOAD})"
     core.device_lines = HELD.format(level=(VREF - OVERDRIVE) / tap_ratio(core.vout_code))
+    core.limit = False
     core.reload(DETECTOR_LOAD, "headroom_held")
     core.set_temperature(here.temperature)
     core.command("op")

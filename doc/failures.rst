@@ -181,7 +181,7 @@ At ff_hot and 5.5 V the comparator's tail (W 4 um, L 2 um, about 3.8 V across it
 Headroom bench reads the current limit
 --------------------------------------
 
-With the limit block in the core, the headroom bench at ss_cold gave gate_margin_v = 0.13 V against 1.03 V before, and gate_headroom missed (schematic, commit a4583fe). Its overdriven core holds fb 100 mV low, so the pass device runs in triode at 20 mA with VOUT near 3.4 V. The limit replica still sees VIN - 1.2 V, and the limit holds the gate at 2.12 V, the level of its threshold, above the buffer's lowest output. The limit is behaving as designed there. The fix is to measure the buffer's lowest output with the limit block left out of the overdriven core, in the headroom bench, and it has not been made yet.
+With the limit block in the core, the headroom bench at ss_cold gave gate_margin_v = 0.13 V against 1.03 V before, and gate_headroom missed (schematic, commit a4583fe). Its overdriven core holds fb 100 mV low, so the pass device runs in triode at 20 mA with VOUT near 3.4 V. The limit replica still sees VIN - 1.2 V, and the limit holds the gate at 2.12 V, the level of its threshold, above the buffer's lowest output. The limit is behaving as designed there. The headroom bench now reads the buffer's lowest output with the limit block left out of the overdriven core, because the row asks how low the OTA and buffer can drive the gate.
 
 Integration ringing in a short
 ------------------------------

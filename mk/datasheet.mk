@@ -2,7 +2,7 @@ DATASHEET_CONFIG ?= signoff/umbrid.toml
 DATASHEET_SIGNOFF ?= build/signoff/umbrid
 DATASHEET_BUILD := build/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
-DATASHEET_BENCHES := vout_curves load_step noise
+DATASHEET_BENCHES := vout_curves load_step noise limit_curve
 # sign-off benches to run here and read from these runs rather than from the sign-off run
 DATASHEET_TAKE ?=
 # curves left out, each said so in the generated file

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools.datasheet import (TRIPS_HEADER, Curve, DataError, check_trips, draw_trips, model_error, read_columns,
-                             read_figures, read_table, source_of)
+from tools.datasheet import (LIMIT_HEADER, TRIPS_HEADER, Curve, DataError, check_trips, draw_limit, draw_trips, model_error,
+                             read_columns, read_figures, read_table, source_of)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 
@@ -64,3 +64,14 @@ def test_garbled_lines_fail():
         read_columns(CASES / "psrr_nan.dat", 2)
     with pytest.raises(DataError, match="header"):
         read_table(CASES / "trips.csv", TRIPS_HEADER[:-1])
+
+
+def test_limit_curve_is_read_and_drawn_small(tmp_path):
+    table = read_table(CASES / "limit_curve.csv", LIMIT_HEADER)
+    assert table.shape[1] == 3
+    curve = Curve("limit", "Current limit", ("signoff run signoff/umbrid.toml", "commit " + "0" * 40), "schematic",
+                  {corner: table for corner in ("tt", "ss_cold", "ff_hot")}, {})
+    draw_limit(curve, tmp_path / "limit.png")
+    assert 5_000 < (tmp_path / "limit.png").stat().st_size < 80_000
+    with pytest.raises(DataError, match="header"):
+        read_table(CASES / "limit_curve.csv", LIMIT_HEADER[::-1])

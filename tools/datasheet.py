@@ -34,11 +34,12 @@ SUPPLY_HEADER = ["vin_v", "vout_1ma_v", "vout_20ma_v"]
 STEP_HEADER = ["time_us", "vout_v", "det_v"]
 POWERUP_HEADER = ["time_us", "vin_source_v", "vout_v", "input_ma", "det_v", "pwm_en_v"]
 NOISE_HEADER = ["frequency_hz", "density_read_nv", "density_nv"]
+LIMIT_HEADER = ["load_ma", "vout_v", "input_ma"]
 
 # benches that make datasheet runs, and those read from the sign-off run
-OWN_BENCHES = ("vout_curves", "load_step", "noise")
+OWN_BENCHES = ("vout_curves", "load_step", "noise", "limit_curve")
 SIGNOFF_BENCHES = ("psrr", "stability", "powerup", "model")
-CURVES = ("vout", "psrr", "loop", "trips", "load_step", "powerup", "noise")
+CURVES = ("vout", "psrr", "loop", "trips", "load_step", "powerup", "noise", "limit")
 LOOP_ESR = 20.0
 LOOP_LOADS = (0.1, 20.0)
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -349,9 +350,25 @@ def noise_curve(source):
                  source.netlist("noise", CORNERS), data, figures)
 
 
+def limit_curve(source):
+    data, figures = {}, {}
+    for corner in CORNERS:
+        log = source.file("limit_curve", corner, "command.log")
+        printed = read_figures(log)
+        data[corner] = read_table(source.file("limit_curve", corner, "limit_curve.csv"), LIMIT_HEADER)
+        figures[corner] = {
+            "Trimmed Vout code": f"{int(figure_of(printed, 'vout_code', log))}",
+            "Load current into 0.1 Ohm (mA)": f"{figure_of(printed, 'short_load_ma', log):.1f}",
+            "Input current into 0.1 Ohm (mA)": f"{figure_of(printed, 'short_input_ma', log):.1f}",
+        }
+    return Curve("limit", "Output voltage against load up to a short", source.run(),
+                 source.netlist("limit_curve", CORNERS), data, figures)
+
+
 READERS = {"vout": ("vout_curves", vout_curve), "psrr": ("psrr", psrr_curve), "loop": ("stability", loop_curve),
            "trips": ("model", trips_curve), "load_step": ("load_step", load_step_curve),
-           "powerup": ("powerup", powerup_curve), "noise": ("noise", noise_curve)}
+           "powerup": ("powerup", powerup_curve), "noise": ("noise", noise_curve),
+           "limit": ("limit_curve", limit_curve)}
 
 
 # drawing
@@ -510,8 +527,23 @@ def draw_noise(curve, path):
     save(figure, path)
 
 
+def draw_limit(curve, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    for corner in CORNERS:
+        data = curve.data[corner]
+        axes.plot(data[:, 0], data[:, 1], color=COLOURS[corner], label=corner)
+    axes.axhline(1.71, color="0.5", linestyle=":", linewidth=1)
+    axes.set_xlabel("Load (mA)")
+    axes.set_ylabel("Vout (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    footer(figure, curve)
+    save(figure, path)
+
+
 DRAWERS = {"vout": draw_vout, "psrr": draw_psrr, "loop": draw_loop, "trips": draw_trips,
-           "load_step": draw_load_step, "powerup": draw_powerup, "noise": draw_noise}
+           "load_step": draw_load_step, "powerup": draw_powerup, "noise": draw_noise, "limit": draw_limit}
 
 
 # tables
@@ -550,7 +582,8 @@ def curves_file(curves, left_out, command):
 
 
 TITLES = {"vout": "Output voltage", "psrr": "Supply rejection", "loop": "Loop gain",
-          "trips": "Detector trips", "load_step": "Load step", "powerup": "Power-up", "noise": "Output noise"}
+          "trips": "Detector trips", "load_step": "Load step", "powerup": "Power-up", "noise": "Output noise",
+          "limit": "Current limit"}
 
 
 # main

@@ -1,19 +1,23 @@
 # umbrid
 
-umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The load is sensed at the pass gate: a replica PMOS shares gate and source with the pass array and carries about 1/100 of its current into a 3-bit trimmed res_high_po resistor, and a hysteretic comparator holds that voltage against a tap of the 1.2 V reference. A 3-bit debounce counter on sky130_fd_sc_hd turns the comparator output into PWM_EN. Every analog device is a g5v0d10v5 transistor or a kit passive.
+umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The load is sensed at the pass gate: a replica PMOS shares gate and source with the pass array and carries about 1/100 of its current into a 3-bit trimmed res_high_po resistor, and a hysteretic comparator holds that voltage against a tap of the 1.2 V reference. A 3-bit debounce counter on sky130_fd_sc_hd turns the comparator output into PWM_EN. Two more units of the array form a limit replica, and a limit amplifier holds the pass current near 46 mA when the output is overloaded or shorted. Every analog device is a g5v0d10v5 transistor or a kit passive.
 
 ```
  VIN ───┬──────────────┬───────────────┬────────────────────────┐
         │              │               │                   ┌────┴─────┐
    ┌────┴───┐ ibota ┌──┴──┐ ota_out ┌──┴─────┐   gate      │ pass     │── VOUT ──┬── 4.7 uF, 20 mOhm, 1 nH
-   │  bias  ├──────►│ OTA ├────────►│ buffer ├────────────►│ replica  │          │
-   └─┬────┬─┘       └┬───┬┘         └────▲───┘             └────┬─────┘     ┌────┴────┐
-     │    │     VREF─┘   └◄─ fb ─────────┼──────────────────────┼───────────┤ divider │◄─ TRIM_V[4:0]
-     │    └──── ibbuf ───────────────────┘                      │ sense     └─────────┘
-     │ ibdet                                                    ▼
-     └──────────────────────────────────────────────────► detector ◄── VREF, TRIM_D[2:0], VDD18
-                                                              │ DET
-                                              CLK, RST_N ──► counter ──► PWM_EN
+   │  bias  ├──────►│ OTA ├───┬────►│ buffer ├────────────►│ replica  │          │
+   └┬─┬──┬─┬┘       └┬───┬┘   │     └────▲───┘             │ limit    │          │
+    │ │  │ │     VREF─┘   │    │ ┌─────┐  │                 └─┬──────┬─┘     ┌────┴────┐
+    │ │  │ │              │    └─┤limit│◄─┼── ILIM ─────────┘      │         │ divider │◄─ TRIM_V[4:0], VREF
+    │ │  │ └── iblim ─────┼─────►└─────┘  │                        │         │code rail│
+    │ │  └──── ibrail ────┼───────────────┼────────────────────────┼────────►└────┬────┘
+    │ │                   └◄─ fb ─────────┼────────────────────────┼──────────────┘
+    │ └─────── ibbuf ─────────────────────┘                        │ sense
+    │ ibdet                                                        ▼
+    └──────────────────────────────────────────────────────► detector ◄── VREF, TRIM_D[2:0], VDD18
+                                                                 │ DET
+                                                 CLK, RST_N ──► counter ──► PWM_EN
 ```
 
 ## Results
@@ -69,6 +73,8 @@ Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap,
 | CLK | input | VDD18 | 1.8 MHz counter clock |
 | RST_N | input | VDD18 | Counter reset, active low, asynchronous assert |
 | PWM_EN | output | VDD18 | Request to enter PWM mode, high after seven consecutive clocks of DET high |
+
+ILIM, the limit replica's drain, is internal to the macro and has no pin.
 
 PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass device turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must therefore latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement.
 
