@@ -3,7 +3,7 @@ umbrid
 
 umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130. It is the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The output voltage and the load threshold are each set by a static trim code.
 
-A folded-cascode error amplifier compares a tap of a 5-bit trimmed res_high_po divider with the 1.2 V reference and drives the gate of the pass array through a PMOS source follower. The load is sensed at the pass gate. A replica of four pass units shares gate and source with the 400 pass units and carries about 1/100 of the load current into a 3-bit trimmed res_high_po string. A hysteretic comparator holds the filtered string voltage against 0.6 V taken from the reference, and its output, shifted to the VDD18 rail, is DET. A 3-bit debounce counter on sky130_fd_sc_hd turns DET into PWM_EN. Every analog device is a g5v0d10v5 transistor or a kit passive.
+A folded-cascode error amplifier compares a tap of a 5-bit trimmed res_high_po divider with the 1.2 V reference and drives the gate of the pass array through a PMOS source follower. The load is sensed at the pass gate. A replica of four units shares gate and source with the 398 pass units and carries about 1/100 of the load current into a 3-bit trimmed res_high_po string. A hysteretic comparator holds the filtered string voltage against 0.6 V taken from the reference, and its output, shifted to the VDD18 rail, is DET. A 3-bit debounce counter on sky130_fd_sc_hd turns DET into PWM_EN. Every analog device is a g5v0d10v5 transistor or a kit passive.
 
 Block diagram
 -------------
@@ -95,7 +95,7 @@ The trimmed yield comes from the same procedure run on the Verilog-A model over 
 Typical curves
 --------------
 
-Supply rejection, loop gain, power-up and the detector trips come from the sign-off benches psrr, stability, powerup and model, read from the last whole sign-off run unless a caption names another run. Output voltage, the load step and the output noise come from the testbenches vout_curves, load_step and noise, which no row reads and which ``make datasheet`` runs through signoff sim at the three corners. The output voltage, load step and noise testbenches first trim the Vout code at 25 C and 5.0 V, as production does, and then run at the corner's supply and temperature with the detector at its nominal code 4. The powerup testbench trims both codes first, and the psrr and stability decks run the nominal codes 16 and 4. Each figure names the run that made it and the netlist it simulated.
+Supply rejection, loop gain, power-up and the detector trips come from the sign-off benches psrr, stability, powerup and model, read from the last whole sign-off run unless a caption names another run. Output voltage, the load step, the output noise and the current limit come from the testbenches vout_curves, load_step, noise and limit_curve, which no row reads and which ``make datasheet`` runs through signoff sim at the three corners. The psrr, stability, output voltage, load step, noise and current-limit testbenches first trim the Vout code at 25 C and 5.0 V, as production does, and then run at the corner's supply and temperature with the detector at its nominal code 4. The powerup testbench trims both codes first. Each figure names the run that made it and the netlist it simulated.
 
 .. include:: datasheet_curves.rst
 
@@ -111,14 +111,19 @@ The testbench takes each tap switch's channel term from ngspice's output per dev
 Power-up and inrush current
 ---------------------------
 
-The macro has no soft start and no current limit. While VIN ramps and the loop is not yet in regulation, the pass array charges the discharged 4.7 uF capacitor with a current that only the pass array and the source impedance of VIN limit. That current grows as VIN rises and stops when VOUT reaches regulation. The powerup testbench holds VIN at 0 for 20 clocks with VDD18 up, the clock running and RST_N released, and then ramps VIN through 0.1 Ohm to the corner's supply in 100 us, at a 0.1 mA resistive load. The peak input current of that ramp is given in the power-up table of the curves, and the input supply must deliver it, or VIN must ramp more slowly.
+The macro has no soft start. While VIN ramps and the loop is not yet in regulation, the pass array charges the discharged 4.7 uF capacitor at up to the current limit, once the bias and the limit amplifier run. That current stops when VOUT reaches regulation. The powerup testbench holds VIN at 0 for 20 clocks with VDD18 up, the clock running and RST_N released, and then ramps VIN through 0.1 Ohm to the corner's supply in 100 us, at a 0.1 mA resistive load. The peak input current of that ramp is given in the power-up table of the curves, and the input supply must deliver it, or VIN must ramp more slowly.
 
-The replica reports the charging current as load, so by estimate PWM_EN rises once during any ramp faster than about 1 V/ms. The controller should ignore PWM_EN until VOUT is in regulation.
+The replica reports the charging current as load, so PWM_EN can rise once during a fast ramp. The controller should ignore PWM_EN until VOUT is in regulation.
+
+Current limit
+-------------
+
+Two units of the pass array form a limit replica whose drain current, about 1/199 of the pass current, flows into a 5 kOhm res_high_po. Once that voltage reaches VREF, the limit amplifier holds the pass gate so that the output current stays near the limit, and below the threshold it draws no current from the error amplifier's output. The current-limit curve gives VOUT against load up to a short of 0.1 Ohm at each corner. The load at which VOUT falls to 1.71 V is held between 30 and 68 mA at both ends of the supply range (current_limit), the settled input current into the short at most 80 mA (short_current), and the recovery from the short into 1 mA within 1 ms with at most 2 % overshoot (short_recovery, short_recovery_overshoot). A hard short draws a larger current for about 2 us while the limit amplifier's output slews.
 
 Layout
 ------
 
-The pass array and its replica form the only drawn analog block, ``umbrid_pass``, an interleaved common-centroid array of 530 units of which 404 are active. It is drawn in Magic from the kit's device generator and simulated from the project's extraction with parallel units merged (see Pass array layout). The other analog blocks are simulated from their schematics with junction areas and estimated wire loads.
+The pass array, its replica and the limit replica form the only drawn analog block, ``umbrid_pass``, an interleaved common-centroid array of 530 units of which 404 are active. It is drawn in Magic from the kit's device generator and simulated from the project's extraction with parallel units merged (see Pass array layout). The other analog blocks are simulated from their schematics with junction areas and estimated wire loads.
 
 .. image:: umbrid_pass.png
    :width: 50%

@@ -130,22 +130,22 @@ The plan was reviewed before design by reviewers who took no part in it and were
    * - V1
      - A VIN step of 0.5 V in 1 us at 3 mA held DET high for 5.3 to 9.4 us against the 3.89 us that seven falling-edge samples need. The code rail's 0.11 MHz filter had moved the VIN injection into fb into the loop's crossover band, and PSRR at 10 mA dipped to 42.3 to 45.2 dB near 110 kHz.
      - Serious
-     - A code rail referred to ground (P8), and supply tracking budgeted over the band from 10 kHz to 2 MHz (P4).
+     - A code rail regulated to 3.0 V from VREF (P8), and supply tracking budgeted over the band from 10 kHz to 2 MHz (P4).
      - psrr_band and line_immunity
    * - V2
      - At ss_cold, 20 mA and 5 mOhm the phase margin fell from 62.2 degrees with 4.7 uF to 39.8 degrees with 2.35 uF, the value a derated ceramic capacitor can reach at 1.8 V and -40 C. The 100 fF from OTA_OUT to VIN had lowered the OTA pole to 0.84 to 1.27 MHz.
      - Moderate
-     - The margin is won back for the derated capacitor.
+     - The 100 fF capacitor from OTA_OUT to VIN is removed, which the regulated code rail allows, and every case is also run with 2.35 uF.
      - stability_derated
    * - V3
      - With no current limit, a 0.1 Ohm short at 5.5 V drew 1.07 A (5.5 W), and the VOUT bus carried 74 mA/um against 14.9 mA/um for met3 at 90 C in the kit's technology LEF.
      - Serious
      - A current limit on replica units of its own, with straps and vias sized for the limited current.
-     - current_limit, short_current, short_recovery and limit_quiet
+     - current_limit, short_current, short_recovery, short_recovery_overshoot and limit_quiet, and the fault limit_sense_tenth
    * - V4
      - At ff_hot and 5.5 V the detector's tail device (l = 2, Vsd near 3.8 V) drew 0.78 uA of substrate current by impact ionisation, which made its mirror 1.37:1.
      - Minor
-     - A longer or cascoded tail device.
+     - The tail and its diode are 16/8 rather than 4/2.
      - detector_assert and detector_hysteresis, read at both supply ends
    * - V5
      - The README's results mixed two runs. Three cells came from the run before the trim's search changed, and a date did not tell the two runs apart.
@@ -155,7 +155,7 @@ The plan was reviewed before design by reviewers who took no part in it and were
    * - V6
      - The psrr, stability, headroom and quiescent decks tied the trim pins to codes 16 and 4, where the corners' trims give Vout codes 15, 16 and 15 and detector codes 4, 3 and 5.
      - Moderate
-     - These decks run at the corner's trimmed codes.
+     - These benches are command benches that find the corner's Vout code by the trim's operating points at 25 C and 5.0 V before they run. None of them depends on the detector's code.
      - psrr, phase_margin, gate_headroom and quiescent
    * - V7
      - The counter co-simulation deck was in no configuration, so the figures that the counter note quotes from it could not be run again.
