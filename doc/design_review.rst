@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each of their cases (R1 to R13) was worked through from the plan and the kit's device curves, without simulation. A second review of the plan added cases C1 and C2. The review of the first landing (L1 to L8) simulated the landed design at the corners it names. The review of the second landing (V1 to V10) simulated cases beyond the specification's table on the corner netlists of a CI run, with the corner's trimmed codes. The review of the plan for the power-up, protection and test modes (P1 to P8) worked cases through that plan and the landed netlists, and simulated the landed circuit where a case rests on its figures. The table keeps the case, its severity, the fix and the row, run or test that covers it. P1 to P8 concern parts that are not built yet, except the cases covered by psrr_band, line_immunity and current_limit.
+The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each of their cases (R1 to R13) was worked through from the plan and the kit's device curves, without simulation. A second review of the plan added cases C1 and C2. The review of the first landing (L1 to L8) simulated the landed design at the corners it names. The review of the second landing (V1 to V10) simulated cases beyond the specification's table on the corner netlists of a CI run, with the corner's trimmed codes. The review of the plan for the power-up, protection and test modes (P1 to P8) worked cases through that plan and the landed netlists, and simulated the landed circuit where a case rests on its figures. The table keeps the case, its severity, the fix and the row, run or test that covers it. P1 to P8 concern parts that are not built yet, except the cases covered by psrr_band, line_immunity, the code rail's rows and current_limit.
 
 .. list-table::
    :header-rows: 1
@@ -216,4 +216,4 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - The plan gave the ground-referenced code rail no level. One NMOS tap switch passing 1.2 V at ss_cold measured 250 kOhm with its gate at 2.4 V, 4 kOhm at 2.8 V, and was open at 1.62 V.
      - Moderate
      - A code rail of at least 2.8 V referred to ground, with at least 20 dB of rejection from VIN from 10 kHz to 2 MHz.
-     - psrr_band and line_immunity, built in this landing
+     - code_rail_level and code_rail_rejection, with psrr_band and line_immunity, built in this landing
