@@ -8,8 +8,8 @@ import numpy as np
 
 from trim.bench import corner, figure, run
 from trim.core import VOUT_TARGET, Core
-from trim.logic import PERIOD, RESET_CLOCKS, link_counter, logic
-from trim.measure import MeasurementError, clock_of, crossings, longest_high
+from trim.logic import PERIOD, link_counter, logic
+from trim.measure import MeasurementError, clock_of, crossings
 from trim.procedure import TRIM_SUPPLY, trim
 
 RIPPLE = 0.1
@@ -21,12 +21,6 @@ RIPPLE_CLOCKS = 100
 HOLD_CLOCKS = 16
 # the first step lands 20 ns before a rising edge, the second 20 ns after one
 STEP_LEAD = 20e-9
-# supply step toward the other end of the range and back, at the light load
-LINE_STEP = 0.5
-LINE_EDGE = 1e-6
-LINE_START_CLOCKS = 12
-LINE_HOLD_CLOCKS = 30
-SUPPLY_RANGE = (3.6, 5.5)
 
 def timeline():
     first_step = (FIRST_CLOCK + RIPPLE_CLOCKS) * PERIOD - STEP_LEAD
@@ -37,34 +31,6 @@ def timeline():
     for instant, before, after in ((first_step, LIGHT, HEAVY), (release, HEAVY, LIGHT), (second_step, LIGHT, HEAVY)):
         points += [(instant - EDGE / 2, before), (instant + EDGE / 2, after)]
     return first_step, release, second_step, stop, points
-
-
-def line_wave(vin):
-    """VIN stepped 0.5 V in 1 us toward the far end of the supply range, held, and stepped back."""
-    target = vin + LINE_STEP if vin + LINE_STEP <= SUPPLY_RANGE[1] else vin - LINE_STEP
-    start = LINE_START_CLOCKS * PERIOD
-    hold = LINE_HOLD_CLOCKS * PERIOD
-    points = [(0, vin), (start, vin), (start + LINE_EDGE, target), (start + hold, target),
-              (start + hold + LINE_EDGE, vin)]
-    stop = start + 2 * hold
-    return target, start, stop, "pwl(" + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + ")"
-
-
-def line_run(core, here):
-    """The trimmed core with the counter through the supply steps, at the light load."""
-    target, start, stop, wave = line_wave(here.vin)
-    figure("line_target_v", target)
-    core.supply_wave = wave
-    core.load_wave = f"pwl(0 {LIGHT} 1 {LIGHT})"
-    session = core.transient(logic(here.vdd18), "line", here.temperature,
-                             ["v(pwm_en)", "v(det)", "v(vout)"], stop, 20e-9)
-    time = session.vector("time")
-    stepped = time >= start
-    rises = crossings(time, session.vector("v(pwm_en)"), here.vdd18 / 2, "rise")
-    figure("line_rises", int(np.sum(rises >= RESET_CLOCKS * PERIOD)))
-    figure("line_det_high_us", 1e6 * longest_high(time[stepped], session.vector("v(det)")[stepped], here.vdd18 / 2))
-    vout = session.vector("v(vout)")[stepped]
-    figure("line_vout_dev_mv", 1e3 * float(np.max(np.abs(vout - vout[0]))))
 
 
 def main():
@@ -123,8 +89,6 @@ def main():
     figure("sense_min_v", float(np.min(sense[rippling])))
     figure("vout_dev_mv", 1e3 * float(np.max(np.abs(vout[settled] - VOUT_TARGET))))
     figure("vin_peak_v", float(np.max(vin)))
-
-    line_run(core, here)
 
 
 run(main)

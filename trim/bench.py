@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .core import Core
-from .procedure import TRIM_SUPPLY, trim_vout_only
+from .procedure import TRIM_SUPPLY, trim, trim_vout_only
 
 
 @dataclass
@@ -51,11 +51,14 @@ def run(main):
         sys.exit(1)
 
 
-def trimmed_core(here, **options):
-    """The core at the corner with its Vout code found by the trim at 25 C and 5.0 V."""
+def trimmed_core(here, detector=False, **options):
+    """The core at the corner with its Vout code, and with detector also its detector code,
+    found by the trim at 25 C and 5.0 V."""
     core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, **options)
-    result = trim_vout_only(core)
+    result = trim(core) if detector else trim_vout_only(core)
     figure("vout_code", result.vout_code)
+    if detector:
+        figure("detector_code", result.detector_code)
     core.set_temperature(here.temperature)
     core.set_supply(here.vin)
     return core
