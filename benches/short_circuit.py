@@ -26,6 +26,13 @@ RSHORT shorted 0 0.1
 .model short_switch sw vt=0.5 vh=0.1 ron=1m roff=1g
 """
 
+# The trapezoidal rule rang from one time point to the next at the shorted output (about 0.4 mA
+# peak-to-peak at ss_cold, decaying a few percent in 100 us), which reads as an unsettled current.
+# Gear's method does not ring there.
+INTEGRATION = """
+.options method=gear
+"""
+
 
 def main():
     here = corner()
@@ -34,7 +41,7 @@ def main():
     figure("vout_code", result.vout_code)
 
     core.set_supply(here.vin)
-    session = core.transient(DETECTOR_LOAD + SHORT, "short", here.temperature, ["v(vout)", "i(vsupply)"], STOP,
+    session = core.transient(DETECTOR_LOAD + SHORT + INTEGRATION, "short", here.temperature, ["v(vout)", "i(vsupply)"], STOP,
                              MAX_STEP)
     time = session.vector("time")
     vout = session.vector("v(vout)")

@@ -66,7 +66,9 @@ def main():
 
     nets = set()
     device_lines = []
-    for index, ((model, terminals, width, length), group) in enumerate(groups.items()):
+    # Magic writes devices and capacitors in an order that changes from run to run, and ngspice's
+    # results move slightly with the order, so both are sorted by their nets
+    for index, ((model, terminals, width, length), group) in enumerate(sorted(groups.items())):
         count = group["count"]
         junction = " ".join(f"{name}={group[name] / count:.6g}" for name in JUNCTION)
         # the kit divides its mismatch draw by the square root of mult, so mult follows m
@@ -77,11 +79,12 @@ def main():
     # the block has no ground port, so the substrate is taken as ground
     total = 0.0
     capacitor_lines = []
-    for name, first, second, value in capacitors:
-        first, second = ("0" if net == "VSUBS" else net for net in (first, second))
+    grounded = [tuple("0" if net == "VSUBS" else net for net in (first, second)) + (value,)
+                for _, first, second, value in capacitors]
+    for index, (first, second, value) in enumerate(sorted(grounded)):
         nets.update(net for net in (first, second) if net != "0")
         total += number(value)
-        capacitor_lines.append(f"{name} {first} {second} {value}")
+        capacitor_lines.append(f"C{index} {first} {second} {value}")
 
     missing = [port for port in ports if port not in nets]
     if missing:

@@ -78,7 +78,7 @@ ILIM, the limit replica's drain, is internal to the macro and has no pin.
 
 PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass device turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must therefore latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement.
 
-PWM_EN also rises once at power-up. With VDD18 up, the clock running and RST_N released, an unpowered detector reads as released, so PWM_EN stays low while VIN is at 0. When VIN then ramps, nothing limits the current that charges the 4.7 uF output capacitor. That current flows through the pass array, the replica reports it as load, and, by estimate, for any ramp faster than about 1 V/ms it exceeds the trimmed trip for more than seven clocks. The powerup bench ramps VIN from 0 in 100 us after 20 clocks with VIN at 0, at a 0.1 mA resistive load. In the CI sign-off run of 2026-12-23 (extracted pass array, other blocks schematic) PWM_EN stayed low at VIN = 0 and rose once during the ramp at every corner, and the peak input current was 455 mA at tt, 289 mA at ss_cold and 441 mA at ff_hot. At ss_cold VOUT reached 97 % of 1.8 V 14 us after the end of the ramp. The macro has no soft start or current limit, so the controller should ignore PWM_EN until VOUT is in regulation.
+PWM_EN can also rise at power-up. With VDD18 up, the clock running and RST_N released, an unpowered detector reads as released, so PWM_EN stays low while VIN is at 0 (vdd18_first). When VIN then ramps, the pass array charges the 4.7 uF output capacitor at up to the current limit once the bias runs, the replica reports that current as load, and PWM_EN can rise once. The powerup bench ramps VIN from 0 in 100 us after 20 clocks with VIN at 0, at a 0.1 mA resistive load, and the datasheet's power-up table gives its peak input current and how often PWM_EN rose, from the sign-off run that its caption names. The macro has no soft start, so the controller should ignore PWM_EN until VOUT is in regulation.
 
 ## Use
 
@@ -93,7 +93,8 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
     make layout       # the pass array's GDS from layout/umbrid_pass.tcl
     make layout-extract   # its extraction with parallel units merged, which the sign-off simulates
     make layout-png   # doc/umbrid_pass.png, with KLayout's Python module ($PYTHON_EXE)
-    make datasheet    # curve testbenches at three corners, then the datasheet's plots and tables from the last sign-off run
+    make results      # the results table below and the datasheet's rows from the last sign-off run's values.csv
+    make datasheet    # curve testbenches at three corners, then the datasheet's curves from them and the last sign-off run
     make crossings    # every block's shortest bench at the crossings, outside CI, into doc/crossings_figures.rst
 
 `make` runs the trim and the system bench at one corner. On 2026-12-23 the system bench at tt took 141 s alone, where it took 10.5 minutes before its trim ran without the clock. `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure and the model's characterisation import numpy, the tests use pytest, and `make datasheet` draws with matplotlib. scipy, named for the trim in the specification, is not imported, so it is not installed.
