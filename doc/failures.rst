@@ -186,4 +186,4 @@ With the limit block in the core, the headroom bench at ss_cold gave gate_margin
 Integration ringing in a short
 ------------------------------
 
-The first short_circuit runs at tt with a 100 ns step limit showed the VIN current alternating by 0.08 mA from one time point to the next through the whole short, which decayed by only 4 % in 200 us. It is the trapezoidal rule's ringing at the shorted output, since Gear integration removed it. The bench now limits the step to 50 ns, which brings the alternation below 0.001 mA at tt, and judges settling by the last 10 us's peak-to-peak against 1 % of the current.
+The first short_circuit runs at tt with a 100 ns step limit showed the VIN current alternating by 0.08 mA from one time point to the next through the whole short, which decayed by only 4 % in 200 us. It is the trapezoidal rule's ringing at the shorted output, since Gear integration removed it. The bench then limited the step to 50 ns, which brought the alternation below 0.001 mA at tt on the schematic array, and judged settling by the last 10 us's peak-to-peak against 1 % of the current. In the first CI run with the extracted array (commit 55b98bc) the alternation at ss_cold was still 0.61 mA on 50.7 mA, and the bench failed as unsettled. The short is now integrated with Gear's method, which reads no alternation at any corner.
