@@ -3,10 +3,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from trim.bench import corner, figure, run
-from trim.core import DETECTOR_LOAD, Core
+from trim.bench import corner, figure, run, trimmed_core
+from trim.core import DETECTOR_LOAD
 from trim.limit import falling_point
-from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 LIMIT_VOUT = 1.71
 SUPPLY_ENDS = (3.6, 5.5)
@@ -26,11 +25,7 @@ def other_end(vin):
 
 def main():
     here = corner()
-    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, logic=DETECTOR_LOAD + LOAD, log_name="current_limit")
-    result = trim_vout_only(core)
-    figure("vout_code", result.vout_code)
-
-    core.set_temperature(here.temperature)
+    core = trimmed_core(here, logic=DETECTOR_LOAD + LOAD, log_name="current_limit")
     core.set_load(0.0)
 
     def vout(conductance):

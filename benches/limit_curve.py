@@ -5,9 +5,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from trim.bench import corner, figure, run
-from trim.core import DETECTOR_LOAD, Core
-from trim.procedure import TRIM_SUPPLY, trim_vout_only
+from trim.bench import corner, figure, run, trimmed_core
+from trim.core import DETECTOR_LOAD
 
 # resistive loads from open to a hard short, denser through the limit
 RESISTANCES = np.concatenate([[1e9], np.geomspace(1.8e3, 60.0, 12), np.geomspace(55.0, 25.0, 25),
@@ -20,12 +19,7 @@ RLOAD vout 0 1e9
 
 def main():
     here = corner()
-    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, logic=DETECTOR_LOAD + LOAD, log_name="limit_curve")
-    result = trim_vout_only(core)
-    figure("vout_code", result.vout_code)
-
-    core.set_temperature(here.temperature)
-    core.set_supply(here.vin)
+    core = trimmed_core(here, logic=DETECTOR_LOAD + LOAD, log_name="limit_curve")
     core.set_load(0.0)
     rows = []
     for resistance in RESISTANCES:

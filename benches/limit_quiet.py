@@ -3,10 +3,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from trim.bench import corner, figure, run
-from trim.core import DETECTOR_LOAD, Core
+from trim.bench import corner, figure, run, trimmed_core
+from trim.core import DETECTOR_LOAD
 from trim.limit import largest_difference
-from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 LIGHT = 0.1e-3
 HEAVY = 20e-3
@@ -32,9 +31,7 @@ def runs(core, temperature, vin):
 def main():
     here = corner()
     wave = f"pwl(0 {LIGHT} {STEP:.9g} {LIGHT} {STEP + EDGE:.9g} {HEAVY})"
-    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, load=LIGHT, load_wave=wave, log_name="limit_quiet_trim")
-    result = trim_vout_only(core)
-    figure("vout_code", result.vout_code)
+    core = trimmed_core(here, load=LIGHT, load_wave=wave, log_name="limit_quiet_trim")
     loaded, time, vout = runs(core, here.temperature, here.vin)
 
     # the same core and code with the limit block left out

@@ -5,10 +5,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from trim.bench import corner, figure, run
-from trim.core import DETECTOR_LOAD, Core
+from trim.bench import corner, figure, run, trimmed_core
+from trim.core import DETECTOR_LOAD
 from trim.measure import MeasurementError, crossings
-from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 LIGHT = 0.1e-3
 HEAVY = 20e-3
@@ -36,13 +35,10 @@ def settle_time(time, vout, start, end):
 def main():
     here = corner()
     points = [(0, LIGHT), (STEP_UP, LIGHT), (STEP_UP + EDGE, HEAVY), (STEP_DOWN, HEAVY), (STEP_DOWN + EDGE, LIGHT)]
-    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, load=LIGHT, log_name="load_step_trim",
-                load_wave="pwl(" + " ".join(f"{time:.9g} {amps:.6g}" for time, amps in points) + ")")
-    result = trim_vout_only(core)
-    figure("vout_code", result.vout_code)
+    core = trimmed_core(here, load=LIGHT, log_name="load_step_trim",
+                        load_wave="pwl(" + " ".join(f"{time:.9g} {amps:.6g}" for time, amps in points) + ")")
 
     # the detector stays at its nominal code, so DET shows the untrimmed trip
-    core.set_supply(here.vin)
     core.load = LIGHT
     session = core.transient(DETECTOR_LOAD, "load_step", here.temperature, ["v(vout)", "v(det)"], STOP, MAX_STEP)
     time = session.vector("time")

@@ -5,10 +5,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from trim.bench import corner, figure, run
-from trim.core import DETECTOR_LOAD, Core
+from trim.bench import corner, figure, run, trimmed_core
+from trim.core import DETECTOR_LOAD
 from trim.limit import recovery, settled_level
-from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 LOAD = 1e-3
 SHORT_ON = 20e-6
@@ -36,11 +35,7 @@ INTEGRATION = """
 
 def main():
     here = corner()
-    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18, load=LOAD, log_name="short_trim")
-    result = trim_vout_only(core)
-    figure("vout_code", result.vout_code)
-
-    core.set_supply(here.vin)
+    core = trimmed_core(here, load=LOAD, log_name="short_trim")
     session = core.transient(DETECTOR_LOAD + SHORT + INTEGRATION, "short", here.temperature, ["v(vout)", "i(vsupply)"], STOP,
                              MAX_STEP)
     time = session.vector("time")

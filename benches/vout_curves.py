@@ -5,10 +5,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from trim.bench import corner, figure, run
-from trim.core import VOUT_TARGET, Core
+from trim.bench import corner, figure, run, trimmed_core
+from trim.core import VOUT_TARGET
 from trim.measure import error_pct
-from trim.procedure import TRIM_SUPPLY, trim_vout_only
 
 LOADS = np.geomspace(0.1e-3, 20e-3, 13)
 SUPPLIES = np.linspace(3.6, 5.5, 11)
@@ -17,13 +16,9 @@ SUPPLY_LOADS = (1e-3, 20e-3)
 
 def main():
     here = corner()
-    core = Core(here.workdir, TRIM_SUPPLY, here.vdd18)
-    result = trim_vout_only(core)
-    figure("vout_code", result.vout_code)
+    core = trimmed_core(here)
 
     # load sweep at the corner's supply, each point solved afresh
-    core.set_temperature(here.temperature)
-    core.set_supply(here.vin)
     by_load = core.load_points(LOADS, "v(vout)")["v(vout)"]
     np.savetxt(here.workdir / "vout_load.csv", np.column_stack([LOADS * 1e3, by_load]),
                delimiter=",", header="load_ma,vout_v", comments="", fmt="%.9g")
