@@ -24,39 +24,49 @@ umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load 
 
 <!-- results: written by make results from one sign-off run's values.csv; edits between these lines are lost -->
 
-Every figure below comes from the CI sign-off run of 2026-12-23 (`bash .ci/run` with CI=true in a clean clone, which runs `signoff run` on both configurations). The pass array is simulated from its own extraction (layout/umbrid_pass.tcl, merged by `make layout-extract`, capacitance only), and every other block from its schematic with junction areas and estimated wire loads. signoff's tables call that whole-core netlist the schematic, because most of its blocks are. Rows marked extracted array are the rows that the specification states on an extracted layout, and they are measured with the drawn array in place. The mismatch figures come from 20 fixed-seed samples a corner. The model rows compare the Verilog-A model with that same netlist. The run ended SIGNOFF PASS for umbrid and for umbrid_pass, with nothing on the pending list.
+Figures of `signoff run signoff/umbrid.toml` and `signoff run signoff/umbrid_pass.toml` at commit b159416ac7a08fdd49ccd8d75faf588a12c8a329. Each cell is the worst figure at that corner over the row's samples and conditions, the one nearest its limit. Extracted array means the pass array simulated from its own extraction and every other block from its schematic with junction areas and estimated wire loads. Extracted means the drawn block alone, simulated from its extraction. No cells means that the bench simulated no SPICE cell. Not run marks a corner at which the row is not aimed.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| vout_trimmed, worst of 20 samples (%) | at most 1.5 | 0.34 | 0.65 | 0.79 | trim bench, extracted array, mismatch |
-| vout_untrimmed, worst of 20 samples (%), stretch | at most 3 | 0.67 | 0.59 | 1.31 | trim bench, extracted array, mismatch |
-| detector_assert, range over 20 samples at 3.6 and 5.5 V (mA) | 3.5 to 6.5 | 4.44 to 5.05 | 4.37 to 4.99 | 4.49 to 5.08 | trim bench, extracted array, mismatch |
-| detector_hysteresis, lowest of 20 samples (mA) | at least 0.4 | 1.02 | 0.87 | 1.18 | trim bench, extracted array, mismatch |
-| gate_headroom (V) | at least 0.3 | | 1.03 | | headroom bench, extracted array |
-| psrr at 1.8 MHz and 10 mA (dB) | at least 40 (50 stretch) | 65.7 | 66.3 | 64.8 | psrr bench, extracted array |
-| gate tracking error at 1.8 MHz, printed (budget 0.4) | | 0.24 | 0.20 | 0.31 | psrr bench, extracted array |
-| phase_margin, worst of 0.1 and 20 mA by 5, 20, 100 mOhm (deg) | at least 45 | 68.1 | 62.2 | 77.7 | stability bench, extracted array |
-| ripple_immunity, PWM_EN rises in 100 clocks (rises) | at most 0 | 0 | 0 | 0 | system bench, transistors, extracted array and counter |
-| switch_clock, step before an edge and after one (clocks) | 7 to 12 | 10, 9 | 10, 9 | 10, 9 | system bench |
-| DET after each step, printed (us) | | 0.86, 0.84 | 0.90, 0.89 | 0.86, 0.85 | system bench |
-| lowest SENSE in the ripple run, printed (V) | | 0.45 | 0.52 | 0.40 | system bench |
-| switch_vout (mV) | at most 40 | 4.3 | 4.7 | 7.7 | system bench |
-| vdd18_first, PWM_EN rises in 20 clocks at VIN = 0 (rises) | at most 0 | 0 | 0 | 0 | powerup bench, transistors, extracted array and counter |
-| peak input current of the 100 us VIN ramp, printed (mA) | | 455 | 289 | 441 | powerup bench (PWM_EN rose once in each) |
-| quiescent at 0.1 mA and 3.6 V (uA) | at most 100 | 65.9 | | | quiescent bench, extracted array |
-| function, Vout error from 0.1 to 20 mA (%) | at most 1.5 | 0.29 | 0.30 | 0.56 | regulation bench, extracted array |
-| bias_startup, 1 us and 1 ms ramps (ratio) | 0.95 to 1.05 | 1.000 | 0.999 | 1.000 | startup bench, schematic |
-| bias_settle, worst ramp (us) | at most 20 | 0.35 | 0.68 | 0.31 | startup bench, schematic |
-| counter_bench and counter_reset (failures, outputs) | 0 and 0 | 0 and 0 | | | counter testbench, RTL in Icarus |
-| replica_ratio, pass to replica current at 5 mA (umbrid_pass row) | 70 to 128 | 77.05 | 75.03 | 77.49 | pass_block bench, extracted array (umbrid_pass configuration) |
-| model_threshold, worst of the eight codes at 25 C and 5.0 V and at the corner (mA) | at most 0.3 | 0.02 | 0.02 | 0.045 | model bench, model against the schematic with the extracted array |
-| model_vout, worst of five codes and three loads (%), project row | at most 0.2 | 0.003 | 0.036 | 0.068 | model bench |
-| counter_setup and counter_hold, worse of the slow and fast Liberty corners with a 5 % derate (ns) | at least 0 | 3.696 and 0.236 | | | counter_flow bench, routed by the stock flow |
-| counter_route (violations) | at most 0 | 0 | | | counter_flow bench |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench | Configuration |
+|---|---|---|---|---|---|---|---|
+| vout_trimmed | at most 1.5 % | 0.3714 | 0.6226 | 0.8526 | extracted array | trim | umbrid |
+| vout_untrimmed | at most 3 % (stretch) | 0.6809 | 0.48 | 1.294 | extracted array | trim | umbrid |
+| detector_assert | 3.5 to 6.5 mA | 4.48 | 4.431 | 4.462 | extracted array | trim | umbrid |
+| detector_hysteresis | at least 0.4 mA | 1 | 0.9064 | 1.19 | extracted array | trim | umbrid |
+| gate_headroom | at least 0.3 V | not run | 1.025 | not run | extracted array | headroom | umbrid |
+| psrr | at least 40 dB | 64.21 | 62.81 | 64.91 | extracted array | psrr | umbrid |
+| psrr_stretch | at least 50 dB (stretch) | 64.21 | 62.81 | 64.91 | extracted array | psrr | umbrid |
+| phase_margin | at least 45 deg | 75.49 | 72.47 | 86.9 | extracted array | stability | umbrid |
+| ripple_immunity | at most 0 rises | 0 | 0 | 0 | extracted array | system | umbrid |
+| switch_clock | 7 to 12 clocks | 9 | 9 | 8 | extracted array | system | umbrid |
+| switch_vout | at most 40 mV | 4.213 | 4.653 | 7.551 | extracted array | system | umbrid |
+| quiescent | at most 100 uA | 73.07 | not run | not run | extracted array | quiescent | umbrid |
+| function_tt | at most 1.5 % | 0.2899 | not run | not run | extracted array | regulation | umbrid |
+| function | at most 1.5 % | 0.2899 | 0.3047 | 0.5631 | extracted array | regulation | umbrid |
+| bias_startup | 0.95 to 1.05 ratio | 1 | 1 | 1 | schematic | startup | umbrid |
+| bias_settle | at most 20 us | 0.4756 | 0.8014 | 0.4201 | schematic | startup | umbrid |
+| model_threshold | at most 0.3 mA | 0.02 | 0.02383 | 0.05461 | extracted array | model | umbrid |
+| counter_bench | at most 0 failures | 0 | not run | not run | no cells | counter_tb | umbrid |
+| counter_reset | at most 0 outputs | 0 | not run | not run | no cells | counter_tb | umbrid |
+| counter_setup | at least 0 ns | 3.696 | not run | not run | no cells | counter_flow | umbrid |
+| counter_hold | at least 0 ns | 0.236 | not run | not run | no cells | counter_flow | umbrid |
+| counter_route | at most 0 violations | 0 | not run | not run | no cells | counter_flow | umbrid |
+| vdd18_first | at most 0 rises | 0 | 0 | 0 | extracted array | powerup | umbrid |
+| model_vout | at most 0.2 % | 0.003005 | 0.03605 | 0.0676 | extracted array | model | umbrid |
+| psrr_band | at least 45 dB | 56.14 | 51.86 | 60.64 | extracted array | psrr | umbrid |
+| line_immunity | at most 0 rises | 0 | 0 | 0 | extracted array | line | umbrid |
+| stability_derated | at least 45 deg | 63.35 | 57.97 | 71.98 | extracted array | stability | umbrid |
+| code_rail_level | at least 2.8 V | 2.999 | 2.946 | 3.082 | extracted array | psrr | umbrid |
+| code_rail_rejection | at least 20 dB | 25.67 | 24.94 | 26.34 | extracted array | psrr | umbrid |
+| current_limit | 30 to 68 mA | 45.4 | 41.18 | 51.69 | extracted array | current_limit | umbrid |
+| short_current | at most 80 mA | 55.58 | 50.71 | 62.29 | extracted array | short_circuit | umbrid |
+| short_recovery | at most 1000 us | 169.3 | 187.4 | 152.7 | extracted array | short_circuit | umbrid |
+| short_recovery_overshoot | at most 2 % | 2.36e-10 | 7.413e-11 | 5.656e-11 | extracted array | short_circuit | umbrid |
+| limit_quiet | at most 0.5 mV | 0.01204 | 0.006354 | 0.004444 | extracted array | limit_quiet | umbrid |
+| replica_ratio | 70 to 128 | 76.7 | 74.68 | 77.12 | extracted | pass_block | umbrid_pass |
 
 <!-- end of results -->
 
-Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process. The drawn pass array passed Magic's and KLayout's DRC with no violation and matched its schematic in LVS in the same run. The four planted faults were each caught in that run: divider_bottom_transposed by function (5.15 % at ss_cold), ota_gain_resistor_tenfold by phase_margin (6.1 degrees at ss_cold), counter_sixth_sample by counter_bench (4300 failures) and layout_replica_drain by LVS. The trimmed yield of the model over 10,000 samples a corner is in doc/model.rst, and the datasheet is doc/datasheet.rst. The crossings of the supply, temperature and passive ranges are run outside CI and recorded in doc/crossings.rst.
+Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process, and the whole-circuit benches run at the corner's trimmed Vout code, found inside each bench, and at its trimmed detector code where the detector bears on the row. The mismatch rows use 20 fixed-seed samples a corner. In the same run the drawn pass array passed Magic's and KLayout's DRC with no violation and matched its schematic in LVS, and the five planted faults were each caught: divider_bottom_transposed by function (5.15 % at ss_cold), ota_gain_resistor_tenfold by phase_margin (6.0 degrees at ss_cold), limit_sense_tenth by current_limit (268 to 371 mA), counter_sixth_sample by counter_bench (4300 failures) and layout_replica_drain by LVS. The trimmed yield of the model over 10,000 samples a corner is in doc/model.rst, and the datasheet is doc/datasheet.rst. The crossings of the supply, temperature and passive ranges are run outside CI and recorded in doc/crossings.rst; they were last run before the code rail and the current limit, and have not been run again.
 
 ## Ports
 
@@ -97,9 +107,9 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
     make datasheet    # curve testbenches at three corners, then the datasheet's curves from them and the last sign-off run
     make crossings    # every block's shortest bench at the crossings, outside CI, into doc/crossings_figures.rst
 
-`make` runs the trim and the system bench at one corner. On 2026-12-23 the system bench at tt took 141 s alone, where it took 10.5 minutes before its trim ran without the clock. `CORNER=ss_cold make` runs the same at another corner. `.ci/run` installs what the build uses and calls `make test`. The trim procedure and the model's characterisation import numpy, the tests use pytest, and `make datasheet` draws with matplotlib. scipy, named for the trim in the specification, is not imported, so it is not installed.
+`make` runs the trim and the system bench at one corner, and `CORNER=ss_cold make` at another. `.ci/run` installs what the build uses and calls `make test`. The trim procedure and the model's characterisation import numpy, the tests use pytest, and `make datasheet` draws with matplotlib. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
-What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. Nothing stands there now. The last CI run of 2026-12-23 took 15 minutes on 8 cores and 101 CPU minutes (user time of the whole run), and every figure in its values.csv equals that of the run before it on the same day, which took 19 minutes. From the run folders' timestamps the 60 trim samples took about 79 CPU minutes (22 transients in 52 samples, at most 26), the three model runs about 6 and the three powerup and the three system runs about 4 each. The pass array simulates as three device lines of its own extraction where Magic's flat extraction gives 530, and the whole core holds 121 transistor lines.
+What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. It holds the specification's analog test mux (umbrid_testmux), which is not built; its key is the project's own, so signoff's verdict does not count it. The CI run of commit b159416 on a clean clone with an empty HOME took 9.9 minutes on 8 cores and 65 CPU minutes (user and system time of the whole run), and ended SIGNOFF PASS for both configurations. The pass array simulates as four device lines of its own extraction where Magic's flat extraction gives 530.
 
 ## Contents
 
