@@ -232,12 +232,15 @@ def psrr_curve(source):
     data, figures = {}, {}
     for corner in CORNERS:
         curve = read_columns(source.file("psrr", corner, "psrr_curve.dat"), 2)
-        log = source.file("psrr", corner, "run.log")
+        log = source.file("psrr", corner, "command.log")
         printed = read_figures(log)
         data[corner] = curve
         figures[corner] = {
             "Rejection at 1.8 MHz (dB)": f"{figure_of(printed, 'psrr_db', log):.1f}",
             "Rejection at 100 Hz (dB)": f"{figure_of(printed, 'psrr_100hz_db', log):.1f}",
+            "Worst rejection from 10 kHz to 2 MHz (dB)": f"{figure_of(printed, 'psrr_band_db', log):.1f}",
+            "Frequency of the worst rejection (kHz)": f"{figure_of(printed, 'psrr_band_khz', log):.0f}",
+            "Gate tracking error there": f"{figure_of(printed, 'band_tracking_error', log):.3f}",
         }
     return Curve("psrr", "Supply rejection at 10 mA", source.run(), source.netlist("psrr", CORNERS),
                  data, figures)
@@ -254,11 +257,13 @@ def loop_curve(source):
             curve = read_columns(source.file("stability", name, "loop_curve.dat"), 4)
             if not np.array_equal(curve[:, 0], curve[:, 2]):
                 raise DataError(f"{source.root}/spec/stability/{name}/loop_curve.dat: gain and phase frequencies differ")
-            log = source.file("stability", name, "run.log")
+            log = source.file("stability", name, "command.log")
             printed = read_figures(log)
             data[corner][load] = curve[:, [0, 1, 3]]
             figures[corner][f"Phase margin at {load:g} mA (deg)"] = f"{figure_of(printed, 'pm_deg', log):.1f}"
             figures[corner][f"Unity-gain frequency at {load:g} mA (kHz)"] = f"{figure_of(printed, 'ugf_khz', log):.3g}"
+            figures[corner][f"Phase margin at {load:g} mA with 2.35 uF (deg)"] = \
+                f"{figure_of(printed, 'pm_derated_deg', log):.1f}"
     return Curve("loop", f"Loop gain at {LOOP_ESR:g} mOhm ESR", source.run(),
                  source.netlist("stability", sorted(folders.values())), data, figures)
 
