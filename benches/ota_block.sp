@@ -2,13 +2,14 @@ umbrid_ota open-loop gain, output pole, offset and swing on the bias block
 
 vin vin 0 {vdd}
 vinota vin vin_ota 0
-xbias vin 0 ibota ibbuf ibdet ibrail iblim umbrid_bias
+xbias vin 0 ibota ibbuf ibdet ibrail iblim ibss umbrid_bias
 
 * other bias users
 xpbuf ibbuf ibbuf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdet ibdet ibdet vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprail ibrail ibrail vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplim iblim iblim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpss ibss ibss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference and feedback through 10k of poly each
 vref vref_src 0 1.2

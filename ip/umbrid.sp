@@ -4,7 +4,7 @@ XCORE VIN VSS VOUT VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRI
 
 * the divider's own line from the VOUT pad, opened by the loop and headroom benches
 .subckt umbrid_core VIN VSS VOUT VOUT_SENSE VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET
-XBIAS VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM umbrid_bias
+XBIAS VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM IBSS umbrid_bias
 XOTA VIN VSS VREF FB IBOTA OTA_OUT umbrid_ota
 XBUFFER VIN VSS OTA_OUT GATE IBBUF umbrid_buffer
 XPASS VIN_ARRAY GATE DRAIN SENSE ILIM umbrid_pass

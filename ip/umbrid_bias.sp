@@ -1,4 +1,4 @@
-.subckt umbrid_bias VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM
+.subckt umbrid_bias VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM IBSS
 
 * beta multiplier, K = 8
 * 2 uA near the current density of the ota input pair, so gm1 tracks 1/R
@@ -31,11 +31,13 @@ XN4C IBBUF casc s_buf VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=2 ad=5.8 as=1
 XN4 s_buf ref_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XN5C IBDET casc s_det VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XN5 s_det ref_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* half copies, 1 uA each, for the code rail and the current limit
+* half copies, 1 uA each, for the code rail, the current limit and the soft start
 XN6C IBRAIL casc s_rail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XN6 s_rail ref_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN7C IBLIM casc s_lim VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XN7 s_lim ref_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN8C IBSS casc s_ss VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN8 s_ss ref_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * start-up
 * kick rests high on the leakage of this off device and on XS2, so it holds no static current

@@ -1,12 +1,12 @@
 Bias and error amplifier
 ========================
 
-The bias block ``umbrid_bias`` gives three 2 uA and two 1 uA sink currents, and the error amplifier ``umbrid_ota`` takes one of them and sets the regulation loop's gain. Both are hand-written SPICE on g5v0d10v5 devices and res_high_po resistors (``ip/umbrid_bias.sp``, ``ip/umbrid_ota.sp``).
+The bias block ``umbrid_bias`` gives three 2 uA and three 1 uA sink currents, and the error amplifier ``umbrid_ota`` takes one of them and sets the regulation loop's gain. Both are hand-written SPICE on g5v0d10v5 devices and res_high_po resistors (``ip/umbrid_bias.sp``, ``ip/umbrid_ota.sp``).
 
 Bias block
 ----------
 
-The core is a beta multiplier whose degenerated device is a PMOS (XP2, eight times XP1) with a 40 kOhm res_high_po of width 0.35 um in its source. The OTA input pair is a PMOS at nearly the same current density, and the OTA's gain resistor is the same resistor type and width, so gm1 follows 1/R and A_ota = gm1·R_L holds over process, supply and temperature. The NMOS mirror of the core and the three sinks are cascoded by devices whose gate (casc) is two diode drops above ground, so that every NMOS of the core and the sinks sees the same drain voltage. The two 1 uA sinks (IBRAIL and IBLIM) are half-width copies for the divider's code rail and the current limit. The degenerated PMOS is cascoded too (XP2C), with a gate from two small diodes at XP1's density, which keeps XP2's source-drain voltage equal to XP1's at any VIN. The reference current then moves by less than 1.5% from 3.6 to 5.5 V at every corner. Each sink returns its user's current from a diode-connected PMOS on VIN, so its pin sits near VIN - 1.3 V.
+The core is a beta multiplier whose degenerated device is a PMOS (XP2, eight times XP1) with a 40 kOhm res_high_po of width 0.35 um in its source. The OTA input pair is a PMOS at nearly the same current density, and the OTA's gain resistor is the same resistor type and width, so gm1 follows 1/R and A_ota = gm1·R_L holds over process, supply and temperature. The NMOS mirror of the core and the three sinks are cascoded by devices whose gate (casc) is two diode drops above ground, so that every NMOS of the core and the sinks sees the same drain voltage. The three 1 uA sinks (IBRAIL, IBLIM and IBSS) are half-width copies for the divider's code rail, the current limit and the soft start. The degenerated PMOS is cascoded too (XP2C), with a gate from two small diodes at XP1's density, which keeps XP2's source-drain voltage equal to XP1's at any VIN. The reference current then moves by less than 1.5% from 3.6 to 5.5 V at every corner. Each sink returns its user's current from a diode-connected PMOS on VIN, so its pin sits near VIN - 1.3 V.
 
 The start-up node kick has no static pull-up. It rests high on the leakage of a wide off PMOS (XS1) and is coupled to VIN by a MOS capacitor (XS2). While the core is off, kick turns on two injectors. XS4 pulls ref_p down, and XS5 pulls the PMOS cascode's gate down, because that gate has no current of its own in the zero state. Once the core runs, XS3 (a copy of the core's NMOS at one fifth of its current) holds kick at ground and both injectors carry only leakage. An operating point started from the zero state (ref_n at 0 V, ref_p at VIN) converges to the running state at every corner, also with gmin at 1e-15.
 
@@ -24,7 +24,7 @@ Because R_L returns to VIN, OTA_OUT and with it the pass gate follow input rippl
 Ports
 -----
 
-The bias block's port order is VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM.
+The bias block's port order is VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM IBSS.
 
 ==========  =========  =========================================================
 Port        Direction  Function
@@ -36,6 +36,7 @@ IBBUF       sink       2 uA into the bias block, to the buffer
 IBDET       sink       2 uA into the bias block, to the detector
 IBRAIL      sink       1 uA into the bias block, to the divider's code rail
 IBLIM       sink       1 uA into the bias block, to the current limit
+IBSS        sink       1 uA into the bias block, to the soft start
 ==========  =========  =========================================================
 
 The OTA's port order is VIN VSS VREF FB IBOTA OTA_OUT.
