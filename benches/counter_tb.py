@@ -48,7 +48,7 @@ def main():
         values[name] = int(found[0])
 
     for line in log.splitlines():
-        if "rise at clock" in line or line.startswith("random sequence"):
+        if "rise at clock" in line or line.startswith(("ready", "random sequence")):
             print(line.replace(" = ", " "))
     for name in FIGURES:
         print(f"{name} = {values[name]}")

@@ -9,6 +9,7 @@ module counter_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic det = 1'bx;
+    logic ready = 1'bx;
     wire  pwm_en;
 
     int failures = 0;
@@ -16,12 +17,15 @@ module counter_tb;
     bit reset_applied = 1'b0;
     int edges = 0;
     int rise_edge = -1;
+    int fall_edge = -1;
+    int rises = 0;
     integer seed = 1187;
 
     umbrid_counter dut (
         .clk    (clk),
         .rst_n  (rst_n),
         .det    (det),
+        .ready  (ready),
         .pwm_en (pwm_en)
     );
 
@@ -29,9 +33,12 @@ module counter_tb;
 
     always @(posedge clk) edges = edges + 1;
     always @(posedge pwm_en) rise_edge = edges;
+    always @(negedge pwm_en) fall_edge = edges;
+    always @(posedge pwm_en) if (reset_applied) rises = rises + 1;
 
     // reference model
     logic model_sample = 1'b0;
+    logic model_ready = 1'b0;
     logic model_out = 1'b0;
     int   model_streak = 0;
 
@@ -48,21 +55,27 @@ module counter_tb;
 
     always @(negedge rst_n) begin
         model_sample = 1'b0;
+        model_ready = 1'b0;
         model_out = 1'b0;
         model_streak = 0;
     end
 
     always @(negedge clk) begin
         check_output("falling edge");
-        if (rst_n)
+        if (rst_n) begin
             model_sample = det;
+            model_ready = ready;
+        end
     end
 
     // the output is compared before the design's own update lands, so with its old value
     always @(posedge clk) begin
         check_output("rising edge");
         if (rst_n) begin
-            if (model_sample === model_out)
+            if (model_ready !== 1'b1) begin
+                model_out = 1'b0;
+                model_streak = 0;
+            end else if (model_sample === model_out)
                 model_streak = 0;
             else
                 model_streak = model_streak + 1;
@@ -126,6 +139,84 @@ module counter_tb;
         end else begin
             $display("%s: rise at clock %0d", what, rise_edge - first_edge);
         end
+        settle_low();
+    endtask
+
+    task automatic expect_edges(int change_edge, int start_edge, int expected, string what);
+        if (change_edge - start_edge != expected) begin
+            failures = failures + 1;
+            $display("%s: edge %0d, expected %0d", what, change_edge - start_edge, expected);
+        end else begin
+            $display("%s: edge %0d", what, change_edge - start_edge);
+        end
+    endtask
+
+    // ready sequences, entered with ready low straight after a reset
+    task automatic run_ready();
+        int start_edge;
+        int held_rises;
+
+        held_rises = rises;
+        det = 1'b1;
+        repeat (20) @(posedge clk);
+        repeat (40) begin
+            @(posedge clk);
+            #(PERIOD / 4.0) det = ~det;
+        end
+        repeat (10) begin
+            hold(1'b1, 8);
+            hold(1'b0, 8);
+        end
+        repeat (20) begin
+            @(posedge clk);
+            #(HALF - 30.0) det = ~det;
+            #60.0 det = ~det;
+        end
+        det = 1'b1;
+        @(posedge clk);
+        #(PERIOD / 3.0) reset_pulse(2.0 * PERIOD);
+        repeat (20) @(posedge clk);
+        #1 expect_level(1'b0, "ready low through det patterns");
+        if (rises != held_rises) begin
+            failures = failures + 1;
+            $display("ready low through det patterns: pwm_en rose %0d times", rises - held_rises);
+        end
+
+        // det already high, so the count starts with ready
+        @(posedge clk);
+        #0.001 start_edge = edges;
+        rise_edge = -1;
+        #(PERIOD / 4.0 - 0.001) ready = 1'b1;
+        repeat (10) @(posedge clk);
+        expect_edges(rise_edge, start_edge, 7, "ready rising a quarter period after an edge, det high");
+
+        // four samples into a release count
+        hold(1'b0, 4);
+        start_edge = edges;
+        fall_edge = -1;
+        ready = 1'b0;
+        repeat (3) @(posedge clk);
+        expect_edges(fall_edge, start_edge, 1, "ready falling with pwm_en high");
+
+        // ready sampled one period later from the second half of a period
+        det = 1'b1;
+        repeat (4) @(posedge clk);
+        #0.001 start_edge = edges;
+        rise_edge = -1;
+        #(0.75 * PERIOD - 0.001) ready = 1'b1;
+        repeat (10) @(posedge clk);
+        expect_edges(rise_edge, start_edge, 8, "ready rising three quarters of a period after an edge, det high");
+
+        // one low ready sample four samples into a count
+        settle_low();
+        hold(1'b1, 4);
+        #(HALF - 30.0 - PERIOD / 4.0) ready = 1'b0;
+        #60.0 ready = 1'b1;
+        @(posedge clk);
+        #0.001 start_edge = edges;
+        rise_edge = -1;
+        repeat (10) @(posedge clk);
+        expect_edges(rise_edge, start_edge, 7, "ready low for one sample four samples into a count");
         settle_low();
     endtask
 
@@ -219,7 +310,9 @@ module counter_tb;
         for (int segment = 0; segment < RANDOM_SEGMENTS; segment++) begin
             length = 1 + ($unsigned($random(seed)) % 10);
             @(posedge clk);
-            #(random_offset()) det = $random(seed);
+            #(random_offset());
+            det = $random(seed);
+            ready = ($unsigned($random(seed)) % 8) != 0;
             for (int slot = 0; slot < length; slot++) begin
                 @(posedge clk);
                 first = random_offset();
@@ -240,6 +333,10 @@ module counter_tb;
                         #(first) det = ~det;
                         #(second - first) det = ~det;
                     end
+                    16, 17, 18: begin
+                        #(first) ready = ~ready;
+                        #(second - first) ready = ~ready;
+                    end
                     default: ;
                 endcase
             end
@@ -250,14 +347,19 @@ module counter_tb;
     always @(negedge pwm_en) if (reset_applied && !$isunknown(pwm_en)) random_falls = random_falls + 1;
 
     initial begin
-        // unknown det before the first reset
+        // unknown det and ready before the first reset
         repeat (3) @(posedge clk);
         #(PERIOD / 3.0) rst_n = 1'b0;
         reset_applied = 1'b1;
         #1 expect_level(1'b0, "first reset");
-        #(PERIOD) det = 1'b0;
+        #(PERIOD) begin
+            det = 1'b0;
+            ready = 1'b0;
+        end
         #(PERIOD) rst_n = 1'b1;
 
+        run_ready();
+        ready = 1'b1;
         run_directed();
 
         random_rises = 0;
