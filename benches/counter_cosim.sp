@@ -19,6 +19,11 @@ vdet det_source 0 pwl(0 0 {tdet - edge / 2} 0 {tdet + edge / 2} {vdd18})
 xdetin1 det_source 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
 xdetin2 det_b 0 0 vdd18 vdd18 det sky130_fd_sc_hd__inv_1
 
+* ready held high, and its input buffer
+vready ready_source 0 {vdd18}
+xreadyin1 ready_source 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1
+xreadyin2 ready_b 0 0 vdd18 vdd18 ready sky130_fd_sc_hd__inv_1
+
 * counter
 * bridges switch at mid-rail within 10 ps so the kit cells set the timing, and
 * d_cosim's 0.4 ns output delay stands for a reset flop's clock-to-output at tt
@@ -27,8 +32,8 @@ xdetin2 det_b 0 0 vdd18 vdd18 det sky130_fd_sc_hd__inv_1
 .model counter_out dac_bridge(out_low = 0 out_high = {vdd18} out_undef = {vdd18 / 2}
 + input_load = 1f t_rise = 100p t_fall = 100p)
 .model counter_rtl d_cosim simulation = "ivlng" sim_args = ["./umbrid_counter.vvp"] delay = 0.4n
-acounterin [clk rst_n det] [clk_d rst_n_d det_d] counter_in
-acounter [clk_d rst_n_d det_d] [pwm_en_d] counter_rtl
+acounterin [clk rst_n det ready] [clk_d rst_n_d det_d ready_d] counter_in
+acounter [clk_d rst_n_d det_d ready_d] [pwm_en_d] counter_rtl
 acounterout [pwm_en_d] [pwm_en] counter_out
 
 * output stage and load
@@ -41,7 +46,7 @@ set num_threads=1
 * counter image, linked under a lower-case name because ngspice lowers the case of sim_args
 shell ln -sf $ROOT/build/counter/umbrid_counter.vvp umbrid_counter.vvp
 
-save clk det pwm_en pwm_en_n vdd18
+save clk det ready pwm_en pwm_en_n vdd18
 tran 0.1n 12u 0 0.5n
 
 let mid = 0.5 * v(vdd18)[0]

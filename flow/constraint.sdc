@@ -11,7 +11,7 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 [get_ports {clk rst_n}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 [get_ports det]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 [get_ports {det ready}]
 set_load 0.05 [get_ports pwm_en]
 
 # port delays from the mean clock arrival at the registers
@@ -23,10 +23,10 @@ set period [get_property [get_clocks clk] period]
 set_input_delay {*}$outside -max [expr {0.375 * $period}] [get_ports rst_n]
 set_input_delay {*}$outside -min [expr {0.125 * $period}] [get_ports rst_n]
 
-# det is asynchronous and reaches only the synchroniser, so its delay is bounded instead of timed to an edge
-set_input_delay {*}$outside 0 [get_ports det]
-set_max_delay -ignore_clock_latency -from [get_ports det] 5.0
-set_false_path -hold -from [get_ports det]
+# det and ready are asynchronous and each reaches only its own synchroniser, so their delay is bounded instead of timed to an edge
+set_input_delay {*}$outside 0 [get_ports {det ready}]
+set_max_delay -ignore_clock_latency -from [get_ports {det ready}] 5.0
+set_false_path -hold -from [get_ports {det ready}]
 
 set_output_delay {*}$outside -max [expr {0.5 * $period}] [get_ports pwm_en]
 set_output_delay {*}$outside -min 0 [get_ports pwm_en]

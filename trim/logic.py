@@ -19,6 +19,9 @@ XRESETIN reset_source 0 0 vdd18 vdd18 reset_b sky130_fd_sc_hd__inv_1
 XRESETBUF reset_b 0 0 vdd18 vdd18 rst_n sky130_fd_sc_hd__inv_1
 XDETIN det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
 XDETIN2 det_b 0 0 vdd18 vdd18 det_in sky130_fd_sc_hd__inv_1
+XREADYIN ready 0 0 vdd18 vdd18 ready_in_b sky130_fd_sc_hd__inv_1
+XREADYIN2 ready_in_b 0 0 vdd18 vdd18 ready_in sky130_fd_sc_hd__inv_1
+{ready}
 
 {counter}
 XPWMOUT pwm_en 0 0 vdd18 vdd18 pwm_en_n sky130_fd_sc_hd__inv_1
@@ -30,10 +33,14 @@ COUNTER = """
 .model counter_in adc_bridge(in_low = {mid} in_high = {mid} rise_delay = 10p fall_delay = 10p)
 .model counter_out dac_bridge(out_low = 0 out_high = {vdd18} out_undef = {mid} input_load = 1f t_rise = 100p t_fall = 100p)
 .model counter_rtl d_cosim simulation = "ivlng" sim_args = ["./umbrid_counter.vvp"] delay = 0.4n
-ACOUNTERIN [clk rst_n det_in] [clk_d rst_n_d det_d] counter_in
-ACOUNTER [clk_d rst_n_d det_d] [pwm_en_d] counter_rtl
+ACOUNTERIN [clk rst_n det_in ready_in] [clk_d rst_n_d det_d ready_d] counter_in
+ACOUNTER [clk_d rst_n_d det_d ready_d] [pwm_en_d] counter_rtl
 ACOUNTEROUT [pwm_en_d] [pwm_en] counter_out
 """
+
+# the core has no READY output yet, so ready is held high through 1 kOhm from VDD18 until it has
+READY_SOURCE = """VREADY ready_source 0 dc {vdd18}
+RREADY ready_source ready 1k"""
 
 
 def settings(vdd18):
@@ -45,7 +52,7 @@ def settings(vdd18):
 def logic(vdd18, extra=""):
     """Cells with the counter co-simulated, and any more bench lines."""
     values = settings(vdd18)
-    return LOGIC.format(counter=COUNTER.format(**values), **values) + extra
+    return LOGIC.format(counter=COUNTER.format(**values), ready=READY_SOURCE.format(**values), **values) + extra
 
 
 def link_counter(workdir):
