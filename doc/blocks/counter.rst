@@ -157,7 +157,7 @@ slow    3.697             0.857
 fast    4.581             0.241
 ======  ================  ===============
 
-The rows take the worse corner of each, 3.697 ns of setup slack and 0.241 ns of hold slack.
+The rows take the worse corner of each, 3.697 ns of setup slack and 0.241 ns of hold slack. The worst setup path is the 5 ns bound from READY to its synchroniser at the slow corner (0.93 ns of delay), with DET's bound 0.01 ns behind it.
 
 .. image:: ../umbrid_counter.png
    :width: 40%
