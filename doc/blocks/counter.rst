@@ -96,7 +96,7 @@ d_cosim                0.4 ns output delay, for a reset flop's clock-to-output
 dac_bridge             0 to VDD18, 100 ps edges, 1 fF input load
 =====================  ============================================================
 
-The counter's lines in the deck form one group, so the whole-circuit benches can take them over unchanged. In those benches READY passes through the same pair of sky130_fd_sc_hd__inv_1 as DET. The analog core has no READY output yet, so the whole-circuit fixture holds the ``ready`` net high from VDD18 through 1 kOhm, and the counter then acts as it did before READY was added. d_cosim loads ``build/counter/umbrid_counter.vvp``, built by ``make counter``. ngspice lowers the case of ``sim_args``, so the deck links that file into its run folder under a lower-case name before the transient.
+The counter's lines in the deck form one group, so the whole-circuit benches can take them over unchanged. In those benches READY passes through its own pair of sky130_fd_sc_hd__inv_1, as DET does. The analog core has no READY output yet, so the whole-circuit fixture holds the ``ready`` net high from VDD18 through 1 kOhm, and the counter then acts as it did before READY was added. d_cosim loads ``build/counter/umbrid_counter.vvp``, built by ``make counter``. ngspice lowers the case of ``sim_args``, so the deck links that file into its run folder under a lower-case name before the transient.
 
 Results
 -------
