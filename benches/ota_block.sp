@@ -2,7 +2,7 @@ umbrid_ota open-loop gain, output pole, offset and swing on the bias block
 
 vin vin 0 {vdd}
 vinota vin vin_ota 0
-xbias vin 0 ibota ibbuf ibdet ibrail iblim ibss umbrid_bias
+xbias vin 0 vin 0 ibota ibbuf ibdet ibrail iblim ibss umbrid_bias
 
 * other bias users
 xpbuf ibbuf ibbuf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

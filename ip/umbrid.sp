@@ -1,12 +1,13 @@
-.subckt umbrid VIN VSS VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET
-XCORE VIN VSS VOUT VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET umbrid_core
+.subckt umbrid VIN VSS VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET EN
+XCORE VIN VSS VOUT VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET EN umbrid_core
 .ends
 
 * the divider's own line from the VOUT pad, opened by the loop and headroom benches
-.subckt umbrid_core VIN VSS VOUT VOUT_SENSE VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET
-XBIAS VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM IBSS umbrid_bias
+.subckt umbrid_core VIN VSS VOUT VOUT_SENSE VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET EN
+XLEVELUP VIN VSS VDD18 EN EN_HV EN_HV_B umbrid_levelup
+XBIAS VIN VSS EN_HV EN_HV_B IBOTA IBBUF IBDET IBRAIL IBLIM IBSS umbrid_bias
 XOTA VIN VSS VREF FB IBOTA OTA_OUT umbrid_ota
-XBUFFER VIN VSS OTA_OUT GATE IBBUF umbrid_buffer
+XBUFFER VIN VSS EN_HV OTA_OUT GATE IBBUF umbrid_buffer
 XPASS VIN_ARRAY GATE DRAIN SENSE ILIM umbrid_pass
 XDIVIDER VIN VSS VOUT_SENSE FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
@@ -27,4 +28,6 @@ CWIREBIAS3 IBDET VSS 40f
 CWIREBIAS4 IBRAIL VSS 30f
 CWIREBIAS5 IBLIM VSS 40f
 CWIREILIM ILIM VSS 40f
+CWIREEN EN_HV VSS 30f
+CWIREENB EN_HV_B VSS 30f
 .ends

@@ -1,4 +1,4 @@
-.subckt umbrid_bias VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM IBSS
+.subckt umbrid_bias VIN VSS EN_HV EN_HV_B IBOTA IBBUF IBDET IBRAIL IBLIM IBSS
 
 * beta multiplier, K = 8
 * 2 uA near the current density of the ota input pair, so gm1 tracks 1/R
@@ -39,14 +39,30 @@ XN7 s_lim ref_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=1 ad=2.9 as=2.9
 XN8C IBSS casc s_ss VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XN8 s_ss ref_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* shutdown
+* both mirror rails clamped to the zero state, where neither clamp carries current
+XOFFP ref_p EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOFFN ref_n EN_HV_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each user's bias line is pulled to VIN as well. Left to itself, the ota's filtered mirror gate
+* rose in subthreshold and its tail still drew 130 nA 40 us into shutdown.
+XOFFOTA IBOTA EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFFBUF IBBUF EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFFDET IBDET EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFFRAIL IBRAIL EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFFLIM IBLIM EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFFSS IBSS EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * start-up
-* kick rests high on the leakage of this off device and on XS2, so it holds no static current
-XS1 kick VIN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* holds kick at VIN in shutdown; with EN high it is off, and kick rests high on its leakage and on XS2
+* until the core runs, so the start-up holds no static current
+XS1 kick EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 50 fF gate capacitance couples kick to VIN during a fast ramp
 XS2 VIN kick VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sinks up to 0.4 uA once running, far above the leakage of XS1
 XS3 kick ref_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * injectors: pull ref_p down and open XP2C, which has no current of its own in the zero state
-XS4 ref_p kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS5 pcas kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS4 ref_p kick inject VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS5 pcas kick inject VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* opens the injectors' path with EN_HV, so that a high kick draws nothing against XOFFP in shutdown
+XS6 inject EN_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

@@ -1,4 +1,4 @@
-.subckt umbrid_buffer VIN VSS OTA_OUT GATE IBBUF
+.subckt umbrid_buffer VIN VSS EN_HV OTA_OUT GATE IBBUF
 * bias input, 2 uA from the bias sink
 XMDIODE IBBUF IBBUF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pull-up source, 6 x 2 uA = 12 uA, long L for output resistance
@@ -11,4 +11,7 @@ XMSOURCE6 GATE IBBUF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 a
 * follower, body on its own source in its own well so there is no body effect
 * 40 um keeps it near weak inversion: gm above 110 uS at 12 uA
 XMFOLLOW VSS OTA_OUT GATE GATE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* pass gate held at VIN in shutdown
+XMOFF GATE EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

@@ -48,13 +48,13 @@ VIN vin 0 {supply}
 VREFERENCE vref_source 0 {vref}
 RREFERENCE vref_source vref 100
 VFB fb 0 {vref}
-XBIAS vin 0 ibota ibbuf ibdet ibrail iblim ibss umbrid_bias
+XBIAS vin 0 vin 0 ibota ibbuf ibdet ibrail iblim ibss umbrid_bias
 XDETBIAS ibdet ibdet vin vin {pfet} w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAILBIAS ibrail ibrail vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITBIAS iblim iblim vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOFTBIAS ibss ibss vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOTA vin 0 vref fb ibota ota_out umbrid_ota
-XBUFFER vin 0 ota_out gate ibbuf umbrid_buffer
+XBUFFER vin 0 vin ota_out gate ibbuf umbrid_buffer
 """
 
 PASS = """* pass array and replica against gate drive
@@ -71,7 +71,7 @@ VIN vin 0 {supply}
 VLOGIC vdd18 0 {vdd18}
 VREFERENCE vref_source 0 {vref}
 RREFERENCE vref_source vref 100
-XBIAS vin 0 ibota ibbuf ibdet ibrail iblim ibss umbrid_bias
+XBIAS vin 0 vin 0 ibota ibbuf ibdet ibrail iblim ibss umbrid_bias
 XOTABIAS ibota ibota vin vin {pfet} w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 XBUFFERBIAS ibbuf ibbuf vin vin {pfet} w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAILBIAS ibrail ibrail vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
