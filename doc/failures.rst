@@ -187,3 +187,18 @@ Integration ringing in a short
 ------------------------------
 
 The first short_circuit runs at tt with a 100 ns step limit showed the VIN current alternating by 0.08 mA from one time point to the next through the whole short, which decayed by only 4 % in 200 us. It is the trapezoidal rule's ringing at the shorted output, since Gear integration removed it. The bench then limited the step to 50 ns, which brought the alternation below 0.001 mA at tt on the schematic array, and judged settling by the last 10 us's peak-to-peak against 1 % of the current. In the first CI run with the extracted array (commit 55b98bc) the alternation at ss_cold was still 0.61 mA on 50.7 mA, and the bench failed as unsettled. The short is now integrated with Gear's method, which reads no alternation at any corner.
+
+Bias users still drawing current after shutdown
+-----------------------------------------------
+
+The first shutdown clamped only the bias core (ref_p to VIN, ref_n to VSS). A copy of the bias block with its real loads, started in the running state and then shut down at tt, still drew 640 nA from VIN after 10 us and 130 nA after 40 us, falling roughly as 1/t. With its sink off, the OTA's filtered mirror gate rose towards VIN only through the subthreshold current of its own diode, so the 12:1 tail mirror kept conducting. Each of the bias block's six output lines is now pulled to VIN in shutdown, and the same copy drew 0.76 nA 40 us into shutdown, against 0.29 nA for a copy that started from the DC shutdown state (startup bench, schematic, at tt before commit 91d4429).
+
+Trapezoidal ringing after the enable edge
+-----------------------------------------
+
+The first enable runs of the startup bench read enable_ratio of 0.79 at tt, and the sink currents kept moving by about 0.7 uA for more than 50 us after EN rose. The node voltages of the restarted copy equalled those of the ramped copy to 10 uV over that time, and the device models' drain currents agreed as well. The current through the zero-volt sources alternated from one time point to the next, the trapezoidal rule's ringing of a capacitor current after the sharp edge. The bench now integrates with Gear's method, and the same case reads 1.0000 with the sinks within 5 % 0.87 us after EN.
+
+Start-up branch left on without a failing row
+---------------------------------------------
+
+With the kick pull-up XS1 gated by EN_HV_B, the wrong phase, the pull-up holds kick at VIN whenever EN is high. The injectors then stay on and the reference current settled at 37.8 uA at tt with the start-up branch carrying 32 times that, yet bias_ratio read 1, because its operating point is of the same circuit, and enable_ratio read 1, because the pull-up turns on at EN's rise and starts the core anyway. The startup_branch row now holds the start-up branch below 1 % of the reference current, which design review case R5 asked the bias bench to show, and this slip is planted as kick_pullup_wrong_phase.

@@ -8,9 +8,11 @@ Bias block
 
 The core is a beta multiplier whose degenerated device is a PMOS (XP2, eight times XP1) with a 40 kOhm res_high_po of width 0.35 um in its source. The OTA input pair is a PMOS at nearly the same current density, and the OTA's gain resistor is the same resistor type and width, so gm1 follows 1/R and A_ota = gm1·R_L holds over process, supply and temperature. The NMOS mirror of the core and the three sinks are cascoded by devices whose gate (casc) is two diode drops above ground, so that every NMOS of the core and the sinks sees the same drain voltage. The three 1 uA sinks (IBRAIL, IBLIM and IBSS) are half-width copies for the divider's code rail, the current limit and the soft start. The degenerated PMOS is cascoded too (XP2C), with a gate from two small diodes at XP1's density, which keeps XP2's source-drain voltage equal to XP1's at any VIN. The reference current then moves by less than 1.5% from 3.6 to 5.5 V at every corner. Each sink returns its user's current from a diode-connected PMOS on VIN, so its pin sits near VIN - 1.3 V.
 
-The start-up node kick has no static pull-up. It rests high on the leakage of a wide off PMOS (XS1) and is coupled to VIN by a MOS capacitor (XS2). While the core is off, kick turns on two injectors. XS4 pulls ref_p down, and XS5 pulls the PMOS cascode's gate down, because that gate has no current of its own in the zero state. Once the core runs, XS3 (a copy of the core's NMOS at one fifth of its current) holds kick at ground and both injectors carry only leakage. An operating point started from the zero state (ref_n at 0 V, ref_p at VIN) converges to the running state at every corner, also with gmin at 1e-15.
+The start-up node kick has no static pull-up while EN is high. It rests high on the leakage of a wide off PMOS (XS1) and is coupled to VIN by a MOS capacitor (XS2). While the core is off, kick turns on two injectors. XS4 pulls ref_p down, and XS5 pulls the PMOS cascode's gate down, because that gate has no current of its own in the zero state. Once the core runs, XS3 (a copy of the core's NMOS at one fifth of its current) holds kick at ground and both injectors carry only leakage. An operating point started from the zero state (ref_n at 0 V, ref_p at VIN) converges to the running state at every corner, also with gmin at 1e-15.
 
-Note that the high state of kick rests on leakage and on gmin in DC. The ramp runs show start-up at both corners of temperature, but the margin against junction leakage on kick in silicon at -40 C has not been analysed.
+In shutdown (EN_HV low) the block clamps ref_p to VIN and ref_n to VSS, and pulls each of its six output lines to VIN, so it and every user of its currents are off. XS1 takes its gate from EN_HV, so it holds kick at VIN in shutdown, and the injectors return to ground through XS6, which EN_HV turns on. A rise of EN at a static VIN therefore finds kick high and starts the core within about 1 us. The shutdown and restart are described with the level shifter in the enable and shutdown note.
+
+Note that after a VIN ramp with EN high, the high state of kick rests on leakage and on gmin in DC. The ramp runs show start-up at both corners of temperature, but the margin against junction leakage on kick in silicon at -40 C has not been analysed.
 
 Error amplifier
 ---------------
@@ -24,13 +26,15 @@ Because R_L returns to VIN, OTA_OUT and with it the pass gate follow input rippl
 Ports
 -----
 
-The bias block's port order is VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM IBSS.
+The bias block's port order is VIN VSS EN_HV EN_HV_B IBOTA IBBUF IBDET IBRAIL IBLIM IBSS.
 
 ==========  =========  =========================================================
 Port        Direction  Function
 ==========  =========  =========================================================
 VIN         supply     Input supply, wells
 VSS         ground     Ground
+EN_HV       input      Enable at VIN level, high is on
+EN_HV_B     input      Complement of EN_HV
 IBOTA       sink       2 uA into the bias block, to the OTA
 IBBUF       sink       2 uA into the bias block, to the buffer
 IBDET       sink       2 uA into the bias block, to the detector
@@ -74,14 +78,18 @@ At tt over eight mismatch samples a_ota_db was 44.01 to 44.68 dB (sigma 0.24 dB)
 
 The bias block draws 4.5 uA of its own at tt (3.6 uA at ss_cold, 6.1 uA at ff_hot), besides the three sinks. The reference current is 2.06 uA at tt, 1.64 uA at ss_cold and 2.79 uA at ff_hot.
 
+The startup table is from ``signoff sim`` runs of the startup bench at commit 6d8cc56, after the enable was added. That bench now gives each copy of the block a level shifter on its enable and integrates with Gear's method. At ss_cold and 1 us the startup bench of commit cda6c41, before the enable, read bias_ratio 0.9945. The present bench reads 1.0000 there with either integration method. The enable rows are described in the enable and shutdown note.
+
 ===================  ================  ================  ================
 startup              tt                ss_cold           ff_hot
 ===================  ================  ================  ================
-bias_ratio, 1 us     1.0000            0.9985            1.0000
+bias_ratio, 1 us     1.0000            1.0000            1.0000
 bias_ratio, 1 ms     1.0000            1.0000            1.0000
-settle_us, 1 us      0.35              0.68              0.31
+settle_us, 1 us      0.54              0.87              0.46
 settle_us, 1 ms      0                 0                 0
-startup_fraction     8.7e-6            6.2e-6            2.3e-4
+startup_fraction     8.7e-6            2.2e-6            2.3e-4
+enable_ratio         1.0000            1.0000            1.0000
+enable_settle_us     0.87              1.09              0.87
 ===================  ================  ================  ================
 
 startup_fraction is the current of both injectors and of XS3 over the reference current at the end of the run, read from the device models. settle_us is 0 where the sinks were within 5% before VIN reached its final value.
