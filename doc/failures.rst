@@ -196,7 +196,7 @@ The first shutdown clamped only the bias core (ref_p to VIN, ref_n to VSS). A co
 Trapezoidal ringing after the enable edge
 -----------------------------------------
 
-The first enable runs of the startup bench read enable_ratio of 0.79 at tt, and the sink currents kept moving by about 0.7 uA for more than 50 us after EN rose. The node voltages of the restarted copy equalled those of the ramped copy to 10 uV over that time, and the device models' drain currents agreed as well. The current through the zero-volt sources alternated from one time point to the next, the trapezoidal rule's ringing of a capacitor current after the sharp edge. The bench now integrates with Gear's method, and the same case reads 1.0000 with the sinks within 5 % 0.87 us after EN.
+The first enable runs of the startup bench read enable_ratio of 0.79 at tt, and the sink currents kept moving by about 0.7 uA for more than 50 us after EN rose. The node voltages of the restarted copy equalled those of the ramped copy to 10 uV over that time, and the sink device's own drain current already read its final 2.06 uA. The current through the zero-volt sources alternated from one time point to the next, the trapezoidal rule's ringing of a capacitor current after the sharp edge. The bench now integrates with Gear's method, and the same case reads 1.0000 with the sinks within 5 % 0.87 us after EN.
 
 Start-up branch left on without a failing row
 ---------------------------------------------
