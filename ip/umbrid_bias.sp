@@ -40,11 +40,12 @@ XN8C IBSS casc s_ss VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8
 XN8 s_ss ref_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * shutdown
-* both mirror rails clamped to the zero state, where neither clamp carries current
+* both mirror rails clamped to the zero state, where neither clamp carries current, so both are small
 XOFFP ref_p EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOFFN ref_n EN_HV_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Each user's bias line is pulled to VIN as well. Left to itself, the ota's filtered mirror gate
 * rose in subthreshold and its tail still drew 130 nA 40 us into shutdown.
+* minimum size, since each holds only a diode that is off
 XOFFOTA IBOTA EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFBUF IBBUF EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFDET IBDET EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

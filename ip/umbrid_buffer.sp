@@ -13,5 +13,6 @@ XMSOURCE6 GATE IBBUF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 a
 XMFOLLOW VSS OTA_OUT GATE GATE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * pass gate held at VIN in shutdown
+* small, since it carries only the pass gate's leakage once the gate is up
 XMOFF GATE EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
