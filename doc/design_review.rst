@@ -180,8 +180,8 @@ The plan was reviewed before design by reviewers who took no part in it and were
    * - P1
      - Released after a shutdown at a static VIN, the bias started after 4.0 ms at tt, 0.48 ms at ff_hot and not within 5 ms at ss_cold, because the start-up kick node is charged only by a VIN edge or by leakage.
      - Serious
-     - EN's rise starts the start-up again.
-     - Not built yet. Planned row enable_startup, at a static VIN after a long shutdown at every corner.
+     - The start-up's kick node is held at VIN while EN is low, and its injectors reach ground only through a device that EN turns on, so EN's rise starts the core at once.
+     - enable_startup, in the startup bench at a static VIN after 50 us of shutdown at every corner, and startup_branch, which bounds the start-up branch's current at the end of each run. The faults kick_pullup_wrong_phase and injector_path_wrong_phase plant the two enable-phase slips.
    * - P2
      - 0.1 uA into 20 pF over 1.2 V gave ramps of 240 us at tt, 351 us at ss_cold and 151 us at ff_hot with the bias's corner currents and the MIM capacitor's spread, and the peak-current reason could not hold with a 20 mA load.
      - Serious
