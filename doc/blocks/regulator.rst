@@ -22,7 +22,7 @@ The drawn ratio is 100, but the replica runs with 1.2 V more Vsd at L = 0.5 um, 
 Buffer
 ------
 
-``umbrid_buffer`` is a PMOS source follower (W 40 um, four fingers, L 0.5 um) with its body on its source in its own well, and a 12 uA pull-up of six 4/2 units mirrored from the 2 uA that IBBUF draws. Near weak inversion the follower gives well over 110 uS at 12 uA. The lowest gate it can drive, with the OTA overdriven by 100 mV, is 1.10 V at tt and 1.22 V at ss_cold (headroom bench on the schematic, before the array was drawn), against a regulating gate of 2.24 V at ss_cold and 20 mA.
+``umbrid_buffer`` is a PMOS source follower (W 40 um, four fingers, L 0.5 um) with its body on its source in its own well, and a 12 uA pull-up of six 4/2 units mirrored from the 2 uA that IBBUF draws. Near weak inversion the follower gives well over 110 uS at 12 uA. The lowest gate it can drive, with the OTA overdriven by 100 mV, is 1.10 V at tt and 1.22 V at ss_cold (headroom bench on the schematic, before the array was drawn), against a regulating gate of 2.24 V at ss_cold and 20 mA. While EN is low a PMOS switch holds the gate at VIN, so the pass array is off (see the enable and shutdown note).
 
 Divider
 -------
