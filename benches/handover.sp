@@ -8,6 +8,8 @@ VREFERENCE vref_source 0 1.2
 RREFERENCE vref_source vref 100
 VLOGIC vdd18_source 0 {vdd18}
 RLOGIC vdd18_source vdd18 1
+VENABLE enable_source 0 {vdd18}
+RENABLE enable_source en 1k
 
 * nominal codes 16 and 4, set bits tied to VIN
 
@@ -19,8 +21,9 @@ COUT vout cap_esr 4.7u
 RESR cap_esr cap_esl 0.02
 LESL cap_esl 0 1n
 
-XDUT vin 0 vout vref vin 0 0 0 0 vin 0 0 vdd18 det umbrid
+XDUT vin 0 vout vref vin 0 0 0 0 vin 0 0 vdd18 det en ready umbrid
 XDETLOAD det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
+XREADYLOAD ready 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ OVERDRIVE = 0.1
 # The held core runs the pass device in triode far past 20 mA, where the current limit would take
 # the gate over, so the limit block is left out of it: the row is the ota and buffer's reach.
 HELD = """VHELD sense_held 0 {level:.6g}
-XDUT vin 0 vout sense_held vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det umbrid_core"""
+XDUT vin 0 vout sense_held vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det en ready umbrid_core"""
 
 
 def main():

@@ -17,7 +17,8 @@ xrref vref_src vref 0 sky130_fd_pr__res_high_po w=0.35 l=10
 vfb fb_src 0 dc 1.2 ac 1
 xrfb fb_src fb 0 sky130_fd_pr__res_high_po w=0.35 l=10
 
-xota vin_ota 0 vref fb ibota out umbrid_ota
+* soft-start input at VIN, where the ramp rests after a start
+xota vin_ota 0 vref vin_ota fb ibota out umbrid_ota
 
 * buffer gate, about 60 fF
 xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4

@@ -12,7 +12,7 @@ from trim.measure import MeasurementError, phase_margin
 # the loop is opened at the divider's own line from the output pad; VOUT is ohms and the
 # divider hundreds of kilohms, so voltage injection there reads the loop gain
 LOOP = """VINJECT vout_sense vout dc 0 ac 1
-XDUT vin 0 vout vout_sense vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det umbrid_core"""
+XDUT vin 0 vout vout_sense vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det en ready umbrid_core"""
 
 NOMINAL = 4.7e-6
 # a 4.7 uF ceramic keeps about half its value at 1.8 V and -40 C

@@ -11,7 +11,7 @@ vdet1 ibdet1 sink_det1 0
 vrail1 ibrail1 sink_rail1 0
 vlim1 iblim1 sink_lim1 0
 vss1 ibss1 sink_ss1 0
-xota1 vin1 0 vref fb ibota1 out1 umbrid_ota
+xota1 vin1 0 vref vin1 fb ibota1 out1 umbrid_ota
 xload1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xpbuf1 ibbuf1 ibbuf1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdet1 ibdet1 ibdet1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,7 +28,7 @@ vdet2 ibdet2 sink_det2 0
 vrail2 ibrail2 sink_rail2 0
 vlim2 iblim2 sink_lim2 0
 vss2 ibss2 sink_ss2 0
-xota2 vin2 0 vref fb ibota2 out2 umbrid_ota
+xota2 vin2 0 vref vin2 fb ibota2 out2 umbrid_ota
 xload2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xpbuf2 ibbuf2 ibbuf2 vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdet2 ibdet2 ibdet2 vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,16 +1,24 @@
-.subckt umbrid VIN VSS VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET
-XCORE VIN VSS VOUT VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET umbrid_core
+.subckt umbrid VIN VSS VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET EN READY
+XCORE VIN VSS VOUT VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET EN READY umbrid_core
 .ends
 
 * the divider's own line from the VOUT pad, opened by the loop and headroom benches
-.subckt umbrid_core VIN VSS VOUT VOUT_SENSE VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET
+.subckt umbrid_core VIN VSS VOUT VOUT_SENSE VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRIM_D1 TRIM_D0 VDD18 DET EN READY
 XBIAS VIN VSS IBOTA IBBUF IBDET IBRAIL IBLIM IBSS umbrid_bias
-XOTA VIN VSS VREF FB IBOTA OTA_OUT umbrid_ota
+XOTA VIN VSS VREF SS FB IBOTA OTA_OUT umbrid_ota
 XBUFFER VIN VSS OTA_OUT GATE IBBUF umbrid_buffer
 XPASS VIN_ARRAY GATE DRAIN SENSE ILIM umbrid_pass
 XDIVIDER VIN VSS VOUT_SENSE FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
 XLIMIT VIN VSS VREF ILIM IBLIM OTA_OUT umbrid_limit
+XSOFTSTART VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY umbrid_softstart
+
+* stand-in for the EN level shifter, which replaces these two inverters at the merge
+* the pull-up is weak and long because EN high reaches only VDD18 on its gate
+XPENABLE EN_HV_B EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNENABLE EN_HV_B EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPENABLEB EN_HV EN_HV_B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNENABLEB EN_HV EN_HV_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 * supply and output straps to the pass array's buses, sized for 80 mA
@@ -27,4 +35,6 @@ CWIREBIAS3 IBDET VSS 40f
 CWIREBIAS4 IBRAIL VSS 30f
 CWIREBIAS5 IBLIM VSS 40f
 CWIREILIM ILIM VSS 40f
+CWIREBIAS6 IBSS VSS 30f
+CWIRESS SS VSS 30f
 .ends

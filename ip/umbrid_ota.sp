@@ -1,4 +1,4 @@
-.subckt umbrid_ota VIN VSS VREF FB IBOTA OTA_OUT
+.subckt umbrid_ota VIN VSS VREF SS FB IBOTA OTA_OUT
 
 * bias input and tail
 * 2 uA from the bias sink, long l for a mirror that matches in strong inversion
@@ -15,6 +15,9 @@ XRG IBOTA pgate VIN sky130_fd_pr__res_high_po w=0.35 l=300
 * 12 uA each at the bias core's density gives gm1 of 210 to 230 uS
 XPFB foldd FB tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 XPRF foldo VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+* soft-start input, so that fb follows the lower of SS and VREF
+* the size of XPRF, so that the two share the side current equally where SS crosses VREF
+XPSS foldo SS tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * folding sinks
 * 15 uA, 3 uA above the input device

@@ -53,7 +53,7 @@ XDETBIAS ibdet ibdet vin vin {pfet} w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAILBIAS ibrail ibrail vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITBIAS iblim iblim vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOFTBIAS ibss ibss vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOTA vin 0 vref fb ibota ota_out umbrid_ota
+XOTA vin 0 vref vin fb ibota ota_out umbrid_ota
 XBUFFER vin 0 ota_out gate ibbuf umbrid_buffer
 """
 

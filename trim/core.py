@@ -42,6 +42,8 @@ VREFERENCE vref_source 0 1.2
 RREFERENCE vref_source vref 100
 VLOGIC vdd18_source 0 {vdd18}
 RLOGIC vdd18_source vdd18 1
+VENABLE enable_source 0 dc {vdd18} {enable_wave}
+RENABLE enable_source en 1k
 
 * trim store levels, each bit a copy of VIN (ripple too) or 0
 {code_sources}
@@ -57,7 +59,11 @@ LESL cap_esl 0 1n
 
 LIMIT_INSTANCE = "XLIMIT"
 
-DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det umbrid"
+DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det en ready umbrid"
+
+# ready into an input inverter of the logic that reads it
+READY_LOAD = """
+XREADYLOAD ready 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1"""
 
 # det into the counter's input inverter
 DETECTOR_LOAD = """
@@ -96,7 +102,7 @@ class Core:
     """Analog core at the corner given by signoff's header and netlist."""
 
     def __init__(self, workdir, vin, vdd18, load=1e-3, supply_wave="", load_wave=None, logic=DETECTOR_LOAD,
-                 log_name="core", session=None, device=DEVICE, limit=True):
+                 log_name="core", session=None, device=DEVICE, limit=True, enable_wave=""):
         self.workdir = Path(workdir)
         self.device_lines = device
         self.limit = limit
@@ -105,6 +111,7 @@ class Core:
         self.vdd18 = vdd18
         self.load = load
         self.supply_wave = supply_wave
+        self.enable_wave = enable_wave
         self.load_wave = f"pwl(0 {load} 1 {load})" if load_wave is None else load_wave
         self.vout_code = NOMINAL_VOUT_CODE
         self.detector_code = NOMINAL_DETECTOR_CODE
@@ -117,7 +124,7 @@ class Core:
         top = ROOT / "ip" / "umbrid.sp"
         if not self.limit:
             top = without_limit(top, self.workdir)
-        return [header, netlist, top], self.device_lines
+        return [header, netlist, top], self.device_lines + READY_LOAD
 
     def reload(self, logic, name):
         """Parse a new deck at the present supply and codes, in the same session.
@@ -130,7 +137,8 @@ class Core:
         deck.write_text(
             "* umbrid core\n" + "".join(f".include {path}\n" for path in includes) + "\n"
             + FIXTURE.format(vin=self.vin, vdd18=self.vdd18, load=self.load, code_sources="\n".join(sources),
-                             supply_wave=self.supply_wave, load_wave=self.load_wave, device=device)
+                             supply_wave=self.supply_wave, enable_wave=self.enable_wave, load_wave=self.load_wave,
+                             device=device)
             + logic + "\n.end\n")
         self.session.load(deck)
 

@@ -1,0 +1,68 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from trim.bench import corner, evaluate, figure, run, trimmed_core
+from trim.core import DETECTOR_LOAD
+from trim.start import start
+
+ENABLE_AT = 10e-6
+EDGE = 10e-9
+STOP = ENABLE_AT + 1.5e-3
+MAX_STEP = 100e-9
+
+# loads as resistors at 1.8 V, so that they draw nothing while the output is still at 0
+LOADS = {"light": 18e3, "heavy": 90.0}
+
+# The trapezoidal rule was seen to flip the READY latch for one step at the enable edge, a state
+# the circuit cannot reach, and Gear's method did not.
+INTEGRATION = """
+.options method=gear
+"""
+
+
+def main():
+    here = corner()
+    core = trimmed_core(here, load=0.0, log_name="softstart_trim")
+    results = {}
+    for name, ohms in LOADS.items():
+        logic = DETECTOR_LOAD + INTEGRATION + f"\nRLOAD vout 0 {ohms:g}\n"
+
+        # settled values with EN high
+        core.enable_wave = ""
+        core.reload(logic, f"{name}_settled")
+        core.set_temperature(here.temperature)
+        core.command("op")
+        settled = evaluate(core, vout="v(vout)", fb="v(xdut.xcore.fb)")
+
+        # EN low at the operating point, then raised
+        core.enable_wave = f"pwl(0 0 {ENABLE_AT:.9g} 0 {ENABLE_AT + EDGE:.9g} {here.vdd18})"
+        core.transient(logic, name, here.temperature,
+                       ["v(vout)", "v(xdut.xcore.fb)", "v(xdut.xcore.ss)", "v(ready)", "i(vsupply)"], STOP, MAX_STEP)
+        wave = evaluate(core, time="time", vout="v(vout)", fb="v(xdut.xcore.fb)", ss="v(xdut.xcore.ss)",
+                        ready="v(ready)", supply="-1e3 * i(vsupply)")
+        np.savetxt(here.workdir / f"softstart_{name}.csv",
+                   np.column_stack([wave["time"] * 1e6, wave["vout"], wave["fb"], wave["ss"], wave["ready"],
+                                    wave["supply"]]),
+                   delimiter=",", header="time_us,vout_v,fb_v,ss_v,ready_v,input_ma", comments="", fmt="%.9g")
+        results[name] = start(wave["time"], wave["fb"], wave["vout"], wave["supply"], wave["ready"],
+                              ENABLE_AT + EDGE / 2, settled["fb"][0], settled["vout"][0], here.vdd18)
+        figure(f"vout_{name}_v", settled["vout"][0])
+
+    light, heavy = results["light"], results["heavy"]
+    figure("ramp_us", 1e6 * light.ramp)
+    figure("ramp_heavy_us", 1e6 * heavy.ramp)
+    figure("peak_light_ma", light.peak)
+    figure("peak_heavy_ma", heavy.peak)
+    figure("overshoot_light_mv", 1e3 * light.overshoot)
+    figure("overshoot_heavy_mv", 1e3 * heavy.overshoot)
+    figure("overshoot_mv", 1e3 * max(light.overshoot, heavy.overshoot))
+    figure("ready_light_us", 1e6 * light.ready)
+    figure("ready_heavy_us", 1e6 * heavy.ready)
+    figure("ready_us", 1e6 * max(light.ready, heavy.ready))
+
+
+run(main)

@@ -1,0 +1,50 @@
+umbrid_softstart undervoltage lockout on the bias block, VIN swept slowly up and down
+
+* 2.4 V to the corner's supply and back, 1 ms each way
+vsupply vin_source 0 pwl(0 2.4 1m {vdd} 2m 2.4)
+rsupply vin_source vin 0.1
+xbias vin 0 ibota ibbuf ibdet ibrail iblim ibss umbrid_bias
+
+* other bias users
+xpota ibota ibota vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xpbuf ibbuf ibbuf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdet ibdet ibdet vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprail ibrail ibrail vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplim iblim iblim vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference, feedback at VREF and the logic rail through their source resistance
+vref vref_source 0 1.2
+rref vref_source vref 100
+rfb vref_source fb 10k
+vlogic vdd18_source 0 {vdd18}
+rlogic vdd18_source vdd18 1
+
+* enabled
+renable vin en_hv 1k
+renableb en_hv_b 0 1k
+
+xsoftstart vin 0 vdd18 vref fb ibss en_hv en_hv_b ss ready umbrid_softstart
+xreadyload ready 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1
+
+.save v(vin) v(xsoftstart.good) v(ss) v(ready)
+
+.control
+set num_threads=1
+tran 100n 2m 0 1u
+
+* good against half of VIN, where its inverter switches
+let margin = v(xsoftstart.good) - 0.5 * v(vin)
+meas tran rise_at when margin=0 rise=1
+meas tran fall_at when margin=0 fall=1
+meas tran uvlo_rising_v find v(vin) at=$&rise_at
+meas tran uvlo_falling_v find v(vin) at=$&fall_at
+let uvlo_hysteresis_v = uvlo_rising_v - uvlo_falling_v
+echo "uvlo_rising_v = $&uvlo_rising_v"
+echo "uvlo_falling_v = $&uvlo_falling_v"
+echo "uvlo_hysteresis_v = $&uvlo_hysteresis_v"
+
+* the ramp held at zero until the rising threshold
+meas tran ramp_before_v max v(ss) from=0 to=$&rise_at
+echo "ramp_before_v = $&ramp_before_v"
+.endc
+.end
