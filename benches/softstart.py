@@ -11,7 +11,8 @@ from trim.start import start
 
 ENABLE_AT = 10e-6
 EDGE = 10e-9
-STOP = ENABLE_AT + 1.5e-3
+# past the READY limit of 1.5 ms, so that a READY still low at the end reads as a failing lower bound
+STOP = ENABLE_AT + 1.6e-3
 MAX_STEP = 100e-9
 
 # loads as resistors at 1.8 V, so that they draw nothing while the output is still at 0
@@ -48,9 +49,14 @@ def main():
                    np.column_stack([wave["time"] * 1e6, wave["vout"], wave["fb"], wave["ss"], wave["ready"],
                                     wave["supply"]]),
                    delimiter=",", header="time_us,vout_v,fb_v,ss_v,ready_v,input_ma", comments="", fmt="%.9g")
-        results[name] = start(wave["time"], wave["fb"], wave["vout"], wave["supply"], wave["ready"],
-                              ENABLE_AT + EDGE / 2, settled["fb"][0], settled["vout"][0], here.vdd18)
+        result = start(wave["time"], wave["fb"], wave["vout"], wave["ss"], wave["supply"], wave["ready"],
+                       ENABLE_AT + EDGE / 2, settled["fb"][0], settled["vout"][0], here.vdd18)
+        results[name] = result
         figure(f"vout_{name}_v", settled["vout"][0])
+        if not result.ramp_reached:
+            print(f"note: fb had not reached its settled value by the end of the {name} start; its ramp time is a lower bound")
+        if not result.ready_reached:
+            print(f"note: READY was still low at the end of the {name} start; its time is a lower bound")
 
     light, heavy = results["light"], results["heavy"]
     figure("ramp_us", 1e6 * light.ramp)
@@ -63,6 +69,10 @@ def main():
     figure("ready_light_us", 1e6 * light.ready)
     figure("ready_heavy_us", 1e6 * heavy.ready)
     figure("ready_us", 1e6 * max(light.ready, heavy.ready))
+    reached = [result for result in (light, heavy) if result.ready_reached]
+    if reached:
+        figure("ready_ramp_v", min(result.ramp_at_ready for result in reached))
+        figure("ready_fb_pct", 100 * min(result.fb_share_at_ready for result in reached))
 
 
 run(main)

@@ -17,36 +17,37 @@ def _increasing(time):
         raise MeasurementError("time does not increase")
 
 
-def first_rise(time, signal, level, after):
-    """Time of the first rise through the level at or after a moment; the signal must be below it then."""
-    time, signal = _vectors(time, signal)
-    _increasing(time)
-    if not time[0] <= after < time[-1]:
-        raise MeasurementError(f"moment {after:g} lies outside the run")
-    if np.interp(after, time, signal) >= level:
-        raise MeasurementError(f"the signal is already at {level:g} at {after:g}")
-    rises = crossings(time, signal, level, "rise")
-    rises = rises[rises >= after]
-    if rises.size == 0:
-        raise MeasurementError(f"the signal does not reach {level:g} after {after:g}")
-    return float(rises[0])
-
-
 @dataclass
 class Start:
     ramp: float
+    ramp_reached: bool
     peak: float
     overshoot: float
     ready: float
+    ready_reached: bool
+    ramp_at_ready: float
+    fb_share_at_ready: float
 
 
-def start(time, fb, vout, supply, ready, enable, fb_settled, vout_settled, rail):
+def _rise_or_end(time, signal, level, after):
+    """Time from a moment to the first rise through the level, or to the end of the run and False."""
+    rises = crossings(time, signal, level, "rise")
+    rises = rises[rises >= after]
+    if rises.size == 0:
+        return float(time[-1] - after), False
+    return float(rises[0] - after), True
+
+
+def start(time, fb, vout, ramp_node, supply, ready, enable, fb_settled, vout_settled, rail):
     """Ramp time, peak input current, overshoot and READY time of a start from the enable edge.
 
     The ramp time runs from the edge until fb first comes within RAMP_BAND of its settled value. The
     overshoot is the highest VOUT after the edge less its settled value, so it reads negative for a
-    start that never reaches it. READY is read at half the logic rail and must be low at the edge."""
-    time, fb, vout, supply, ready = _vectors(time, fb, vout, supply, ready)
+    start that never reaches it. READY is read at half the logic rail and must be low at the edge,
+    and the ramp node and fb's share of its settled value are read where it rises. A ramp or READY
+    that has not risen by the end of the run gives the time to the end, a lower bound, with its
+    flag cleared and no values read at READY."""
+    time, fb, vout, ramp_node, supply, ready = _vectors(time, fb, vout, ramp_node, supply, ready)
     _increasing(time)
     if not fb_settled > 0 or not vout_settled > 0 or not rail > 0:
         raise MeasurementError("settled values and the rail must be positive")
@@ -54,12 +55,17 @@ def start(time, fb, vout, supply, ready, enable, fb_settled, vout_settled, rail)
         raise MeasurementError(f"enable edge at {enable:g} lies outside the run")
     if np.interp(enable, time, fb) > START_SHARE * fb_settled:
         raise MeasurementError("fb is not near zero at the enable edge")
+    if np.interp(enable, time, ready) >= rail / 2:
+        raise MeasurementError("READY is already high at the enable edge")
 
-    reached = first_rise(time, fb, (1 - RAMP_BAND) * fb_settled, enable)
-    raised = first_rise(time, ready, rail / 2, enable)
+    ramp, ramp_reached = _rise_or_end(time, fb, (1 - RAMP_BAND) * fb_settled, enable)
+    raised, ready_reached = _rise_or_end(time, ready, rail / 2, enable)
     after = time >= enable
-    return Start(ramp=reached - enable, peak=float(np.max(supply[after])),
-                 overshoot=float(np.max(vout[after]) - vout_settled), ready=raised - enable)
+    at_ready = enable + raised
+    return Start(ramp=ramp, ramp_reached=ramp_reached, peak=float(np.max(supply[after])),
+                 overshoot=float(np.max(vout[after]) - vout_settled), ready=raised, ready_reached=ready_reached,
+                 ramp_at_ready=float(np.interp(at_ready, time, ramp_node)) if ready_reached else float("nan"),
+                 fb_share_at_ready=float(np.interp(at_ready, time, fb)) / fb_settled if ready_reached else float("nan"))
 
 
 def peak_after(time, signal, moment):
