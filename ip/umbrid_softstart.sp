@@ -19,14 +19,15 @@ XPCO drive convert_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0
 XCCONVERT drive VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * wide for a low gate voltage, so the converter holds down to the lockout at ss_cold
 XNFOLLOW source_diode drive string_top VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* twenty units of the ramp source
+* mirror diode, twenty units of the ramp source
 XPSOURCE source_diode source_diode VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
 * follower off in shutdown, so that the string and the ramp draw nothing
 XNSHUT drive EN_HV_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* string, 1.6 V, 1.2 V and 1.164 V
+* string, 1.65 V, 1.2 V and 1.164 V
+* the top tap sits 50 mV above VREF + 0.4 V, the margin of READY's ramp condition
 * lengths take in the 0.9 kOhm of each device's ends
-XRTOP string_top string_ref VSS sky130_fd_pr__res_high_po w=0.35 l=401.3
+XRTOP string_top string_ref VSS sky130_fd_pr__res_high_po w=0.35 l=451.6
 XRMIDDLE string_ref string_low VSS sky130_fd_pr__res_high_po w=0.35 l=35.28
 XRBOTTOM string_low VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1169.6
 
@@ -34,8 +35,9 @@ XRBOTTOM string_low VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1169.6
 * one unit of the source gives 50 nA into about 18 pF, so the ramp time is twenty times R times C
 XPRAMP SS source_diode VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCRAMP SS VSS sky130_fd_pr__cap_mim_m3_1 w=95 l=95
-* 20 uA with its gate at 1 V at ss_cold, so a brown-out to 1 V still clears the ramp
-XNDISCHARGE SS discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 1.5 uA with its gate at 1 V at ss_cold, so a brown-out to 1 V still clears the ramp, and 0.1 nA
+* of leakage at ff_hot against the ramp's 50 nA
+XNDISCHARGE SS discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * undervoltage lockout divider
 * rises at 3.1 V and falls at 2.9 V; the bottom 0.2 MOhm is shorted during lockout
@@ -60,7 +62,7 @@ XNUW1 good VREF uvlo_weak1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=
 XNUW2 uvlo_weak1 VREF uvlo_weak2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNUW3 uvlo_weak2 VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ramp comparator, ramp_up high once SS is past 1.6 V
+* ramp comparator, ramp_up high once SS is past 1.65 V
 XPRT ramp_tail IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the ramp side twice as wide reads as not past while both inputs sit near 0 after a start
 XPRA ramp_left SS ramp_tail ramp_tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -92,7 +94,7 @@ XPDGOOD discharge good VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.
 XPDEN discharge EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDGOOD discharge good discharge_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDEN discharge_stack EN_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* l = 4 slows the edge of run, whose picosecond edge at l = 0.5 kicked the latch for one step
+* l = 4 slows the edge of run; at l = 0.5 its picosecond edge flipped the latch for one time step in simulation
 XPRUN run discharge VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRUN run discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
