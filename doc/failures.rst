@@ -187,3 +187,13 @@ Integration ringing in a short
 ------------------------------
 
 The first short_circuit runs at tt with a 100 ns step limit showed the VIN current alternating by 0.08 mA from one time point to the next through the whole short, which decayed by only 4 % in 200 us. It is the trapezoidal rule's ringing at the shorted output, since Gear integration removed it. The bench then limited the step to 50 ns, which brought the alternation below 0.001 mA at tt on the schematic array, and judged settling by the last 10 us's peak-to-peak against 1 % of the current. In the first CI run with the extracted array (commit 55b98bc) the alternation at ss_cold was still 0.61 mA on 50.7 mA, and the bench failed as unsettled. The short is now integrated with Gear's method, which reads no alternation at any corner.
+
+Soft start's string pulled below ground at EN's rise
+----------------------------------------------------
+
+The first reference-to-current converter drove a PMOS source into the string, with a Miller capacitor of about 1 pF from the amplifier's output to string_top. While EN was low the amplifier's output was held at VIN. When EN rose, the output slewed down at the amplifier's 0.25 uA into the Miller capacitor, and that current, drawn through 1.6 MOhm of string, pulled string_top to -0.39 V at tt (a scratch run of the bias and soft-start blocks). The ramp comparator then read SS, still at 0 V, as past string_top, and READY rose about 0.3 us after EN. The converter now drives an NMOS follower whose source is string_top. Its amplifier is compensated by 0.5 pF to ground, and in shutdown the follower's gate is held at VSS, so string_top rises from 0 V with no undershoot. The ramp comparator's SS device is also twice as wide as its other input, so that it reads as not past while both inputs are near 0 V.
+
+READY latch flipped for one time step
+-------------------------------------
+
+After that repair the softstart bench still read READY rising at EN's rise, once at tt with the trapezoidal rule and then in the 20 mA start with Gear's method. The saved nodes showed the latch's two nodes exchanging states for a single time step while its set input stayed high, and an inner stack node at 10 V in the trapezoidal run, which no circuit state allows. The inverter that drives run had L = 0.5 um, and its edge took a few picoseconds on nodes of a few femtofarads. That inverter now has L = 4 um, the inputs that switch sit at the foot of each NMOS stack, and the softstart and brownout benches use Gear's method. READY then rose only after the ramp and fb conditions at all three corners.

@@ -15,7 +15,7 @@ Note that the high state of kick rests on leakage and on gmin in DC. The ramp ru
 Error amplifier
 ---------------
 
-The OTA is a PMOS-input folded cascode. Its tail (24 units) is mirrored in strong inversion from a two-unit diode that draws 2 uA from IBOTA. Each input device (W = 100 um, L = 1 um) carries about 12 uA. NMOS sinks fold the current into NMOS cascodes, and a PMOS low-voltage cascode mirror loads them. R_L (0.82 MOhm of res_high_po) runs from OTA_OUT to VIN and sets the gain. FB drives the device on the mirror's input side, so OTA_OUT rises when FB rises above VREF.
+The OTA is a PMOS-input folded cascode. Its tail (24 units) is mirrored in strong inversion from a two-unit diode that draws 2 uA from IBOTA. Each input device (W = 100 um, L = 1 um) carries about 12 uA. NMOS sinks fold the current into NMOS cascodes, and a PMOS low-voltage cascode mirror loads them. R_L (0.82 MOhm of res_high_po) runs from OTA_OUT to VIN and sets the gain. FB drives the device on the mirror's input side, so OTA_OUT rises when FB rises above VREF. A copy of the VREF device, driven by the soft-start ramp SS, sits beside it, so that fb follows the lower of SS and VREF during a start (see the soft-start note). Once SS is well above VREF it is off.
 
 The DC current of R_L would need the input pair to unbalance by that current, an offset of about 13 mV at fb. The output-side sink is three units larger than the other side, which carries about the same current. The sink scales with the bias current and R_L's current with 1/R_L, so the two track over corners and a few millivolts remain (table below). Trim removes the rest.
 
@@ -39,7 +39,7 @@ IBLIM       sink       1 uA into the bias block, to the current limit
 IBSS        sink       1 uA into the bias block, to the soft start
 ==========  =========  =========================================================
 
-The OTA's port order is VIN VSS VREF FB IBOTA OTA_OUT.
+The OTA's port order is VIN VSS VREF SS FB IBOTA OTA_OUT.
 
 ==========  =========  =========================================================
 Port        Direction  Function
@@ -47,6 +47,7 @@ Port        Direction  Function
 VIN         supply     Input supply, R_L return, wells
 VSS         ground     Ground
 VREF        input      1.2 V reference, gate only
+SS          input      Soft-start ramp, gate only, off once well above VREF
 FB          input      Divider tap, non-inverting input, gate only
 IBOTA       output     Bias diode, draws 2 uA through the bias sink
 OTA_OUT     output     Error output to the buffer, VIN - 2.2 V to VIN - 2.8 V in the loop
@@ -55,7 +56,7 @@ OTA_OUT     output     Error output to the buffer, VIN - 2.2 V to VIN - 2.8 V in
 Results
 -------
 
-All figures are from schematic simulations with junction areas and no wire loads. The benches are ``benches/ota_block.sp`` (the OTA fed by the bias block, its output held at VIN - 2.4 V by the input, a 60 fF MIM load, 10 kOhm of poly in series with each input) and ``benches/startup.sp`` (the bias block with the OTA on IBOTA and a W = 4 um, L = 2 um diode-connected PMOS on each other sink). The out_low_v and a_low_db runs set VIN to 3.6 V at the corner's process and temperature. The table comes from signoff sim runs of both benches after the gate line filter, XCV and R_L's well were added. The mismatch and crossing figures below come from earlier runs, before those changes, which leave gain, gm1 and offset unchanged at DC.
+All figures are from schematic simulations with junction areas and no wire loads. The benches are ``benches/ota_block.sp`` (the OTA fed by the bias block with SS at VIN, its output held at VIN - 2.4 V by the input, a 60 fF MIM load, 10 kOhm of poly in series with each input) and ``benches/startup.sp`` (the bias block with the OTA on IBOTA and a W = 4 um, L = 2 um diode-connected PMOS on each other sink). The out_low_v and a_low_db runs set VIN to 3.6 V at the corner's process and temperature. The table comes from signoff sim runs of both benches after the gate line filter, XCV and R_L's well were added. The mismatch and crossing figures below come from earlier runs, before those changes, which leave gain, gm1 and offset unchanged at DC.
 
 ==================  =========  =========  =========  ========================================
 Figure              tt         ss_cold    ff_hot     Target

@@ -1,0 +1,105 @@
+Soft start, undervoltage lockout and READY
+==========================================
+
+``umbrid_softstart`` (``ip/umbrid_softstart.sp``) brings the output up along a ramp after EN rises or after VIN returns, holds the ramp discharged while EN is low or VIN is below the lockout threshold, and raises READY once the output is up. The ramp (SS) drives a third input device of the error amplifier, beside the VREF device, so that fb follows the lower of SS and VREF. Every device is a g5v0d10v5 transistor or a kit passive, except the output inverter, which is a sky130_fd_sc_hd cell on VDD18.
+
+Ports
+-----
+
+The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY.
+
+=======  =========  ================================================================
+Port     Direction  Function
+=======  =========  ================================================================
+VIN      supply     Input supply, wells, lockout divider
+VSS      ground     Ground
+VDD18    supply     Rail of READY's level shift
+VREF     input      1.2 V reference, gates only
+FB       input      Divider tap, one gate
+IBSS     output     Bias diode, draws 1 uA through the bias block's IBSS sink
+EN_HV    input      Enable at VIN level, high is on
+EN_HV_B  input      Complement of EN_HV
+SS       output     Ramp, to the error amplifier's soft-start input
+READY    output     High at VDD18 once the output is up after a start
+=======  =========  ================================================================
+
+In the macro, EN_HV and EN_HV_B come from EN through two inverters on VIN in ``umbrid_core``. The first has a weak, long pull-up (W 0.42 um, L 20 um), because EN high reaches only VDD18 on its PMOS gate. These two inverters stand in for the EN level shifter, which replaces them.
+
+Design
+------
+
+A small amplifier holds the node string_ref at VREF through an NMOS follower, so that 1 uA flows in the 1.2 MOhm of res_high_po below string_ref. The same current flows in 0.45 MOhm above it, which puts string_top at 1.65 V. A tap 3 % of the way down gives string_low at 1.164 V, 97 % of VREF. The follower's drain current comes from a PMOS diode of twenty units, and one more unit (XPRAMP) charges the 18 pF ramp capacitor with 50 nA. The ramp's slope is therefore VREF over twenty times R times C, and the time from 0 to VREF is 20·R·C, about 400 us at tt. It depends on the resistor and capacitor corners and the mirror ratio, and not on the bias current, which spreads from 1.65 to 3.04 uA over the corners. The amplifier and the three comparators are PMOS pairs with NMOS diode loads whose currents are mirrored to a push-pull output, each with a 0.25 uA tail mirrored from IBSS. The amplifier's output pole, set by 0.5 pF on the follower's gate, is its dominant pole, because the follower keeps string_top at tens of kOhm.
+
+Once the ramp passes VREF, the SS input device turns off and the error amplifier is as it was. SS keeps rising until XPRAMP runs out of headroom near VIN. The SS device is a copy of the VREF device (W 100 um, L 1 um), so both carry half of that side's current where SS crosses VREF. It adds only its off-state capacitance to the tail and to the folding node.
+
+The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN is low, an NMOS shorts the bottom 0.2 MOhm of the divider, so the divider releases at 3.1 V and locks out again at 2.9 V. A PMOS switch on EN_HV_B disconnects the divider while EN is low. The comparator's output (good) has a weak sink of 30 to 66 nA, three NMOS of W 0.42 um and L 20 um in series with their gates at VREF. It therefore reads as locked out while the bias is off or VIN is near 1 V, since nothing else then drives good.
+
+The discharge node is high while good is low or EN_HV is low. It drives the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V, and it clears both READY comparators. Its inverse, run, enables READY's latch. During a brown-out the lockout discharges SS while VIN falls through 2.9 V, and the discharge device keeps it at zero while VIN stays near 1 V. When VIN returns, the start repeats from zero.
+
+READY is the output of a NAND latch. It is set when the ramp is past string_top (SS at least 0.45 V past VREF) and fb is past string_low (97 % of VREF) while run is high, and it is cleared whenever run falls. A load step after READY rises therefore does not clear it. The ramp comparator's SS device is twice as wide as its other input, so that it reads as not past while both inputs sit near 0 V just after a start, before the string is up. The latch's output drives a g5v0d10v5 inverter on VDD18 and a sky130_fd_sc_hd inverter, the same level shift as the detector's, so READY is low while VIN is down.
+
+While EN is low, a device on EN_HV_B holds the follower's gate at VSS. The string and the ramp source then draw nothing, and once the bias block stops in shutdown the cell draws only leakage.
+
+Sizes
+-----
+
+=========================  =================================  ============================================================
+Device                     Size                               Reason
+=========================  =================================  ============================================================
+XPBIAS                     1/8, four units                    1 uA from IBSS, so that each one-unit tail carries 0.25 uA
+XRTOP, XRMIDDLE, XRBOTTOM  res_high_po w 0.35, l 451.6,       0.45, 0.036 and 1.164 MOhm with each device's 0.9 kOhm of
+                           35.28, 1169.6                      ends, 1 uA from VREF
+XNFOLLOW                   10/1                               Low gate voltage, holds the string down to 3.1 V at ss_cold
+XCCONVERT                  MIM 16 by 16 um                    About 0.5 pF, the amplifier's dominant pole
+XPSOURCE, XPRAMP           1/8, twenty units and one          50 nA of ramp current
+XCRAMP                     MIM 95 by 95 um                    About 18 pF, ramp near 400 us at tt
+XNDISCHARGE                2/1                                1.5 uA at 1 V of gate at ss_cold, 0.1 nA of leakage at ff_hot
+XRUTOP, XRUBOTTOM,         res_high_po w 0.35, l 2705.9,      Lockout at 3.1 V rising and 2.9 V falling
+XRUHYSTERESIS              1708.6, 200.2
+XNUW1 to XNUW3             0.42/20 each                       30 to 66 nA, below the 0.25 uA that the comparator sources
+XPRA                       8/1 against 4/1                    Reads as not past while SS and string_top are both near 0 V
+XPRUN, XNRUN               1/4                                Slow edge of run into the latch
+=========================  =================================  ============================================================
+
+Measured figures
+----------------
+
+All figures are schematic simulations of the blocks with their wire loads and the pass array from its own extraction, by ``signoff sim`` at commit 37e9822. The softstart and brownout benches trim the Vout code at 25 C and 5.0 V (codes 15, 16 and 15) and then run at the corner's temperature and supply, without the clock and the counter. The uvlo bench runs the bias block and the soft-start block alone.
+
+=============================================  ==========  ==========  ==========  =============
+Figure                                         tt          ss_cold     ff_hot      Row
+=============================================  ==========  ==========  ==========  =============
+ramp_us at 0.1 mA                              419.1       513.9       358.1       250 to 700
+ramp_heavy_us at 20 mA                         417.0       512.1       354.8
+peak_light_ma, 0.1 mA                          22.6        18.1        27.6        at most 40
+peak_heavy_ma, 20 mA                           38.1        34.5        41.8        at most 80
+overshoot_mv, worst of both loads              -0.0004     -0.00002    -0.0002     at most 18
+ready_us, worst of both loads                  549.3       684.1       455.2       at most 1500
+ready_ramp_v, SS at READY's rise               1.672       1.661       1.685       at least 1.6
+ready_fb_pct, fb at READY's rise               99.997      100.0       99.974      at least 97
+uvlo_rising_v                                  3.147       3.130       3.157       2.8 to 3.4
+uvlo_falling_v                                 2.942       2.929       2.959
+uvlo_hysteresis_v                              0.205       0.201       0.199       at least 0.1
+brownout peak_ma                               24.1        19.9        28.5        at most 80
+brownout ramp_at_return_v                      0.00007     0.00002     0.00014
+brownout vout_at_return_v                      1.228       1.252       1.135
+brownout ready_after_return_us                 563.3       699.3       462.1
+=============================================  ==========  ==========  ==========  =============
+
+The softstart bench holds EN low at the operating point, raises it at 10 us through 1 kOhm and runs 1.6 ms, once with 18 kOhm and once with 90 Ohm of load (0.1 and 20 mA at 1.8 V). Resistive loads are used because a current sink would pull VOUT below ground while the pass device is off. The settled values come from an operating point with EN high. ramp_us runs from EN's rise until fb first comes within 1 % of its settled value. A ramp or READY that has not risen by the end of the run is printed as the time to the end, a lower bound, with a note. Overshoot reads slightly negative because VOUT approaches its settled value from below and never passes it. The uvlo bench sweeps VIN from 2.4 V to the corner's supply in 1 ms and back in 1 ms, and reads good where it crosses half of VIN. The brownout bench runs at 3 mA (600 Ohm) and takes VIN from the corner's supply to 1 V in 10 us at 20 us, holds it for 1 ms and returns it in 10 us. peak_ma is the highest VIN current after the return begins.
+
+A bench run took 79 to 103 s of one core for softstart, 51 to 54 s for brownout and 2 to 3 s for uvlo.
+
+Both transient benches use Gear's method. With the trapezoidal rule and a 100 ns step limit, the READY latch flipped for one time step at EN's rise in the first runs (see the failure log).
+
+Effect on the other rows
+------------------------
+
+At 0.1 mA, 3.6 V and tt the quiescent bench gives 78.28 uA, against 73.07 uA with the soft-start block and its two EN inverters left out of the same core (commit 37e9822). Of the 5.2 uA, 1 uA is the bias diode, 1 uA the string, 0.8 uA the lockout divider, 1 uA the four tails and about 1 uA the comparators' output branches. The stand-in EN inverter draws 0.25 uA through its weak pull-up at 3.6 V (1.9 uA at 5.5 V), which the level shifter removes.
+
+Against the same core with the OTA's SS device removed, the worst phase margin moved from 72.51 to 72.35 degrees at ss_cold and from 75.54 to 75.31 degrees at tt, the derated-capacitor margin from 57.99 to 57.93 degrees at ss_cold, and PSRR at 1.8 MHz from 62.91 to 62.84 dB at ss_cold and from 64.27 to 64.15 dB at tt (stability and psrr benches, commit ac12bc1). With the block in place at commit ac12bc1, every other row that the block can move was met at the corners run: phase_margin, stability_derated, psrr, psrr_band, code_rail_level and code_rail_rejection at tt, ss_cold and ff_hot, function at all three, the trim rows at ss_cold with two mismatch samples, the model rows at all three, bias_startup and bias_settle at tt and ss_cold, switch_clock, ripple_immunity and switch_vout at ss_cold and ff_hot, line_immunity at ss_cold, current_limit and limit_quiet at tt, the short-circuit rows and gate_headroom at ss_cold. The change after that commit moved only the ramp comparator's tap and the discharge device, which these rows do not reach, and they were not run again. In all of them SS rests near VIN, where the SS device is off.
+
+Planted fault
+-------------
+
+``tests/faults/softstart_resistor_tenfold.patch`` types the length of XRBOTTOM as 11696 for 1169.6. The string then carries about 0.1 uA and the ramp a tenth of its current. Applied to a copy at commit 566d59a, the softstart bench read ramp_us as its lower bound of 1600 us at tt, ss_cold and ff_hot (fb had not reached VREF by the end of the run), and the ramp_time row missed at every corner (schematic). ready_time missed as well.
