@@ -39,12 +39,9 @@ meas tran fall_at when margin=0 fall=1
 meas tran uvlo_rising_v find v(vin) at=$&rise_at
 meas tran uvlo_falling_v find v(vin) at=$&fall_at
 let uvlo_hysteresis_v = uvlo_rising_v - uvlo_falling_v
-echo "uvlo_rising_v = $&uvlo_rising_v"
-echo "uvlo_falling_v = $&uvlo_falling_v"
 echo "uvlo_hysteresis_v = $&uvlo_hysteresis_v"
 
 * the ramp held at zero until the rising threshold
 meas tran ramp_before_v max v(ss) from=0 to=$&rise_at
-echo "ramp_before_v = $&ramp_before_v"
 .endc
 .end
