@@ -21,7 +21,7 @@ vdet1 ibdet1 sink_det1 0
 vrail1 ibrail1 sink_rail1 0
 vlim1 iblim1 sink_lim1 0
 vss1 ibss1 sink_ss1 0
-xota1 vin1 0 vref fb ibota1 out1 umbrid_ota
+xota1 vin1 0 vref vin1 fb ibota1 out1 umbrid_ota
 xload1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xpbuf1 ibbuf1 ibbuf1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdet1 ibdet1 ibdet1 vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,7 +39,7 @@ vdet2 ibdet2 sink_det2 0
 vrail2 ibrail2 sink_rail2 0
 vlim2 iblim2 sink_lim2 0
 vss2 ibss2 sink_ss2 0
-xota2 vin2 0 vref fb ibota2 out2 umbrid_ota
+xota2 vin2 0 vref vin2 fb ibota2 out2 umbrid_ota
 xload2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xpbuf2 ibbuf2 ibbuf2 vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdet2 ibdet2 ibdet2 vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,7 +61,7 @@ vdet3 ibdet3 sink_det3 0
 vrail3 ibrail3 sink_rail3 0
 vlim3 iblim3 sink_lim3 0
 vss3 ibss3 sink_ss3 0
-xota3 vin3 0 vref fb ibota3 out3 umbrid_ota
+xota3 vin3 0 vref vin3 fb ibota3 out3 umbrid_ota
 xload3 out3 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xpbuf3 ibbuf3 ibbuf3 vin3 vin3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdet3 ibdet3 ibdet3 vin3 vin3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -79,7 +79,7 @@ vdet4 ibdet4 sink_det4 0
 vrail4 ibrail4 sink_rail4 0
 vlim4 iblim4 sink_lim4 0
 vss4 ibss4 sink_ss4 0
-xota4 vin4 0 vref fb ibota4 out4 umbrid_ota
+xota4 vin4 0 vref vin4 fb ibota4 out4 umbrid_ota
 xload4 out4 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xpbuf4 ibbuf4 ibbuf4 vin4 vin4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdet4 ibdet4 ibdet4 vin4 vin4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

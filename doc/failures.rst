@@ -202,3 +202,13 @@ Start-up branch left on without a failing row
 ---------------------------------------------
 
 With the kick pull-up XS1 gated by EN_HV_B, the wrong phase, the pull-up holds kick at VIN whenever EN is high. The injectors then stay on and the reference current settled at 37.8 uA at tt with the start-up branch carrying 32 times that, yet bias_ratio read 1, because its operating point is of the same circuit, and enable_ratio read 1, because the pull-up turns on at EN's rise and starts the core anyway. The startup_branch row now holds the start-up branch below 1 % of the reference current, which design review case R5 asked the bias bench to show, and this slip is planted as kick_pullup_wrong_phase.
+
+Soft start's string pulled below ground at EN's rise
+----------------------------------------------------
+
+The first reference-to-current converter drove a PMOS source into the string, with a Miller capacitor of about 1 pF from the amplifier's output to string_top. While EN was low the amplifier's output was held at VIN. When EN rose, the output slewed down at the amplifier's 0.25 uA into the Miller capacitor, and that current, drawn through 1.6 MOhm of string, pulled string_top to -0.39 V at tt (a scratch run of the bias and soft-start blocks). The ramp comparator then read SS, still at 0 V, as past string_top, and READY rose about 0.3 us after EN. The converter now drives an NMOS follower whose source is string_top. Its amplifier is compensated by 0.5 pF to ground, and in shutdown the follower's gate is held at VSS, so string_top rises from 0 V with no undershoot. The ramp comparator's SS device is also twice as wide as its other input, so that it reads as not past while both inputs are near 0 V.
+
+READY latch flipped for one time step
+-------------------------------------
+
+After that repair the softstart bench still read READY rising at EN's rise, once at tt with the trapezoidal rule and then in the 20 mA start with Gear's method. The saved nodes showed the latch's two nodes exchanging states for a single time step while its set input stayed high, and an inner stack node at 10 V in the trapezoidal run, which no circuit state allows. The inverter that drives run had L = 0.5 um, and its edge took a few picoseconds on nodes of a few femtofarads. That inverter now has L = 4 um, the inputs that switch sit at the foot of each NMOS stack, and the softstart and brownout benches use Gear's method. READY then rose only after the ramp and fb conditions at all three corners.

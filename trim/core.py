@@ -59,7 +59,11 @@ LESL cap_esl 0 1n
 
 LIMIT_INSTANCE = "XLIMIT"
 
-DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det en umbrid"
+DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det en ready umbrid"
+
+# ready into an input inverter of the logic that reads it
+READY_LOAD = """
+XREADYLOAD ready 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1"""
 
 # det into the counter's input inverter
 DETECTOR_LOAD = """
@@ -120,7 +124,7 @@ class Core:
         top = ROOT / "ip" / "umbrid.sp"
         if not self.limit:
             top = without_limit(top, self.workdir)
-        return [header, netlist, top], self.device_lines
+        return [header, netlist, top], self.device_lines + READY_LOAD
 
     def reload(self, logic, name):
         """Parse a new deck at the present supply and codes, in the same session.
@@ -133,8 +137,8 @@ class Core:
         deck.write_text(
             "* umbrid core\n" + "".join(f".include {path}\n" for path in includes) + "\n"
             + FIXTURE.format(vin=self.vin, vdd18=self.vdd18, load=self.load, code_sources="\n".join(sources),
-                             supply_wave=self.supply_wave, enable_wave=self.enable_wave,
-                             load_wave=self.load_wave, device=device)
+                             supply_wave=self.supply_wave, enable_wave=self.enable_wave, load_wave=self.load_wave,
+                             device=device)
             + logic + "\n.end\n")
         self.session.load(deck)
 
