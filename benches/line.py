@@ -16,6 +16,11 @@ EDGE = 1e-6
 START_CLOCKS = 12
 HOLD_CLOCKS = 30
 SUPPLY_RANGE = (3.6, 5.5)
+# With the trapezoidal rule the soft-start block rang through each supply step and the run took
+# ten times as long; Gear's method does not ring there.
+INTEGRATION = """
+.options method=gear
+"""
 
 
 def line_wave(vin):
@@ -39,7 +44,7 @@ def main():
     target, start, stop, wave = line_wave(here.vin)
     figure("line_target_v", target)
     core.supply_wave = wave
-    session = core.transient(logic(here.vdd18), "line", here.temperature,
+    session = core.transient(logic(here.vdd18, INTEGRATION), "line", here.temperature,
                              ["v(pwm_en)", "v(det)", "v(vout)"], stop, 20e-9)
     time = session.vector("time")
     stepped = time >= start

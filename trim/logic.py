@@ -21,7 +21,6 @@ XDETIN det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
 XDETIN2 det_b 0 0 vdd18 vdd18 det_in sky130_fd_sc_hd__inv_1
 XREADYIN ready 0 0 vdd18 vdd18 ready_in_b sky130_fd_sc_hd__inv_1
 XREADYIN2 ready_in_b 0 0 vdd18 vdd18 ready_in sky130_fd_sc_hd__inv_1
-{ready}
 
 {counter}
 XPWMOUT pwm_en 0 0 vdd18 vdd18 pwm_en_n sky130_fd_sc_hd__inv_1
@@ -38,10 +37,6 @@ ACOUNTER [clk_d rst_n_d det_d ready_d] [pwm_en_d] counter_rtl
 ACOUNTEROUT [pwm_en_d] [pwm_en] counter_out
 """
 
-# the core has no READY output yet, so ready is held high through 1 kOhm from VDD18 until it has
-READY_SOURCE = """VREADY ready_source 0 dc {vdd18}
-RREADY ready_source ready 1k"""
-
 
 def settings(vdd18):
     release = RESET_CLOCKS * PERIOD
@@ -52,7 +47,7 @@ def settings(vdd18):
 def logic(vdd18, extra=""):
     """Cells with the counter co-simulated, and any more bench lines."""
     values = settings(vdd18)
-    return LOGIC.format(counter=COUNTER.format(**values), ready=READY_SOURCE.format(**values), **values) + extra
+    return LOGIC.format(counter=COUNTER.format(**values), **values) + extra
 
 
 def link_counter(workdir):
