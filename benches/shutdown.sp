@@ -20,7 +20,8 @@ COUT vout cap_esr 4.7u
 RESR cap_esr cap_esl 0.02
 LESL cap_esl 0 1n
 
-XDUT vin 0 vout vref vin 0 0 0 0 vin 0 0 vdd18 det en umbrid
+XDUT vin 0 vout vref vin 0 0 0 0 vin 0 0 vdd18 det en ready umbrid
+XREADYLOAD ready 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1
 XDETLOAD det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
 
 .save i(vsupply) v(vin) v(vout) v(det) v(xdut.xcore.gate) v(xdut.xcore.en_hv)

@@ -16,8 +16,9 @@ XRG IBOTA pgate VIN sky130_fd_pr__res_high_po w=0.35 l=300
 XPFB foldd FB tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 XPRF foldo VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * soft-start input, so that fb follows the lower of SS and VREF
-* the size of XPRF, so that the two share the side current equally where SS crosses VREF
-XPSS foldo SS tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+* half again the size of XPRF, so that fb sits a few tens of mV below SS while SS leads, and an
+* output at the start of the ramp, with fb and SS both at 0, holds the pass off
+XPSS foldo SS tail tail sky130_fd_pr__pfet_g5v0d10v5 w=150 l=1 nf=15 ad=21.75 as=26.1 pd=154.35 ps=185.22
 
 * folding sinks
 * 15 uA, 3 uA above the input device

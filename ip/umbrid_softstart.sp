@@ -1,4 +1,4 @@
-.subckt umbrid_softstart VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY
+.subckt umbrid_softstart VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN
 
 * bias
 * 1 uA from the bias sink into four units, so that every tail below carries 0.25 uA
@@ -37,7 +37,7 @@ XPRAMP SS source_diode VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29
 XCRAMP SS VSS sky130_fd_pr__cap_mim_m3_1 w=95 l=95
 * 1.5 uA with its gate at 1 V at ss_cold, so a brown-out to 1 V still clears the ramp, and 0.1 nA
 * of leakage at ff_hot against the ramp's 50 nA
-XNDISCHARGE SS discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDISCHARGE SS hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * undervoltage lockout divider
 * rises at 3.1 V and falls at 2.9 V; the bottom 0.2 MOhm is shorted during lockout
@@ -97,6 +97,30 @@ XNDEN discharge_stack EN_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 
 * l = 4 slows the edge of run; at l = 0.5 its picosecond edge flipped the latch for one time step in simulation
 XPRUN run discharge VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRUN run discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start delay
+* The code rail, and with it fb, takes a few microseconds to come up after the bias starts, and
+* fb swung 0.1 V below SS meanwhile, which drove the pass fully on. The ramp and the pass are
+* therefore held for about 20 us at 5 V (0.25 uA into 2 pF up to half of VIN) after run rises.
+XPDELAY delay IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDELAY delay VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XNDELAY delay discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long devices, since the input ramps slowly through the threshold
+XPDI delay_b delay VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDI delay_b delay VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDO delayed delay_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDO delayed delay_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold while not running or within the delay, and PASS_RUN to the buffer
+XPH1 hold run VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH2 hold delayed VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNH1 hold run hold_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNH2 hold_stack delayed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fb has no path to ground while the code rail is down, so it is held at 0 until the pass runs;
+* l = 2 keeps the off device's leakage into the tap node to a fraction of a nanoampere
+XNFBHOLD FB hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRUNOUT PASS_RUN hold VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRUNOUT PASS_RUN hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ready latch, set by both comparators while running and cleared whenever run falls
 * the inputs that switch sit at the foot of each stack, so that their edges cannot share charge onto the held node
