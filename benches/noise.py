@@ -73,7 +73,7 @@ def density_at(core, plot, frequency):
 def main():
     here = corner()
     kelvin = here.temperature + 273.15
-    core = trimmed_core(here, logic=DETECTOR_LOAD + CHECKS, log_name="noise")
+    core = trimmed_core(here, logic=DETECTOR_LOAD + CHECKS, log_name="noise", solver="")
     core.set_load(LOAD)
     point = core.operating_point("v(rcheck)", "v(ncheck)", "v(vout)")
     figure("vout_v", point["v(vout)"])

@@ -29,5 +29,9 @@ def main():
         figure("assert_ma", asserted * 1e3)
         figure("hysteresis_ma", hysteresis * 1e3)
 
+    # a fallback to true gmin stepping cost about a second of one core a point at tt
+    figure("gmin_stepped_points", core.session.count("Starting dynamic gmin stepping"))
+    figure("true_gmin_fallbacks", core.session.count("Dynamic gmin stepping failed"))
+
 
 run(main)

@@ -40,7 +40,7 @@ VSUPPLY vin_source 0 dc {vin} {supply_wave}
 RSUPPLY vin_source vin 0.1
 VREFERENCE vref_source 0 1.2
 RREFERENCE vref_source vref 100
-VLOGIC vdd18_source 0 {vdd18}
+VLOGIC vdd18_source 0 dc {vdd18} {logic_wave}
 RLOGIC vdd18_source vdd18 1
 VENABLE enable_source 0 dc {vdd18} {enable_wave}
 RENABLE enable_source en 1k
@@ -53,11 +53,15 @@ ILOAD vout 0 dc {load} {load_wave}
 COUT vout cap_esr 4.7u
 RESR cap_esr cap_esl 0.02
 LESL cap_esl 0 1n
-
+{solver}
 {device}
 """
 
 LIMIT_INSTANCE = "XLIMIT"
+
+# KLU took about a fifth less time than ngspice's default solver over a trim; it breaks .noise,
+# so a noise analysis keeps the default
+KLU = ".options klu\n"
 
 DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det en ready umbrid"
 
@@ -102,8 +106,9 @@ class Core:
     """Analog core at the corner given by signoff's header and netlist."""
 
     def __init__(self, workdir, vin, vdd18, load=1e-3, supply_wave="", load_wave=None, logic=DETECTOR_LOAD,
-                 log_name="core", session=None, device=DEVICE, limit=True, enable_wave=""):
+                 log_name="core", session=None, device=DEVICE, limit=True, enable_wave="", logic_wave="", solver=KLU):
         self.workdir = Path(workdir)
+        self.solver = solver
         self.device_lines = device
         self.limit = limit
         self.device()
@@ -112,6 +117,7 @@ class Core:
         self.load = load
         self.supply_wave = supply_wave
         self.enable_wave = enable_wave
+        self.logic_wave = logic_wave
         self.load_wave = f"pwl(0 {load} 1 {load})" if load_wave is None else load_wave
         self.vout_code = NOMINAL_VOUT_CODE
         self.detector_code = NOMINAL_DETECTOR_CODE
@@ -137,8 +143,8 @@ class Core:
         deck.write_text(
             "* umbrid core\n" + "".join(f".include {path}\n" for path in includes) + "\n"
             + FIXTURE.format(vin=self.vin, vdd18=self.vdd18, load=self.load, code_sources="\n".join(sources),
-                             supply_wave=self.supply_wave, enable_wave=self.enable_wave, load_wave=self.load_wave,
-                             device=device)
+                             supply_wave=self.supply_wave, enable_wave=self.enable_wave, logic_wave=self.logic_wave,
+                             load_wave=self.load_wave, solver=self.solver, device=device)
             + logic + "\n.end\n")
         self.session.load(deck)
 

@@ -96,3 +96,7 @@ class Session:
 
     def value(self, name):
         return float(self.vector(name)[-1])
+
+    def count(self, text):
+        """Lines of the session's output so far that hold the text."""
+        return sum(text in line for line in self.lines)
