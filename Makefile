@@ -14,6 +14,7 @@ include mk/model.mk
 include mk/flow.mk
 include mk/datasheet.mk
 include mk/results.mk
+include mk/modes.mk
 
 venv: $(PYTHON_VENV)/.installed
 
