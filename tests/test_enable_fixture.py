@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from trim.core import DEVICE, ROOT, Core
+from trim.core import DEVICE, ROOT, Core, metered
 from trim.measure import MeasurementError
 
 
@@ -79,3 +79,21 @@ def test_missing_corner_files_fail(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
         Core(tmp_path, 5.0, 1.8, session=RecordingSession())
+
+
+def test_the_metered_top_puts_one_ammeter_on_each_block(tmp_path):
+    copy, blocks = metered(ROOT / "ip" / "umbrid.sp", tmp_path)
+    text = copy.read_text()
+    assert blocks == ["XLEVELUP", "XBIAS", "XOTA", "XBUFFER", "XDIVIDER", "XDETECTOR", "XLIMIT", "XSOFTSTART"]
+    assert text.count("VMETER") == len(blocks)
+    assert "VMETERXOTA VIN VIN_XOTA 0" in text
+    assert "XOTA VIN_XOTA VSS VREF SS FB IBOTA OTA_OUT umbrid_ota" in text
+    # the array is fed through its strap resistor, so it keeps its own line
+    assert "XPASS VIN_ARRAY" in text
+
+
+def test_a_top_without_blocks_on_vin_fails(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt umbrid_core A B\nR1 A B 1\n.ends\n")
+    with pytest.raises(MeasurementError):
+        metered(top, tmp_path)

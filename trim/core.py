@@ -98,6 +98,30 @@ def without_limit(top, workdir):
     return copy
 
 
+def metered(top, workdir):
+    """A copy of the analog top with an ammeter in the VIN line of each block, for the split of the
+    input current; the benches' rows read the top itself."""
+    lines = Path(top).read_text().splitlines(keepends=True)
+    copy, blocks, inside = [], [], False
+    for line in lines:
+        fields = line.split()
+        if fields[:2] == [".subckt", "umbrid_core"]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        if inside and len(fields) > 2 and fields[0].upper().startswith("X") and fields[1] == "VIN":
+            name = fields[0].upper()
+            blocks.append(name)
+            copy.append(f"VMETER{name} VIN VIN_{name} 0\n")
+            line = " ".join([fields[0], f"VIN_{name}", *fields[2:]]) + "\n"
+        copy.append(line)
+    if not blocks:
+        raise MeasurementError(f"{top} has no block on VIN inside umbrid_core")
+    path = Path(workdir) / "umbrid_metered.sp"
+    path.write_text("".join(copy))
+    return path, blocks
+
+
 def code_bits(code, bits):
     return [(code >> bit) & 1 for bit in reversed(range(bits))]
 
@@ -106,9 +130,12 @@ class Core:
     """Analog core at the corner given by signoff's header and netlist."""
 
     def __init__(self, workdir, vin, vdd18, load=1e-3, supply_wave="", load_wave=None, logic=DETECTOR_LOAD,
-                 log_name="core", session=None, device=DEVICE, limit=True, enable_wave="", logic_wave="", solver=KLU):
+                 log_name="core", session=None, device=DEVICE, limit=True, enable_wave="", logic_wave="", solver=KLU,
+                 meters=False):
         self.workdir = Path(workdir)
         self.solver = solver
+        self.meters = meters
+        self.metered_blocks = []
         self.device_lines = device
         self.limit = limit
         self.device()
@@ -130,6 +157,8 @@ class Core:
         top = ROOT / "ip" / "umbrid.sp"
         if not self.limit:
             top = without_limit(top, self.workdir)
+        if self.meters:
+            top, self.metered_blocks = metered(top, self.workdir)
         return [header, netlist, top], self.device_lines + READY_LOAD
 
     def reload(self, logic, name):
