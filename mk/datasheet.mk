@@ -3,14 +3,17 @@ DATASHEET_SIGNOFF ?= build/signoff/umbrid
 DATASHEET_BUILD := build/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
 DATASHEET_BENCHES := vout_curves load_step noise limit_curve
-# sign-off benches to run here and read from these runs rather than from the sign-off run
-DATASHEET_TAKE ?=
+# sign-off benches to run here and read from these runs rather than from the sign-off run; CI runs
+# the start bench at tt alone, and its curve needs all three corners
+DATASHEET_TAKE ?= start
 # curves left out, each said so in the generated file
 DATASHEET_WITHOUT ?=
 DATASHEET_GENERATOR := make datasheet
 
 # the loop curves are drawn at 20 mOhm
 DATASHEET_ARGS_stability := --at esr_mohm=20
+# a start with the counter takes minutes a corner, so its three corners run side by side
+DATASHEET_ARGS_start := -j 3
 
 .PHONY: datasheet datasheet-runs
 

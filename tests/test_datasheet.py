@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools.datasheet import (LIMIT_HEADER, TRIPS_HEADER, Curve, DataError, check_trips, draw_limit, draw_trips, model_error,
+from tools.datasheet import (LIMIT_HEADER, START_HEADER, TRIPS_HEADER, Curve, DataError, check_trips, draw_limit, draw_start,
+                             draw_trips, model_error,
                              read_columns, read_figures, read_table, source_of)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -75,3 +76,15 @@ def test_limit_curve_is_read_and_drawn_small(tmp_path):
     assert 5_000 < (tmp_path / "limit.png").stat().st_size < 80_000
     with pytest.raises(DataError, match="header"):
         read_table(CASES / "limit_curve.csv", LIMIT_HEADER[::-1])
+
+
+def test_start_curve_is_read_and_drawn_small(tmp_path):
+    table = read_table(CASES / "start_wave.csv", START_HEADER)
+    assert table.shape == (82, 5)
+    assert table[-1, 1] == pytest.approx(1.8)
+    curve = Curve("start", "Start from EN", ("signoff sim signoff/umbrid.toml start", "commit " + "0" * 40),
+                  "schematic", {corner: table for corner in ("tt", "ss_cold", "ff_hot")}, {})
+    draw_start(curve, tmp_path / "start.png")
+    assert 5_000 < (tmp_path / "start.png").stat().st_size < 80_000
+    with pytest.raises(DataError, match="header"):
+        read_table(CASES / "start_wave.csv", START_HEADER[::-1])

@@ -35,11 +35,12 @@ STEP_HEADER = ["time_us", "vout_v", "det_v"]
 POWERUP_HEADER = ["time_us", "vin_source_v", "vout_v", "input_ma", "det_v", "pwm_en_v"]
 NOISE_HEADER = ["frequency_hz", "density_read_nv", "density_nv"]
 LIMIT_HEADER = ["load_ma", "vout_v", "input_ma"]
+START_HEADER = ["time_us", "vout_v", "input_ma", "ready_v", "pwm_en_v"]
 
 # benches that make datasheet runs, and those read from the sign-off run
 OWN_BENCHES = ("vout_curves", "load_step", "noise", "limit_curve")
-SIGNOFF_BENCHES = ("psrr", "stability", "powerup", "model")
-CURVES = ("vout", "psrr", "loop", "trips", "load_step", "powerup", "noise", "limit")
+SIGNOFF_BENCHES = ("psrr", "stability", "powerup", "model", "start")
+CURVES = ("vout", "psrr", "loop", "trips", "load_step", "powerup", "start", "noise", "limit")
 LOOP_ESR = 20.0
 LOOP_LOADS = (0.1, 20.0)
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -334,6 +335,24 @@ def powerup_curve(source):
                  source.netlist("powerup", CORNERS), data, figures)
 
 
+def start_curve(source):
+    data, figures = {}, {}
+    for corner in CORNERS:
+        log = source.file("start", corner, "command.log")
+        printed = read_figures(log)
+        data[corner] = read_table(source.file("start", corner, "start_wave.csv"), START_HEADER)
+        figures[corner] = {
+            "Trimmed Vout and detector codes": f"{int(figure_of(printed, 'vout_code', log))}, "
+                                               f"{int(figure_of(printed, 'detector_code', log))}",
+            "READY after EN (us)": f"{figure_of(printed, 'ready_us', log):.0f}",
+            "Peak input current (mA)": f"{figure_of(printed, 'start_input_peak_ma', log):.1f}",
+            "Longest DET high after EN (us)": f"{figure_of(printed, 'start_det_high_us', log):.0f}",
+            "PWM_EN rises until 100 clocks after READY": f"{int(figure_of(printed, 'start_rises', log))}",
+        }
+    return Curve("start", "Start from EN at a static VIN into 3 mA, with the counter", source.run(),
+                 source.netlist("start", CORNERS), data, figures)
+
+
 def noise_curve(source):
     data, figures = {}, {}
     for corner in CORNERS:
@@ -372,7 +391,7 @@ def limit_curve(source):
 
 READERS = {"vout": ("vout_curves", vout_curve), "psrr": ("psrr", psrr_curve), "loop": ("stability", loop_curve),
            "trips": ("model", trips_curve), "load_step": ("load_step", load_step_curve),
-           "powerup": ("powerup", powerup_curve), "noise": ("noise", noise_curve),
+           "powerup": ("powerup", powerup_curve), "start": ("start", start_curve), "noise": ("noise", noise_curve),
            "limit": ("limit_curve", limit_curve)}
 
 
@@ -517,6 +536,30 @@ def draw_powerup(curve, path):
     save(figure, path)
 
 
+def draw_start(curve, path):
+    figure, (volts, current, ready, enable) = plt.subplots(4, 1, figsize=(6.4, 6.0), sharex=True,
+                                                           gridspec_kw=dict(height_ratios=(2, 2, 1, 1)))
+    for corner in CORNERS:
+        data = curve.data[corner]
+        colour = COLOURS[corner]
+        milliseconds = data[:, 0] / 1e3
+        volts.plot(milliseconds, data[:, 1], color=colour, label=corner)
+        current.plot(milliseconds, data[:, 2], color=colour)
+        ready.plot(milliseconds, data[:, 3], color=colour)
+        enable.plot(milliseconds, data[:, 4], color=colour)
+    volts.set_ylabel("VOUT (V)", fontsize=8)
+    current.set_ylabel("Input current (mA)", fontsize=8)
+    ready.set_ylabel("READY (V)", fontsize=8)
+    enable.set_ylabel("PWM_EN (V)", fontsize=8)
+    enable.set_xlabel("Time from EN's rise (ms)")
+    volts.legend(fontsize=7)
+    for axes in (volts, current, ready, enable):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    footer(figure, curve)
+    save(figure, path)
+
+
 def draw_noise(curve, path):
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
     for corner in CORNERS:
@@ -548,7 +591,8 @@ def draw_limit(curve, path):
 
 
 DRAWERS = {"vout": draw_vout, "psrr": draw_psrr, "loop": draw_loop, "trips": draw_trips,
-           "load_step": draw_load_step, "powerup": draw_powerup, "noise": draw_noise, "limit": draw_limit}
+           "load_step": draw_load_step, "powerup": draw_powerup, "start": draw_start, "noise": draw_noise,
+           "limit": draw_limit}
 
 
 # tables
@@ -587,7 +631,8 @@ def curves_file(curves, left_out, command):
 
 
 TITLES = {"vout": "Output voltage", "psrr": "Supply rejection", "loop": "Loop gain",
-          "trips": "Detector trips", "load_step": "Load step", "powerup": "Power-up", "noise": "Output noise",
+          "trips": "Detector trips", "load_step": "Load step", "powerup": "Power-up", "start": "Start from EN",
+          "noise": "Output noise",
           "limit": "Current limit"}
 
 
