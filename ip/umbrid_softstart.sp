@@ -53,12 +53,12 @@ XPUA uvlo_left sense_uvlo uvlo_tail uvlo_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l
 XPUB uvlo_right VREF uvlo_tail uvlo_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNUA uvlo_left uvlo_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNUB uvlo_right uvlo_right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output legs four units wide, so that the weak sink below is a few percent of their current;
+* output legs of four units, so that the weak sink below is a few percent of their current;
 * at one unit the operating point of the whole core fell back to true gmin stepping
-XNUAO good uvlo_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNUAO good uvlo_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 XNUBO uvlo_mirror uvlo_right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUM uvlo_mirror uvlo_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUO good uvlo_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUO good uvlo_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 * weak sink of a few tens of nA holds good low while the comparator is unbiased or VIN is near 1 V
 XNUW1 good VREF uvlo_weak1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNUW2 uvlo_weak1 VREF uvlo_weak2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
