@@ -6,8 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from trim.bench import corner, evaluate, figure, run, trimmed_core
-from trim.core import DETECTOR_LOAD
+from trim.bench import corner, evaluate, figure, ready_rise, run, trimmed_core
 from trim.logic import PERIOD, RESET_CLOCKS, link_counter, logic
 from trim.measure import MeasurementError, crossings, longest_high
 
@@ -86,19 +85,11 @@ def main():
     lines = setup["load"] + INTEGRATION
     start = setup["start"]
 
-    # READY from a run without the clock, so that the counter's run stops 100 clocks after it;
-    # an Icarus image runs once in a process, so the counter's run comes last
-    core.transient(DETECTOR_LOAD + lines, "modes_probe", here.temperature, ["v(ready)"], start + READY_WITHIN,
-                   4 * MAX_STEP)
-    probe = evaluate(core, time="time", ready="v(ready)")
-    ready = crossings(probe["time"], probe["ready"], here.vdd18 / 2, "rise")
-    ready = ready[ready > start]
-    if ready.size == 0:
-        raise MeasurementError(f"READY did not rise within {READY_WITHIN * 1e3:g} ms of the start")
-    figure("ready_us", 1e6 * (ready[0] - start))
+    ready = ready_rise(core, here, lines, start, READY_WITHIN, 4 * MAX_STEP, "modes_probe")
+    figure("ready_us", 1e6 * (ready - start))
 
     core.transient(logic(here.vdd18, lines), "modes", here.temperature,
-                   ["v(pwm_en)", "v(ready)", "v(det)", "v(vout)", "i(vsupply)"], ready[0] + AFTER_CLOCKS * PERIOD,
+                   ["v(pwm_en)", "v(ready)", "v(det)", "v(vout)", "i(vsupply)"], ready + AFTER_CLOCKS * PERIOD,
                    MAX_STEP)
     wave = evaluate(core, time="time", supply="-1e3 * i(vsupply)", det="v(det)", pwm_en="v(pwm_en)", vout="v(vout)")
     time = wave["time"]

@@ -6,10 +6,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from trim.bench import corner, evaluate, figure, run, trimmed_core
-from trim.core import DETECTOR_LOAD
+from trim.bench import corner, evaluate, figure, ready_rise, run, trimmed_core
 from trim.logic import PERIOD, RESET_CLOCKS, link_counter, logic
-from trim.measure import MeasurementError, crossings, longest_high
+from trim.measure import crossings, longest_high
 
 LOAD = 3e-3
 EN_RISE = (RESET_CLOCKS + 10) * PERIOD
@@ -38,18 +37,10 @@ def main():
     core = trimmed_core(here, detector=True, load=0.0, log_name="start_trim")
     core.enable_wave = f"pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + EDGE:.9g} {here.vdd18})"
 
-    # A start without the clock finds READY, so that the run with the counter can stop 100 clocks
-    # after it. An Icarus image runs once in a process, so the counter's run comes last.
-    core.transient(DETECTOR_LOAD + RESISTIVE + INTEGRATION, "start_probe", here.temperature, ["v(ready)"],
-                   EN_RISE + READY_WITHIN, 4 * MAX_STEP)
-    probe = evaluate(core, time="time", ready="v(ready)")
-    ready = crossings(probe["time"], probe["ready"], here.vdd18 / 2, "rise")
-    ready = ready[ready > EN_RISE]
-    if ready.size == 0:
-        raise MeasurementError(f"READY did not rise within {READY_WITHIN * 1e3:g} ms of EN")
-    figure("ready_us", 1e6 * (ready[0] - EN_RISE))
+    ready = ready_rise(core, here, RESISTIVE + INTEGRATION, EN_RISE, READY_WITHIN, 4 * MAX_STEP, "start_probe")
+    figure("ready_us", 1e6 * (ready - EN_RISE))
 
-    stop = ready[0] + AFTER_CLOCKS * PERIOD
+    stop = ready + AFTER_CLOCKS * PERIOD
     core.transient(logic(here.vdd18, RESISTIVE + INTEGRATION), "start", here.temperature,
                    ["v(pwm_en)", "v(ready)", "v(det)", "v(vout)", "i(vsupply)"], stop, MAX_STEP)
     wave = evaluate(core, time="time", vout="v(vout)", supply="-1e3 * i(vsupply)", ready="v(ready)",

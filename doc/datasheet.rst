@@ -3,7 +3,7 @@ umbrid
 
 umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130. It is the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The output voltage and the load threshold are each set by a static trim code.
 
-A folded-cascode error amplifier compares a tap of a 5-bit trimmed res_high_po divider with the 1.2 V reference and drives the gate of the pass array through a PMOS source follower. The load is sensed at the pass gate. A replica of four units shares gate and source with the 398 pass units and carries about 1/100 of the load current into a 3-bit trimmed res_high_po string. A hysteretic comparator holds the filtered string voltage against 0.6 V taken from the reference, and its output, shifted to the VDD18 rail, is DET. A 3-bit debounce counter on sky130_fd_sc_hd turns DET into PWM_EN. Every analog device is a g5v0d10v5 transistor or a kit passive.
+A folded-cascode error amplifier compares a tap of a 5-bit trimmed res_high_po divider with the 1.2 V reference and drives the gate of the pass array through a PMOS source follower. The load is sensed at the pass gate. A replica of four units shares gate and source with the 398 pass units and carries about 1/100 of the load current into a 3-bit trimmed res_high_po string. A hysteretic comparator holds the filtered string voltage against 0.6 V taken from the reference, and its output, shifted to the VDD18 rail, is DET. A 3-bit debounce counter on sky130_fd_sc_hd turns DET into PWM_EN. EN shuts the macro down, and a soft start brings the output up along an RC ramp after EN rises or VIN returns above an undervoltage lockout. READY rises once the output is up, and until then the counter holds PWM_EN low. Every analog device is a g5v0d10v5 transistor or a kit passive.
 
 Block diagram
 -------------
@@ -13,19 +13,37 @@ Block diagram
     VIN ───┬──────────────┬───────────────┬────────────────────────┐
            │              │               │                   ┌────┴─────┐
       ┌────┴───┐ ibota ┌──┴──┐ ota_out ┌──┴─────┐   gate      │ pass     │── VOUT ──┬── 4.7 uF, 20 mOhm, 1 nH
-      │  bias  ├──────►│ OTA ├────────►│ buffer ├────────────►│ replica  │          │
-      └─┬────┬─┘       └┬───┬┘         └────▲───┘             └────┬─────┘     ┌────┴────┐
-        │    │     VREF─┘   └◄─ fb ─────────┼──────────────────────┼───────────┤ divider │◄─ TRIM_V[4:0]
-        │    └──── ibbuf ───────────────────┘                      │ sense     └─────────┘
-        │ ibdet                                                    ▼
-        └──────────────────────────────────────────────────► detector ◄── VREF, TRIM_D[2:0], VDD18
-                                                                 │ DET
-                                                 CLK, RST_N ──► counter ──► PWM_EN
+      │  bias  ├──────►│ OTA ├───┬────►│ buffer ├────────────►│ replica  │          │
+      └┬─┬──┬─┬┘       └┬───┬┘   │     └────▲───┘             │ limit    │          │
+       │ │  │ │     VREF─┘   │    │ ┌─────┐  │                 └─┬──────┬─┘     ┌────┴────┐
+       │ │  │ │              │    └─┤limit│◄─┼── ILIM ─────────┘      │         │ divider │◄─ TRIM_V[4:0], VREF
+       │ │  │ └── iblim ─────┼─────►└─────┘  │                        │         │code rail│
+       │ │  └──── ibrail ────┼───────────────┼────────────────────────┼────────►└────┬────┘
+       │ │                   └◄─ fb ─────────┼────────────────────────┼──────────────┘
+       │ └─────── ibbuf ─────────────────────┘                        │ sense
+       │ ibdet                                                        ▼
+       └──────────────────────────────────────────────────────► detector ◄── VREF, TRIM_D[2:0], VDD18
+                                                                    │ DET
+                                                    CLK, RST_N ──► counter ──► PWM_EN
+                                                                    ▲ READY
+
+The enable and the start:
+
+::
+
+                 ┌─────────┐ en_hv ┌────────┐ ibss ┌─────────────────────┐ ss        ┌─────┐
+    EN ─────────►│ levelup ├───┬──►│  bias  ├─────►│ soft start          ├──────────►│ OTA │
+    (VDD18)      └─────────┘   │   └────────┘      │ ramp, lockout,      │ pass_run  ┌────────┐
+                               └──────────────────►│ READY detector      ├──────────►│ buffer │
+                                        VIN, VREF, │                     │           └────────┘
+                                              fb ─►│                     │
+                                                   └──────────┬──────────┘
+                                                              │ READY (VDD18) to the pad and the counter
 
 Ports
 -----
 
-The analog top ``umbrid`` in ``ip/umbrid.sp`` carries the ports from VIN to DET. CLK, RST_N and PWM_EN belong to the counter ``umbrid_counter``, whose input DET is the analog top's output.
+The analog top ``umbrid`` in ``ip/umbrid.sp`` carries the ports from VIN to DET, EN and READY. CLK, RST_N and PWM_EN belong to the counter ``umbrid_counter``, whose inputs DET and READY are the analog top's outputs.
 
 ============  =========  ==============  ==========================================================================
 Name          Direction  Domain          Description
@@ -40,12 +58,14 @@ VDD18         supply     1.62 to 1.98 V  Rail of the level shift and the counter
 DET           output     VDD18           Comparator output after the level shift, high above the trip, also a test pin
 CLK           input      VDD18           1.8 MHz counter clock
 RST_N         input      VDD18           Counter reset, active low, asynchronous assert
-PWM_EN        output     VDD18           Request to enter PWM mode, high after seven consecutive clocks of DET high
+PWM_EN        output     VDD18           Request to enter PWM mode, high after seven consecutive clocks of DET high, held low while READY is low
+EN            input      VDD18           Enable, active high; low is shutdown. Read as low while VDD18 is down. VREF must be settled before EN rises
+READY         output     VDD18           Start done, high once the output is up after a start; low in shutdown and below the lockout threshold
 ============  =========  ==============  ==========================================================================
 
 PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass array turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement.
 
-An unpowered or unbiased comparator reads as released, so VDD18 may come up before VIN. With VDD18 up, the clock running, RST_N released and VIN at 0, PWM_EN stays low.
+While READY is low the counter holds PWM_EN low and its count clear, whatever DET does. An unpowered or unbiased comparator reads as released, so VDD18 may come up before VIN. With VDD18 up, the clock running, RST_N released and VIN at 0, PWM_EN stays low. The level shifter reads EN as low while VDD18 is down, so VIN may also come up first and the macro stays off.
 
 Operating conditions
 --------------------
@@ -61,6 +81,7 @@ Load current                0.1 mA               20 mA
 Output capacitor                        4.7 uF               20 mOhm ESR and 1 nH, loop shown from 5 to 100 mOhm
 Effective capacitance       2.35 uF     4.7 uF               After DC-bias and temperature derating
 CLK                                     1.8 MHz
+EN and VREF                                                  VREF settled before EN rises
 ==========================  ==========  =======  ==========  ================================================
 
 The figures are taken at three corners, which tie each process to one end of the supply, temperature and passive ranges. Combinations that these corners leave out are covered in Corner crossings.
@@ -95,7 +116,7 @@ The trimmed yield comes from the same procedure run on the Verilog-A model over 
 Typical curves
 --------------
 
-Supply rejection, loop gain, power-up and the detector trips come from the sign-off benches psrr, stability, powerup and model, read from the last whole sign-off run unless a caption names another run. Output voltage, the load step, the output noise and the current limit come from the testbenches vout_curves, load_step, noise and limit_curve, which no row reads and which ``make datasheet`` runs through signoff sim at the three corners. The psrr, stability, output voltage, load step, noise and current-limit testbenches first trim the Vout code at 25 C and 5.0 V, as production does, and then run at the corner's supply and temperature with the detector at its nominal code 4. The powerup testbench trims both codes first. Each figure names the run that made it and the netlist it simulated.
+Supply rejection, loop gain, power-up and the detector trips come from the sign-off benches psrr, stability, powerup and model, read from the last whole sign-off run unless a caption names another run. The start from EN comes from the sign-off bench start, which CI runs at tt alone, so ``make datasheet`` runs it at the three corners. Output voltage, the load step, the output noise and the current limit come from the testbenches vout_curves, load_step, noise and limit_curve, which no row reads and which ``make datasheet`` runs through signoff sim at the three corners. The psrr, stability, output voltage, load step, noise and current-limit testbenches first trim the Vout code at 25 C and 5.0 V, as production does, and then run at the corner's supply and temperature with the detector at its nominal code 4. The powerup and start testbenches trim both codes first. Each figure names the run that made it and the netlist it simulated.
 
 .. include:: datasheet_curves.rst
 
@@ -108,12 +129,16 @@ Before it reads the output, the noise testbench checks the kit's noise models at
 
 The testbench takes each tap switch's channel term from ngspice's output per device and scales it by the lone switch's ratio, so that each switch counts as 4kT times its on-resistance, the thermal noise of a channel at zero drain-source voltage. The series resistances of the switch are in that on-resistance, so the figure is slightly high. The curves and the integral give the corrected noise. The table beside them also gives the integral as ngspice reads it and the switches' terms as read. The testbench fails when any other device gives a negative term above 0.1 % of the total noise power, so no other negative term can move the figures.
 
-Power-up and inrush current
----------------------------
+Enable, start and lockout
+-------------------------
 
-The macro has no soft start. While VIN ramps and the loop is not yet in regulation, the pass array charges the discharged 4.7 uF capacitor at up to the current limit, once the bias and the limit amplifier run. That current stops when VOUT reaches regulation. The powerup testbench holds VIN at 0 for 20 clocks with VDD18 up, the clock running and RST_N released, and then ramps VIN through 0.1 Ohm to the corner's supply in 100 us, at a 0.1 mA resistive load. The peak input current of that ramp is given in the power-up table of the curves, and the input supply must deliver it, or VIN must ramp more slowly.
+While EN is low the bias block and its start-up are stopped, the error amplifier, the buffer, the detector and the soft start are unbiased, the pass gate is pulled to VIN and the ramp is discharged. DET and READY are low, and VIN draws only leakage. The shutdown current and the pass gate in shutdown are the rows shutdown_current, shutdown_current_hot and shutdown_gate of the electrical characteristics, read with the output discharged into 18 kOhm.
 
-The replica reports the charging current as load, so PWM_EN can rise once during a fast ramp. The controller should ignore PWM_EN until VOUT is in regulation.
+When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start holds the ramp, fb and the pass gate for about 20 us while the divider's code rail comes up, and then releases a ramp from 0. The ramp's current is set by VREF over a res_high_po and charges a MIM capacitor, so the ramp time is an RC product that does not follow the bias current. fb follows the lower of the ramp and VREF, and reaches VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light at 0.1 mA, start_current_heavy at 20 mA), and a start at 20 mA may run at the current limit. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load and DET can stay high for most of the ramp, but the counter holds PWM_EN low until READY (start_pwm_en).
+
+The undervoltage lockout compares a divider of VIN with VREF. Above its rising threshold (uvlo_rising) the start proceeds as after EN. Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared, so a brown-out restarts softly (brownout). READY is a start-done flag and not a power-good, since it stays high through load steps, the current limit and a short.
+
+The start curve shows a start from EN at a static VIN into 3 mA with the counter co-simulated, from EN's rise until 100 clocks after READY. The power-up curve shows VIN ramped from 0 in 100 us through 0.1 Ohm at a 0.1 mA resistive load, with EN high and VDD18, the clock and RST_N up for 20 clocks before. That run ends 40 clocks after the ramp, with the lockout released and the start delay running, so it shows the rail before the start and the input current while VIN rises. ``make modes`` runs the other starts with the counter (VIN ramps of 10 and 100 us with EN high, EN at 0.1 mA, the brown-out, EN toggled low during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot) outside CI, and doc/modes.rst records them.
 
 Current limit
 -------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each of their cases (R1 to R13) was worked through from the plan and the kit's device curves, without simulation. A second review of the plan added cases C1 and C2. The review of the first landing (L1 to L8) simulated the landed design at the corners it names. The review of the second landing (V1 to V10) simulated cases beyond the specification's table on the corner netlists of a CI run, with the corner's trimmed codes. The review of the plan for the power-up, protection and test modes (P1 to P8) worked cases through that plan and the landed netlists, and simulated the landed circuit where a case rests on its figures. The table keeps the case, its severity, the fix and the row, run or test that covers it. P1 to P8 concern parts that are not built yet, except the cases covered by psrr_band, line_immunity, the code rail's rows and current_limit.
+The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each of their cases (R1 to R13) was worked through from the plan and the kit's device curves, without simulation. A second review of the plan added cases C1 and C2. The review of the first landing (L1 to L8) simulated the landed design at the corners it names. The review of the second landing (V1 to V10) simulated cases beyond the specification's table on the corner netlists of a CI run, with the corner's trimmed codes. The review of the plan for the power-up, protection and test modes (P1 to P8) worked cases through that plan and the landed netlists, and simulated the landed circuit where a case rests on its figures. The table keeps the case, its severity, the fix and the row, run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The plan was reviewed before design by reviewers who took no part in it and were
    * - L5
      - A VIN ramp charges the 4.7 uF output through the pass array with no current limit, the replica reports the charging current as load, and PWM_EN rises once at power-up.
      - Serious
-     - Not changed: a soft start is later work with its own review. The behaviour is stated in the README's port notes beside C1.
-     - powerup bench: 20 clocks at VIN = 0 (vdd18_first), then a 100 us ramp that prints input_peak_ma and ramp_rises
+     - First stated in the README's port notes beside C1, then mended by the soft start, the lockout and READY, which holds PWM_EN low and the count clear until the output is up (P1 to P6).
+     - powerup bench: 20 clocks at VIN = 0 (vdd18_first), then a 100 us ramp that prints input_peak_ma and ramp_rises; start_pwm_en and the VIN ramps of ``make modes``
    * - L6
      - The model bench runs without mismatch, so a model built from it alone has no spread and would report a yield of 100 % whatever the circuit does.
      - Serious
@@ -186,12 +186,12 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - 0.1 uA into 20 pF over 1.2 V gave ramps of 240 us at tt, 351 us at ss_cold and 151 us at ff_hot with the bias's corner currents and the MIM capacitor's spread, and the peak-current reason could not hold with a 20 mA load.
      - Serious
      - The ramp current is set by VREF over a res_high_po, so the ramp time is an RC product. A current-limited start is normal and has its own limits.
-     - Not built yet. Planned rows ramp_time, start_current_light, start_current_heavy and start_overshoot.
+     - ramp_time, start_current_light, start_current_heavy and start_overshoot in the softstart bench at every corner, from EN's rise at 0.1 and 20 mA. The fault softstart_resistor_tenfold plants a converter resistor typed ten times long and is caught by ramp_time.
    * - P3
      - Where the ramp equals VREF, both input devices share the current and 12 to 28 mA of charging current still flows, so READY at that point lets PWM_EN pulse.
      - Serious
      - READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF. The PWM_EN row runs 100 clocks past READY.
-     - Not built yet. Planned rows ready_time and start_pwm_en.
+     - ready_time, ready_ramp and ready_fb in the softstart bench at every corner, and start_pwm_en, a start from EN at 3 mA with the counter co-simulated until 100 clocks after READY, in CI at tt and in ``make modes`` at ss_cold and ff_hot (doc/modes.rst). counter_bench covers READY's hold of the count, and the fault counter_ready_unsynchronised plants READY taken without its synchroniser.
    * - P4
      - 50 dB from 10 kHz to 2 MHz fails at ss_cold even with a quiet code rail. With an ideal quiet rail the psrr bench gave 55.3, 48.8 and 62.5 dB at tt, ss_cold and ff_hot.
      - Serious
@@ -201,12 +201,12 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - Eight start, ramp and short runs a corner of 0.5 to 1.1 ms each with the counter co-simulated cost about 240 CPU-minutes, two to four times the plan's estimate.
      - Serious
      - Rows that the counter does not act on run without the clock. One start with the counter a corner stands in CI if a timed ss_cold run allows it, and the other counter variants run in a make target whose results are recorded.
-     - Not built yet. CI's own time once the mode rows land, with start_pwm_en as the start that runs the counter.
+     - The ramp, current, READY, lockout and brown-out rows run without the clock and the counter. A start with the counter took 8 minutes of one core at ss_cold, so start_pwm_en stands in CI at tt, and ``make modes`` runs the other counter variants and the other two corners, recorded in doc/modes.rst. CI's own time is stated in the README with the run that gave it.
    * - P6
      - VIN at 1 V for 1 ms left the ramp charged near 1.7 V, so on recovery the output recharged at the limit (30 to 80 mA) and DET stayed high for 70 to 200 clocks.
      - Moderate
      - A VIN undervoltage lockout discharges the ramp and clears READY.
-     - Not built yet. Planned rows uvlo_rising, uvlo_hysteresis and brownout.
+     - uvlo_rising and uvlo_hysteresis in the uvlo bench, and brownout, VIN at 1 V for 1 ms and back in 10 us at 3 mA, at every corner. The brown-out with the counter runs in ``make modes``.
    * - P7
      - In a hard short the pass device has 1.7 V more Vsd than the replica and carries 6 to 17 % more current, so a part that limits near 80 mA in regulation draws 85 to 94 mA into the short.
      - Moderate

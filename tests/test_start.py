@@ -1,6 +1,9 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
+from trim.bench import ready_rise
 from trim.measure import MeasurementError
 from trim.start import peak_after, start
 
@@ -125,3 +128,39 @@ def test_peak_after_a_moment(values, expected):
 def test_peak_after_a_moment_outside_the_run_fails():
     with pytest.raises(MeasurementError):
         peak_after(np.array([0.0, 1.0, 2.0]), np.array([1.0, 2.0, 3.0]), 2.0)
+
+
+class ProbeCore:
+    """Stands in for the core: its transient leaves a READY wave that rises once at a known time."""
+
+    def __init__(self, rise, rail=1.8):
+        self.time = np.linspace(0, 2e-3, 2001)
+        self.ready = np.where(self.time >= rise, rail, 0.0)
+        self.vectors = {}
+        self.runs = []
+        self.session = self
+
+    def transient(self, logic, name, temperature, saves, stop, max_step):
+        self.runs.append((name, stop, max_step))
+
+    def command(self, text):
+        name, expression = text[len("let "):].split(" = ")
+        self.vectors[name] = self.time if expression == "time" else self.ready
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def test_ready_rise_reads_the_first_rise_after_the_start():
+    here = SimpleNamespace(temperature=25.0, vdd18=1.8)
+    core = ProbeCore(rise=0.6e-3)
+    assert ready_rise(core, here, "", 0.1e-3, 1.5e-3, 200e-9, "probe") == pytest.approx(0.6e-3, abs=1.5e-6)
+    assert core.runs == [("probe", pytest.approx(1.6e-3), 200e-9)]
+
+
+def test_ready_rise_fails_when_ready_rose_only_before_the_start_or_never():
+    here = SimpleNamespace(temperature=25.0, vdd18=1.8)
+    with pytest.raises(MeasurementError, match="did not rise"):
+        ready_rise(ProbeCore(rise=0.05e-3), here, "", 0.1e-3, 1.5e-3, 200e-9, "probe")
+    with pytest.raises(MeasurementError, match="did not rise"):
+        ready_rise(ProbeCore(rise=5e-3), here, "", 0.1e-3, 1.5e-3, 200e-9, "probe")

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .core import Core
+from .core import DETECTOR_LOAD, Core
+from .measure import MeasurementError, crossings
 from .procedure import TRIM_SUPPLY, trim, trim_vout_only
 
 
@@ -88,3 +89,17 @@ def at_frequency(frequency, values, hertz):
     if not frequency[0] <= hertz <= frequency[-1]:
         raise ValueError(f"{hertz:g} Hz lies outside the sweep")
     return float(np.interp(np.log10(hertz), np.log10(frequency), values))
+
+
+def ready_rise(core, here, lines, start, within, max_step, name):
+    """READY's first rise after a moment, from a run without the clock and the counter.
+
+    A run with the counter can then stop a set number of clocks after it. An Icarus image runs
+    once in a process, so a bench calls this before its run with the counter."""
+    core.transient(DETECTOR_LOAD + lines, name, here.temperature, ["v(ready)"], start + within, max_step)
+    probe = evaluate(core, time="time", ready="v(ready)")
+    rises = crossings(probe["time"], probe["ready"], here.vdd18 / 2, "rise")
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise MeasurementError(f"READY did not rise within {within * 1e3:g} ms of the start")
+    return float(rises[0])

@@ -32,7 +32,7 @@ A small amplifier holds the node string_ref at VREF through an NMOS follower, so
 
 Once the ramp passes VREF, the SS input device turns off and the error amplifier is as it was. SS keeps rising until XPRAMP runs out of headroom near VIN. The SS device is a copy of the VREF device (W 100 um, L 1 um), so both carry half of that side's current where SS crosses VREF. It adds only its off-state capacitance to the tail and to the folding node.
 
-The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN is low, an NMOS shorts the bottom 0.2 MOhm of the divider, so the divider releases at 3.1 V and locks out again at 2.9 V. A PMOS switch on EN_HV_B disconnects the divider while EN is low. The comparator's output (good) has a weak sink of 30 to 66 nA, three NMOS of W 0.42 um and L 20 um in series with their gates at VREF. It therefore reads as locked out while the bias is off or VIN is near 1 V, since nothing else then drives good.
+The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN is low, an NMOS shorts the bottom 0.2 MOhm of the divider, so the divider releases at 3.1 V and locks out again at 2.9 V. A PMOS switch on EN_HV_B disconnects the divider while EN is low. The comparator's output (good) has a weak sink of 30 to 66 nA, three NMOS of W 0.42 um and L 20 um in series with their gates at VREF. It therefore reads as locked out while the bias is off or VIN is near 1 V, since nothing else then drives good. The output legs carry four times their diodes' current, so that the sink is a few percent of it. With legs of one unit, every operating point of the whole core fell back to true gmin stepping (see the failure log).
 
 The discharge node is high while good is low or EN_HV is low. It drives the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V, and it clears both READY comparators. Its inverse, run, enables READY's latch. During a brown-out the lockout discharges SS while VIN falls through 2.9 V, and the discharge device keeps it at zero while VIN stays near 1 V. When VIN returns, the start repeats from zero.
 
@@ -57,6 +57,8 @@ XNDISCHARGE                2/1                                1.5 uA at 1 V of g
 XRUTOP, XRUBOTTOM,         res_high_po w 0.35, l 2705.9,      Lockout at 3.1 V rising and 2.9 V falling
 XRUHYSTERESIS              1708.6, 200.2
 XNUW1 to XNUW3             0.42/20 each                       30 to 66 nA, below the 0.25 uA that the comparator sources
+XNUAO, XPUO                1/4, four units each               Four times the diodes' current against the sink, and the
+                                                              diodes' own geometry so that both mirrors keep one ratio
 XPRA                       8/1 against 4/1                    Reads as not past while SS and string_top are both near 0 V
 XPRUN, XNRUN               1/4                                Slow edge of run into the latch
 =========================  =================================  ============================================================
@@ -64,31 +66,11 @@ XPRUN, XNRUN               1/4                                Slow edge of run i
 Measured figures
 ----------------
 
-All figures are schematic simulations of the blocks with their wire loads and the pass array from its own extraction, by ``signoff sim`` at commit 37e9822. The softstart and brownout benches trim the Vout code at 25 C and 5.0 V (codes 15, 16 and 15) and then run at the corner's temperature and supply, without the clock and the counter. The uvlo bench runs the bias block and the soft-start block alone.
-
-=============================================  ==========  ==========  ==========  =============
-Figure                                         tt          ss_cold     ff_hot      Row
-=============================================  ==========  ==========  ==========  =============
-ramp_us at 0.1 mA                              419.1       513.9       358.1       250 to 700
-ramp_heavy_us at 20 mA                         417.0       512.1       354.8
-peak_light_ma, 0.1 mA                          22.6        18.1        27.6        at most 40
-peak_heavy_ma, 20 mA                           38.1        34.5        41.8        at most 80
-overshoot_mv, worst of both loads              -0.0004     -0.00002    -0.0002     at most 18
-ready_us, worst of both loads                  549.3       684.1       455.2       at most 1500
-ready_ramp_v, SS at READY's rise               1.672       1.661       1.685       at least 1.6
-ready_fb_pct, fb at READY's rise               99.997      100.0       99.974      at least 97
-uvlo_rising_v                                  3.147       3.130       3.157       2.8 to 3.4
-uvlo_falling_v                                 2.942       2.929       2.959
-uvlo_hysteresis_v                              0.205       0.201       0.199       at least 0.1
-brownout peak_ma                               24.1        19.9        28.5        at most 80
-brownout ramp_at_return_v                      0.00007     0.00002     0.00014
-brownout vout_at_return_v                      1.228       1.252       1.135
-brownout ready_after_return_us                 563.3       699.3       462.1
-=============================================  ==========  ==========  ==========  =============
+The rows of this block (ramp_time, start_current_light, start_current_heavy, start_overshoot, ready_time, ready_ramp, ready_fb, uvlo_rising, uvlo_hysteresis, brownout and start_pwm_en) are given at each corner in the README's results table and the datasheet's electrical characteristics, both generated from one sign-off run that they name. The softstart and brownout benches trim the Vout code at 25 C and 5.0 V and then run at the corner's temperature and supply, without the clock and the counter. The uvlo bench runs the bias block and the soft-start block alone. The start bench trims both codes and runs the counter co-simulated.
 
 The softstart bench holds EN low at the operating point, raises it at 10 us through 1 kOhm and runs 1.6 ms, once with 18 kOhm and once with 90 Ohm of load (0.1 and 20 mA at 1.8 V). Resistive loads are used because a current sink would pull VOUT below ground while the pass device is off. The settled values come from an operating point with EN high. ramp_us runs from EN's rise until fb first comes within 1 % of its settled value. A ramp or READY that has not risen by the end of the run is printed as the time to the end, a lower bound, with a note. Overshoot reads slightly negative because VOUT approaches its settled value from below and never passes it. The uvlo bench sweeps VIN from 2.4 V to the corner's supply in 1 ms and back in 1 ms, and reads good where it crosses half of VIN. The brownout bench runs at 3 mA (600 Ohm) and takes VIN from the corner's supply to 1 V in 10 us at 20 us, holds it for 1 ms and returns it in 10 us. peak_ma is the highest VIN current after the return begins.
 
-A bench run took 79 to 103 s of one core for softstart, 51 to 54 s for brownout and 2 to 3 s for uvlo.
+A bench run took 79 to 103 s of one core for softstart, 51 to 54 s for brownout and 2 to 3 s for uvlo (commit 37e9822). The start bench took 8.0 minutes of one core at ss_cold (482 s, commit 2a93e0a with the default solver), of which the run with the counter from EN's rise to 100 clocks after READY at 695 us was the larger part. Three such runs would have added 24 CPU minutes and three jobs of 8 minutes to CI, so CI runs start_pwm_en at tt, and ``make modes`` runs it at ss_cold and ff_hot.
 
 Both transient benches use Gear's method. With the trapezoidal rule and a 100 ns step limit, the READY latch flipped for one time step at EN's rise in the first runs (see the failure log).
 

@@ -1,6 +1,6 @@
 # umbrid
 
-umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The load is sensed at the pass gate: a replica PMOS shares gate and source with the pass array and carries about 1/100 of its current into a 3-bit trimmed res_high_po resistor, and a hysteretic comparator holds that voltage against a tap of the 1.2 V reference. A 3-bit debounce counter on sky130_fd_sc_hd turns the comparator output into PWM_EN. Two more units of the array form a limit replica, and a limit amplifier holds the pass current near 46 mA when the output is overloaded or shorted. Every analog device is a g5v0d10v5 transistor or a kit passive.
+umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The load is sensed at the pass gate: a replica PMOS shares gate and source with the pass array and carries about 1/100 of its current into a 3-bit trimmed res_high_po resistor, and a hysteretic comparator holds that voltage against a tap of the 1.2 V reference. A 3-bit debounce counter on sky130_fd_sc_hd turns the comparator output into PWM_EN. Two more units of the array form a limit replica, and a limit amplifier holds the pass current near 46 mA when the output is overloaded or shorted. EN, shifted up from VDD18, shuts the macro down, and a soft start brings the output up along an RC ramp after EN rises or VIN returns above an undervoltage lockout. READY rises once the output is up, and until then the counter holds PWM_EN low. Every analog device is a g5v0d10v5 transistor or a kit passive.
 
 ```
  VIN ───┬──────────────┬───────────────┬────────────────────────┐
@@ -18,6 +18,20 @@ umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load 
     └──────────────────────────────────────────────────────► detector ◄── VREF, TRIM_D[2:0], VDD18
                                                                  │ DET
                                                  CLK, RST_N ──► counter ──► PWM_EN
+                                                                 ▲ READY
+```
+
+The enable and the start:
+
+```
+              ┌─────────┐ en_hv ┌────────┐ ibss ┌─────────────────────┐ ss        ┌─────┐
+ EN ─────────►│ levelup ├───┬──►│  bias  ├─────►│ soft start          ├──────────►│ OTA │
+ (VDD18)      └─────────┘   │   └────────┘      │ ramp, lockout,      │ pass_run  ┌────────┐
+                            └──────────────────►│ READY detector      ├──────────►│ buffer │
+                                     VIN, VREF, │                     │           └────────┘
+                                           fb ─►│                     │
+                                                └──────────┬──────────┘
+                                                           │ READY (VDD18) to the pad and the counter
 ```
 
 ## Results
@@ -82,13 +96,19 @@ Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap,
 | DET | output | VDD18 | Comparator output after the level shift, also a test pin |
 | CLK | input | VDD18 | 1.8 MHz counter clock |
 | RST_N | input | VDD18 | Counter reset, active low, asynchronous assert |
-| PWM_EN | output | VDD18 | Request to enter PWM mode, high after seven consecutive clocks of DET high |
+| PWM_EN | output | VDD18 | Request to enter PWM mode, high after seven consecutive clocks of DET high, held low while READY is low |
+| EN | input | VDD18 | Enable, active high; low is shutdown. Read as low while VDD18 is down. VREF must be settled before EN rises |
+| READY | output | VDD18 | Start done, high once the output is up after a start; low in shutdown and below the lockout threshold |
 
 ILIM, the limit replica's drain, is internal to the macro and has no pin.
 
-PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass device turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must therefore latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement.
+PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass device turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must therefore latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement. While READY is low the counter holds PWM_EN low and its count clear, whatever DET does.
 
-PWM_EN can also rise at power-up. With VDD18 up, the clock running and RST_N released, an unpowered detector reads as released, so PWM_EN stays low while VIN is at 0 (vdd18_first). When VIN then ramps, the pass array charges the 4.7 uF output capacitor at up to the current limit once the bias runs, the replica reports that current as load, and PWM_EN can rise once. The powerup bench ramps VIN from 0 in 100 us after 20 clocks with VIN at 0, at a 0.1 mA resistive load, and the datasheet's power-up table gives its peak input current and how often PWM_EN rose, from the sign-off run that its caption names. The macro has no soft start, so the controller should ignore PWM_EN until VOUT is in regulation.
+While EN is low the macro is shut down. The bias block and its start-up are stopped, the error amplifier, the buffer, the detector and the soft start are unbiased, the pass gate is pulled to VIN, the ramp is discharged, and DET and READY are low. VIN then draws only leakage (shutdown_current, shutdown_gate). The level shifter reads EN as low while VDD18 is down, whatever EN did before, so VIN may come up before VDD18 and the macro stays off. An unpowered detector reads as released, so VDD18 may also come up first, with the clock running and RST_N released, while VIN is at 0 (vdd18_first).
+
+When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start then holds the ramp, fb and the pass gate for about 20 us while the divider's code rail comes up, and releases a ramp from 0 that fb follows up to VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light, start_current_heavy); at 20 mA the start may run at the current limit, which is normal. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load, and DET can stay high for most of the ramp, but PWM_EN stays low through the start and for 100 clocks after READY (start_pwm_en). The same start follows a VIN ramp with EN high, once VIN passes the lockout's rising threshold (uvlo_rising). Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared, so a brown-out restarts softly (brownout).
+
+READY is a start-done flag, not a power-good. It stays high through load steps, the current limit and a short at the output, and falls only when EN falls or VIN drops below the lockout. `make modes` runs the start's variants with the counter outside CI (VIN ramps with EN high, EN at 0.1 mA, the brown-out, EN toggled during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot) and records them in doc/modes.rst.
 
 ## Use
 
@@ -106,6 +126,7 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
     make results      # the results table below and the datasheet's rows from the last sign-off run's values.csv
     make datasheet    # curve testbenches at three corners, then the datasheet's curves from them and the last sign-off run
     make crossings    # every block's shortest bench at the crossings, outside CI, into doc/crossings_figures.rst
+    make modes        # the start's variants with the counter co-simulated, outside CI, into doc/modes.rst
 
 `make` runs the trim and the system bench at one corner, and `CORNER=ss_cold make` at another. `.ci/run` installs what the build uses and calls `make test`. The trim procedure and the model's characterisation import numpy, the tests use pytest, and `make datasheet` draws with matplotlib. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
@@ -122,9 +143,9 @@ What is not met or not built yet stands in `signoff/pending`, one row each, and 
 | flow/ | The counter's design files for the stock OpenROAD flow and the script that runs it |
 | benches/ | ngspice decks and Python command benches, the model bench, the datasheet's curve benches and the counter testbench |
 | trim/ | The production trim procedure, its measurements, the model's interface and the block characterisation |
-| tools/ | The model yield, the datasheet's curves, the results tables of this README and the datasheet (`make results`), the typical corner's figure table and the GDS PNG script (gds_png.py) |
-| tests/ | pytest tests of the measurements, the trim's inputs, the model's fits, the flow reports, the datasheet's readers, the results tables and the crossing collector, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tools/ | The model yield, the datasheet's curves, the results tables of this README and the datasheet (`make results`), the table of `make modes`, the typical corner's figure table and the GDS PNG script (gds_png.py) |
+| tests/ | pytest tests of the measurements, the trim's inputs, the model's fits, the flow reports, the datasheet's readers, the results and modes tables and the crossing collector, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations (the whole macro, and the drawn pass array), the copies of the locked limits and the pending list |
 | crossings/ | The crossing configuration, kept outside signoff/ so that CI does not run it, and its collector |
-| mk/ | Make fragments for the counter, its flow, the model, the layout, the datasheet, the results tables and the crossings |
+| mk/ | Make fragments for the counter, its flow, the model, the layout, the datasheet, the results tables, the crossings and the modes |
 | doc/ | The datasheet, the behavioural model, block notes, the design review table and the failure log |
