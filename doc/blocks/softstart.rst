@@ -6,7 +6,7 @@ Soft start, undervoltage lockout and READY
 Ports
 -----
 
-The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY.
+The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN.
 
 =======  =========  ================================================================
 Port     Direction  Function
@@ -21,9 +21,10 @@ EN_HV    input      Enable at VIN level, high is on
 EN_HV_B  input      Complement of EN_HV
 SS       output     Ramp, to the error amplifier's soft-start input
 READY    output     High at VDD18 once the output is up after a start
+PASS_RUN output     High once the start delay has ended, releases the buffer's gate pull-up
 =======  =========  ================================================================
 
-In the macro, EN_HV and EN_HV_B come from EN through two inverters on VIN in ``umbrid_core``. The first has a weak, long pull-up (W 0.42 um, L 20 um), because EN high reaches only VDD18 on its PMOS gate. These two inverters stand in for the EN level shifter, which replaces them.
+In the macro, EN_HV and EN_HV_B come from EN through the level shifter ``umbrid_levelup``, which reads EN as low while VDD18 is down (see Enable, level shifter and shutdown).
 
 Design
 ------
