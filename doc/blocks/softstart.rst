@@ -8,21 +8,21 @@ Ports
 
 The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN.
 
-=======  =========  ================================================================
-Port     Direction  Function
-=======  =========  ================================================================
-VIN      supply     Input supply, wells, lockout divider
-VSS      ground     Ground
-VDD18    supply     Rail of READY's level shift
-VREF     input      1.2 V reference, gates only
-FB       input      Divider tap, one gate
-IBSS     output     Bias diode, draws 1 uA through the bias block's IBSS sink
-EN_HV    input      Enable at VIN level, high is on
-EN_HV_B  input      Complement of EN_HV
-SS       output     Ramp, to the error amplifier's soft-start input
-READY    output     High at VDD18 once the output is up after a start
-PASS_RUN output     High once the start delay has ended, releases the buffer's gate pull-up
-=======  =========  ================================================================
+========  =========  ================================================================
+Port      Direction  Function
+========  =========  ================================================================
+VIN       supply     Input supply, wells, lockout divider
+VSS       ground     Ground
+VDD18     supply     Rail of READY's level shift
+VREF      input      1.2 V reference, gates only
+FB        input      Divider tap, one gate
+IBSS      output     Bias diode, draws 1 uA through the bias block's IBSS sink
+EN_HV     input      Enable at VIN level, high is on
+EN_HV_B   input      Complement of EN_HV
+SS        output     Ramp, to the error amplifier's soft-start input
+READY     output     High at VDD18 once the output is up after a start
+PASS_RUN  output     High once the start delay has ended, releases the buffer's gate pull-up
+========  =========  ================================================================
 
 In the macro, EN_HV and EN_HV_B come from EN through the level shifter ``umbrid_levelup``, which reads EN as low while VDD18 is down (see Enable, level shifter and shutdown).
 
