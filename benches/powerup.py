@@ -6,11 +6,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from trim.bench import corner, figure, run
+from trim.bench import corner, evaluate, figure, run
 from trim.core import VOUT_TARGET, Core
 from trim.logic import PERIOD, RESET_CLOCKS, link_counter, logic
 from trim.measure import crossings
 from trim.procedure import TRIM_SUPPLY, trim
+from trim.start import latch_settled
 
 IDLE_CLOCKS = 20
 RAMP = 100e-6
@@ -42,8 +43,11 @@ def main():
     core.load = 0.0
     core.supply_wave = f"pwl(0 0 {ramp_start:.9g} 0 {ramp_end:.9g} {here.vin})"
     session = core.transient(logic(here.vdd18, LOAD), "powerup", here.temperature,
-                             ["v(clk)", "v(pwm_en)", "v(vout)", "v(det)", "i(vsupply)"], stop, 50e-9)
+                             ["v(clk)", "v(pwm_en)", "v(vout)", "v(det)", "i(vsupply)", "v(vin)",
+                              "v(xdut.xcore.xsoftstart.latched)"], stop, 50e-9)
     time = session.vector("time")
+    latched = evaluate(core, vin="v(vin)", latched="v(xdut.xcore.xsoftstart.latched)")
+    figure("latch_rail_v", latch_settled(latched["latched"], latched["vin"], "powerup"))
     enable = session.vector("v(pwm_en)")
     rises = crossings(time, enable, here.vdd18 / 2, "rise")
     idle = time < ramp_start

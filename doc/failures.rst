@@ -219,3 +219,8 @@ Operating points falling back to true gmin stepping
 With the soft-start block in the core, a whole-core trim without mismatch took 132 s of one core at tt, and its core log showed every operating point failing dynamic gmin stepping and falling back to true gmin stepping: 44 of 44 at tt, 40 of 45 at ss_cold and 43 of 44 at ff_hot (trim bench, commit b9c9881). Bisected on the tt core deck, the lockout comparator's weak sink on good was the cause. With it left out, dynamic gmin stepping completed and the operating point's analysis took 0.85 s against 1.74 s. A single sink device, or the same stack with its gates on a separate 1.2 V source, failed in the same way, and a 100 MOhm ideal resistor in its place did not. The sink drew about 47 nA against the 0.25 uA that the comparator's output legs can carry. The two output legs (XNUAO, XPUO) now carry four times their diodes' current, which puts the sink near 5 % of it. Drawn first as single devices four times as wide, they moved the lockout's thresholds from 3.15 to 3.22 V rising and from 2.94 to 3.01 V falling at tt (uvlo bench), because the narrow diodes and the wide outputs gave the NMOS and PMOS mirrors unequal ratios, an offset of 35 mV at the comparator's input. Each leg is now four devices of its diode's size, and the thresholds read 3.11 and 2.91 V, the divider's 3.1 and 2.9 V. The trim bench now prints its count of fallbacks, which read 0 of 44 at tt, 8 of 44 at ss_cold and 3 of 44 at ff_hot with the wide legs, and the trim took 92, 93 and 88 s. The remaining fallbacks at ss_cold come at 3.6 V and -40 C after the staircases of the trim, in the same session. The same deck solved afresh converged without one, so the session's history leads dynamic gmin stepping astray there.
 
 The core fixture also solves with KLU in place of ngspice's default sparse solver. A trim at ss_cold took 100 s with KLU and 121 s with the default solver, and a softstart run at tt 111 s against 138 s, each pair run side by side. The trim's codes, Vout errors and trips were equal, except one hysteresis figure at tt that moved by one 0.02 mA step. The noise bench keeps the default solver, because KLU breaks ``.noise``.
+
+READY set at the end of the start delay
+---------------------------------------
+
+The first CI run after the core fixture moved to KLU (commit c922d67) missed ready_ramp and ready_fb at ff_hot: in the softstart bench's 20 mA start READY rose 10.7 us after EN, at the end of the start delay, with SS and fb still at 0. The same deck run alone from a fresh operating point did not show it, so the latch's fall had depended on the path of the run, the numerical accident that a latch released at an edge leaves. READY's latch was set by a NAND of the two comparators and run, and cleared only while run was low. It is now cleared through the start delay as well, by a copy of PASS_RUN, it is set only after the set condition has held for 3.6 to 5.5 us (a 0.25 uA mirror unit into 0.5 pF), and it is skewed to reset. With these changes alone the bench still read READY high for one time step at PASS_RUN's edge at ff_hot, which a saved run showed as the latch's two nodes exchanging states for one step and then returning. The latch's reset input then came from its own inverter with L = 4 um, like run's. That cleared ff_hot, but at tt the 20 mA start and the brown-out set READY at the release edge, which still took about 3 ns. The same run with a 5 ns step limit did not flip, so the integrator had stepped over the edge with a 100 ns step. The inverter's pull-up is now a 0.25 uA mirror unit into 0.13 pF, so that release rises over about 2.5 us and falls at once, and the runs at every corner resolve the edge. Every bench that runs a start (softstart, brownout, start, powerup, modes) now prints the latch node's distance from its nearer rail at the end and fails when it is more than 0.1 V.

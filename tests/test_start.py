@@ -5,7 +5,7 @@ import pytest
 
 from trim.bench import ready_rise
 from trim.measure import MeasurementError
-from trim.start import peak_after, start
+from trim.start import latch_settled, peak_after, start
 
 ENABLE = 10e-6
 RAMP = 400e-6
@@ -164,3 +164,15 @@ def test_ready_rise_fails_when_ready_rose_only_before_the_start_or_never():
         ready_rise(ProbeCore(rise=0.05e-3), here, "", 0.1e-3, 1.5e-3, 200e-9, "probe")
     with pytest.raises(MeasurementError, match="did not rise"):
         ready_rise(ProbeCore(rise=5e-3), here, "", 0.1e-3, 1.5e-3, 200e-9, "probe")
+
+
+def test_a_latch_at_either_rail_passes_and_one_between_them_fails():
+    rail = np.full(4, 5.5)
+    assert latch_settled(np.array([5.5, 3.0, 0.2, 1e-6]), rail, "low") == pytest.approx(1e-6)
+    assert latch_settled(np.array([0.0, 2.0, 5.0, 5.49]), rail, "high") == pytest.approx(0.01)
+    with pytest.raises(MeasurementError, match="between its rails"):
+        latch_settled(np.array([0.0, 0.0, 2.4, 2.43]), rail, "balanced")
+    with pytest.raises(MeasurementError, match="rail is"):
+        latch_settled(np.array([0.0, 0.0]), np.array([5.0, 0.0]), "collapsed")
+    with pytest.raises(MeasurementError):
+        latch_settled(np.array([0.0, np.nan]), np.array([5.0, 5.0]), "garbled")

@@ -10,6 +10,8 @@ from .measure import MeasurementError, _vectors, crossings
 RAMP_BAND = 0.01
 # fb must start below this share of its settled value for the run to be a start from zero
 START_SHARE = 0.1
+# a latch node further than this from both rails at the end of a run has not resolved
+LATCH_TOLERANCE = 0.1
 
 
 def _increasing(time):
@@ -75,3 +77,17 @@ def peak_after(time, signal, moment):
     if not time[0] <= moment < time[-1]:
         raise MeasurementError(f"moment {moment:g} lies outside the run")
     return float(np.max(signal[time >= moment]))
+
+
+def latch_settled(node, rail, run):
+    """Distance of a latch node from its nearer rail at the end of a run, which must be within
+    LATCH_TOLERANCE: an implicit integrator can hold a latch at its balance point."""
+    node, rail = _vectors(node, rail)
+    end, supply = float(node[-1]), float(rail[-1])
+    if not supply > 0:
+        raise MeasurementError(f"the latch's rail is {supply:g} V at the end of the {run} run")
+    distance = min(abs(end), abs(supply - end))
+    if distance > LATCH_TOLERANCE:
+        raise MeasurementError(f"READY latch at {end:.3f} V of a {supply:.3f} V rail at the end of the {run} run, "
+                               "between its rails")
+    return distance

@@ -37,7 +37,7 @@ The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN
 
 The discharge node is high while good is low or EN_HV is low. It drives the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V, and it clears both READY comparators. Its inverse, run, enables READY's latch. During a brown-out the lockout discharges SS while VIN falls through 2.9 V, and the discharge device keeps it at zero while VIN stays near 1 V. When VIN returns, the start repeats from zero.
 
-READY is the output of a NAND latch. It is set when the ramp is past string_top (SS at least 0.45 V past VREF) and fb is past string_low (97 % of VREF) while run is high, and it is cleared whenever run falls. A load step after READY rises therefore does not clear it. The ramp comparator's SS device is twice as wide as its other input, so that it reads as not past while both inputs sit near 0 V just after a start, before the string is up. The latch's output drives a g5v0d10v5 inverter on VDD18 and a sky130_fd_sc_hd inverter, the same level shift as the detector's, so READY is low while VIN is down.
+READY is the output of a NAND latch. It is held cleared while the start is held, that is while run is low and through the start delay, by release, a copy of PASS_RUN. It is set when the ramp is past string_top (SS at least 0.45 V past VREF) and fb is past string_low (97 % of VREF) while release is high, and only once that condition has held for a few microseconds: while it holds, 0.25 uA charges about 0.5 pF, and set_b falls when that node passes half of VIN, after 3.6 us at 3.6 V and 5.5 us at 5.5 V. A glitch of either comparator therefore cannot set it. The latch is skewed to reset, with its reset-side devices twice as wide and its opposing feedback devices long, so that a disturbance from the balance point resolves to reset. release comes from its own inverter, whose pull-up is a 0.25 uA mirror unit into 0.13 pF, so that it rises over about 2.5 us and falls at once. Released by an edge of a few nanoseconds, the latch flipped in runs with a 100 ns step limit. A load step after READY rises does not clear it. The ramp comparator's SS device is twice as wide as its other input, so that it reads as not past while both inputs sit near 0 V just after a start, before the string is up. The latch's output drives a g5v0d10v5 inverter on VDD18 and a sky130_fd_sc_hd inverter, the same level shift as the detector's, so READY is low while VIN is down.
 
 While EN is low, a device on EN_HV_B holds the follower's gate at VSS. The string and the ramp source then draw nothing, and once the bias block stops in shutdown the cell draws only leakage.
 
@@ -60,6 +60,11 @@ XRUHYSTERESIS              1708.6, 200.2
 XNUW1 to XNUW3             0.42/20 each                       30 to 66 nA, below the 0.25 uA that the comparator sources
 XNUAO, XPUO                1/4, four units each               Four times the diodes' current against the sink, and the
                                                               diodes' own geometry so that both mirrors keep one ratio
+XPSF, XCSF                 1/8 mirror unit, MIM 16 by 16 um   0.25 uA into 0.5 pF, READY's set must hold 3.6 to 5.5 us
+XNQ1, XNQ2, XPQB2          2/0.5                              Reset side twice as strong as the set side
+XPQ2, XNQB1                1/2                                Weak feedback against reset
+XPRELEASESOURCE,           1/8 mirror unit, MIM 8 by 8 um     0.25 uA into 0.13 pF, the latch's reset released over
+XCRELEASE                                                     about 2.5 us
 XPRA                       8/1 against 4/1                    Reads as not past while SS and string_top are both near 0 V
 XPRUN, XNRUN               1/4                                Slow edge of run into the latch
 =========================  =================================  ============================================================
