@@ -3,7 +3,7 @@ PYTHON := $(PYTHON_VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all typical venv test pytest signoff clean
+.PHONY: all typical venv test pytest pending signoff clean
 
 all: typical
 
@@ -39,7 +39,13 @@ signoff: venv counter model layout-extract
 		signoff run $$config; \
 	done
 
-test: pytest signoff
+# the pending list, printed whole, since signoff names only the rows that fail
+pending:
+	@test -f signoff/pending || { echo "error: signoff/pending is missing" >&2; exit 1; }
+	@echo "signoff/pending:"
+	@grep -v '^#' signoff/pending | sed 's/^/  /'
+
+test: pytest pending signoff
 
 clean:
 	rm -rf build

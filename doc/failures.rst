@@ -216,7 +216,7 @@ After that repair the softstart bench still read READY rising at EN's rise, once
 Operating points falling back to true gmin stepping
 ---------------------------------------------------
 
-With the soft-start block in the core, a whole-core trim without mismatch took 132 s of one core at tt, and its core log showed every operating point failing dynamic gmin stepping and falling back to true gmin stepping: 44 of 44 at tt, 40 of 45 at ss_cold and 43 of 44 at ff_hot (trim bench, commit b9c9881). Bisected on the tt core deck, the lockout comparator's weak sink on good was the cause. With it left out, dynamic gmin stepping completed and the operating point's analysis took 0.85 s against 1.74 s. A single sink device, or the same stack with its gates on a separate 1.2 V source, failed in the same way, and a 100 MOhm ideal resistor in its place did not. The sink drew about 47 nA against the 0.25 uA that the comparator's output legs can carry. The two output legs (XNUAO, XPUO) now carry four times their diodes' current, which puts the sink near 5 % of it. Drawn first as single devices four times as wide, they moved the lockout's thresholds from 3.15 to 3.22 V rising and from 2.94 to 3.01 V falling at tt (uvlo bench), because the narrow diodes and the wide outputs gave the NMOS and PMOS mirrors unequal ratios, an offset of 35 mV at the comparator's input. Each leg is now four devices of its diode's size, and the thresholds read 3.11 and 2.91 V, the divider's 3.1 and 2.9 V. The trim bench now prints its count of fallbacks, which read 0 of 44 at tt, 8 of 44 at ss_cold and 3 of 44 at ff_hot with the wide legs, and the trim took 92, 93 and 88 s. The remaining fallbacks at ss_cold come at 3.6 V and -40 C after the staircases of the trim, in the same session. The same deck solved afresh converged without one, so the session's history leads dynamic gmin stepping astray there.
+With the soft-start block in the core, a whole-core trim without mismatch took 132 s of one core at tt, and its core log showed every operating point failing dynamic gmin stepping and falling back to true gmin stepping: 44 of 44 at tt, 40 of 45 at ss_cold and 43 of 44 at ff_hot (trim bench, commit b9c9881). Bisected on the tt core deck, the lockout comparator's weak sink on good was the cause. With it left out, dynamic gmin stepping completed and the operating point's analysis took 0.85 s against 1.74 s. A single sink device, or the same stack with its gates on a separate 1.2 V source, failed in the same way, and a 100 MOhm ideal resistor in its place did not. The sink drew about 47 nA against the 0.25 uA that the comparator's output legs can carry. The two output legs (XNUAO, XPUO) now carry four times their diodes' current, which puts the sink near 5 % of it. Drawn first as single devices four times as wide, they moved the lockout's thresholds from 3.15 to 3.22 V rising and from 2.94 to 3.01 V falling at tt (uvlo bench), because the narrow diodes and the wide outputs gave the NMOS and PMOS mirrors unequal ratios, an offset of 35 mV at the comparator's input. Each leg is now four devices of its diode's size, and the thresholds read 3.11 and 2.91 V, the divider's 3.1 and 2.9 V. The trim bench now prints its count of fallbacks, which read 0 of 44 at tt, 8 of 44 at ss_cold and 3 of 44 at ff_hot with the wide legs, and the trim took 92, 93 and 88 s. The remaining fallbacks at ss_cold came at 3.6 V and -40 C after the staircases of the trim, in the same session, and the same deck solved afresh converged without one, so the session's history had led dynamic gmin stepping astray there. With each leg as four devices of its diode's size, a trim at ss_cold fell back at 0 of 45 points. In the CI run of commit 0df16ce the 20 mismatch trims of each corner fell back at 12 of 887 operating points at tt, 30 of 884 at ss_cold and 4 of 883 at ff_hot.
 
 The core fixture also solves with KLU in place of ngspice's default sparse solver. A trim at ss_cold took 100 s with KLU and 121 s with the default solver, and a softstart run at tt 111 s against 138 s, each pair run side by side. The trim's codes, Vout errors and trips were equal, except one hysteresis figure at tt that moved by one 0.02 mA step. The noise bench keeps the default solver, because KLU breaks ``.noise``.
 

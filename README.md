@@ -38,49 +38,65 @@ The enable and the start:
 
 <!-- results: written by make results from one sign-off run's values.csv; edits between these lines are lost -->
 
-Figures of `signoff run signoff/umbrid.toml` and `signoff run signoff/umbrid_pass.toml` at commit b159416ac7a08fdd49ccd8d75faf588a12c8a329. Each cell is the worst figure at that corner over the row's samples and conditions, the one nearest its limit. Extracted array means the pass array simulated from its own extraction and every other block from its schematic with junction areas and estimated wire loads. Extracted means the drawn block alone, simulated from its extraction. No cells means that the bench simulated no SPICE cell. Not run marks a corner at which the row is not aimed.
+Figures of `signoff run signoff/umbrid.toml` and `signoff run signoff/umbrid_pass.toml` at commit 0df16ce95c6def8d32bba8ffe8b79d177e891a51. Each cell is the worst figure at that corner over the row's samples and conditions, the one nearest its limit. Extracted array means the pass array simulated from its own extraction and every other block from its schematic with junction areas and estimated wire loads. Extracted means the drawn block alone, simulated from its extraction. No cells means that the bench simulated no SPICE cell. Not run marks a corner at which the row is not aimed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench | Configuration |
 |---|---|---|---|---|---|---|---|
-| vout_trimmed | at most 1.5 % | 0.3714 | 0.6226 | 0.8526 | extracted array | trim | umbrid |
-| vout_untrimmed | at most 3 % (stretch) | 0.6809 | 0.48 | 1.294 | extracted array | trim | umbrid |
-| detector_assert | 3.5 to 6.5 mA | 4.48 | 4.431 | 4.462 | extracted array | trim | umbrid |
-| detector_hysteresis | at least 0.4 mA | 1 | 0.9064 | 1.19 | extracted array | trim | umbrid |
+| vout_trimmed | at most 1.5 % | 0.3749 | 0.6696 | 0.8045 | extracted array | trim | umbrid |
+| vout_untrimmed | at most 3 % (stretch) | 0.646 | 0.5818 | 1.277 | extracted array | trim | umbrid |
+| detector_assert | 3.5 to 6.5 mA | 4.44 | 4.407 | 4.422 | extracted array | trim | umbrid |
+| detector_hysteresis | at least 0.4 mA | 0.94 | 0.8846 | 1.19 | extracted array | trim | umbrid |
 | gate_headroom | at least 0.3 V | not run | 1.025 | not run | extracted array | headroom | umbrid |
-| psrr | at least 40 dB | 64.21 | 62.81 | 64.91 | extracted array | psrr | umbrid |
-| psrr_stretch | at least 50 dB (stretch) | 64.21 | 62.81 | 64.91 | extracted array | psrr | umbrid |
-| phase_margin | at least 45 deg | 75.49 | 72.47 | 86.9 | extracted array | stability | umbrid |
+| psrr | at least 40 dB | 64.16 | 62.89 | 64.76 | extracted array | psrr | umbrid |
+| psrr_stretch | at least 50 dB (stretch) | 64.16 | 62.89 | 64.76 | extracted array | psrr | umbrid |
+| phase_margin | at least 45 deg | 75.88 | 72.87 | 86.58 | extracted array | stability | umbrid |
 | ripple_immunity | at most 0 rises | 0 | 0 | 0 | extracted array | system | umbrid |
 | switch_clock | 7 to 12 clocks | 9 | 9 | 8 | extracted array | system | umbrid |
-| switch_vout | at most 40 mV | 4.213 | 4.653 | 7.551 | extracted array | system | umbrid |
-| quiescent | at most 100 uA | 73.07 | not run | not run | extracted array | quiescent | umbrid |
-| function_tt | at most 1.5 % | 0.2899 | not run | not run | extracted array | regulation | umbrid |
-| function | at most 1.5 % | 0.2899 | 0.3047 | 0.5631 | extracted array | regulation | umbrid |
+| switch_vout | at most 40 mV | 4.213 | 4.647 | 7.714 | extracted array | system | umbrid |
+| quiescent | at most 100 uA | 78.51 | not run | not run | extracted array | quiescent | umbrid |
+| function_tt | at most 1.5 % | 0.2898 | not run | not run | extracted array | regulation | umbrid |
+| function | at most 1.5 % | 0.2898 | 0.3047 | 0.5633 | extracted array | regulation | umbrid |
 | bias_startup | 0.95 to 1.05 ratio | 1 | 1 | 1 | schematic | startup | umbrid |
-| bias_settle | at most 20 us | 0.4756 | 0.8014 | 0.4201 | schematic | startup | umbrid |
-| model_threshold | at most 0.3 mA | 0.02 | 0.02383 | 0.05461 | extracted array | model | umbrid |
+| bias_settle | at most 20 us | 0.53 | 0.8637 | 0.4679 | schematic | startup | umbrid |
+| model_threshold | at most 0.3 mA | 0.02 | 0.02383 | 0.05761 | extracted array | model | umbrid |
 | counter_bench | at most 0 failures | 0 | not run | not run | no cells | counter_tb | umbrid |
 | counter_reset | at most 0 outputs | 0 | not run | not run | no cells | counter_tb | umbrid |
-| counter_setup | at least 0 ns | 3.696 | not run | not run | no cells | counter_flow | umbrid |
-| counter_hold | at least 0 ns | 0.236 | not run | not run | no cells | counter_flow | umbrid |
+| counter_setup | at least 0 ns | 3.697 | not run | not run | no cells | counter_flow | umbrid |
+| counter_hold | at least 0 ns | 0.241 | not run | not run | no cells | counter_flow | umbrid |
 | counter_route | at most 0 violations | 0 | not run | not run | no cells | counter_flow | umbrid |
 | vdd18_first | at most 0 rises | 0 | 0 | 0 | extracted array | powerup | umbrid |
-| model_vout | at most 0.2 % | 0.003005 | 0.03605 | 0.0676 | extracted array | model | umbrid |
-| psrr_band | at least 45 dB | 56.14 | 51.86 | 60.64 | extracted array | psrr | umbrid |
+| model_vout | at most 0.2 % | 0.002986 | 0.03603 | 0.06794 | extracted array | model | umbrid |
+| psrr_band | at least 45 dB | 55.97 | 51.7 | 60.49 | extracted array | psrr | umbrid |
 | line_immunity | at most 0 rises | 0 | 0 | 0 | extracted array | line | umbrid |
-| stability_derated | at least 45 deg | 63.35 | 57.97 | 71.98 | extracted array | stability | umbrid |
+| stability_derated | at least 45 deg | 62.73 | 57.38 | 71.43 | extracted array | stability | umbrid |
 | code_rail_level | at least 2.8 V | 2.999 | 2.946 | 3.082 | extracted array | psrr | umbrid |
-| code_rail_rejection | at least 20 dB | 25.67 | 24.94 | 26.34 | extracted array | psrr | umbrid |
+| code_rail_rejection | at least 20 dB | 25.55 | 24.78 | 26.23 | extracted array | psrr | umbrid |
 | current_limit | 30 to 68 mA | 45.4 | 41.18 | 51.69 | extracted array | current_limit | umbrid |
-| short_current | at most 80 mA | 55.58 | 50.71 | 62.29 | extracted array | short_circuit | umbrid |
+| short_current | at most 80 mA | 55.59 | 50.72 | 62.29 | extracted array | short_circuit | umbrid |
 | short_recovery | at most 1000 us | 169.3 | 187.4 | 152.7 | extracted array | short_circuit | umbrid |
-| short_recovery_overshoot | at most 2 % | 2.36e-10 | 7.413e-11 | 5.656e-11 | extracted array | short_circuit | umbrid |
-| limit_quiet | at most 0.5 mV | 0.01204 | 0.006354 | 0.004444 | extracted array | limit_quiet | umbrid |
+| short_recovery_overshoot | at most 2 % | 4.412e-10 | 1.942e-10 | 1.998e-10 | extracted array | short_circuit | umbrid |
+| limit_quiet | at most 0.5 mV | 0.00982 | 0.006551 | 0.006198 | extracted array | limit_quiet | umbrid |
+| shutdown_current | at most 1 uA | 0.007633 | 0.00193 | not run | extracted array | shutdown | umbrid |
+| shutdown_current_hot | at most 5 uA | not run | not run | 0.1241 | extracted array | shutdown | umbrid |
+| shutdown_gate | at most 0.1 V | 0 | 0 | 1e-06 | extracted array | shutdown | umbrid |
+| enable_startup | 0.95 to 1.05 ratio | 1 | 1 | 1 | schematic | startup | umbrid |
+| startup_branch | at most 0.01 ratio | 8.691e-06 | 2.193e-06 | 0.0002319 | schematic | startup | umbrid |
+| ramp_time | 250 to 700 us | 437.8 | 531.6 | 375.2 | extracted array | softstart | umbrid |
+| start_current_light | at most 40 mA | 22.61 | 18.1 | 27.64 | extracted array | softstart | umbrid |
+| start_current_heavy | at most 80 mA | 38.1 | 34.5 | 41.76 | extracted array | softstart | umbrid |
+| start_overshoot | at most 18 mV | -0.0005911 | 2.185e-05 | -0.0005004 | extracted array | softstart | umbrid |
+| ready_time | at most 1500 us | 565.9 | 699.8 | 470.2 | extracted array | softstart | umbrid |
+| ready_ramp | at least 1.6 V | 1.684 | 1.671 | 1.703 | extracted array | softstart | umbrid |
+| ready_fb | at least 97 % | 100 | 100 | 99.97 | extracted array | softstart | umbrid |
+| uvlo_rising | 2.8 to 3.4 V | 3.11 | 3.106 | 3.107 | schematic | uvlo | umbrid |
+| uvlo_hysteresis | at least 0.1 V | 0.2 | 0.199 | 0.1945 | schematic | uvlo | umbrid |
+| brownout | at most 80 mA | 24.03 | 19.86 | 28.51 | extracted array | brownout | umbrid |
+| start_pwm_en | at most 0 rises | 0 | not run | not run | extracted array | start | umbrid |
 | replica_ratio | 70 to 128 | 76.7 | 74.68 | 77.12 | extracted | pass_block | umbrid_pass |
 
 <!-- end of results -->
 
-Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process, and the whole-circuit benches run at the corner's trimmed Vout code, found inside each bench, and at its trimmed detector code where the detector bears on the row. The mismatch rows use 20 fixed-seed samples a corner. In the same run the drawn pass array passed Magic's and KLayout's DRC with no violation and matched its schematic in LVS, and the five planted faults were each caught: divider_bottom_transposed by function (5.15 % at ss_cold), ota_gain_resistor_tenfold by phase_margin (6.0 degrees at ss_cold), limit_sense_tenth by current_limit (268 to 371 mA), counter_sixth_sample by counter_bench (4300 failures) and layout_replica_drain by LVS. The trimmed yield of the model over 10,000 samples a corner is in doc/model.rst, and the datasheet is doc/datasheet.rst. The crossings of the supply, temperature and passive ranges are run outside CI and recorded in doc/crossings.rst; they were last run before the code rail and the current limit, and have not been run again.
+Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap, ff_hot is 5.5 V and 125 C with low res and cap. The trim always runs at 25 C and 5.0 V at the corner's process, and the whole-circuit benches run at the corner's trimmed Vout code, found inside each bench, and at its trimmed detector code where the detector bears on the row. The mismatch rows use 20 fixed-seed samples a corner. In the same run the drawn pass array passed Magic's and KLayout's DRC with no violation and matched its schematic in LVS, and the nine planted faults were each caught: divider_bottom_transposed by function (5.15 % at ss_cold), ota_gain_resistor_tenfold by phase_margin (5.9 degrees at ss_cold), limit_sense_tenth by current_limit (268 to 371 mA), injector_path_wrong_phase by enable_startup (a ratio of 0.00004 at tt), kick_pullup_wrong_phase by startup_branch (25 to 34), softstart_resistor_tenfold by ramp_time (1600 us, the end of the run, at every corner), counter_sixth_sample and counter_ready_unsynchronised by counter_bench (3422 and 2430 failures), and layout_replica_drain by LVS. start_pwm_en runs at tt in CI, and its runs at ss_cold and ff_hot are in doc/modes.rst. The trimmed yield of the model over 10,000 samples a corner is in doc/model.rst, and the datasheet is doc/datasheet.rst. The crossings of the supply, temperature and passive ranges are run outside CI and recorded in doc/crossings.rst; they were last run before the code rail and the current limit, and have not been run again.
 
 ## Ports
 
@@ -108,6 +124,8 @@ While EN is low the macro is shut down. The bias block and its start-up are stop
 
 When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start then holds the ramp, fb and the pass gate for about 20 us while the divider's code rail comes up, and releases a ramp from 0 that fb follows up to VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light, start_current_heavy); at 20 mA the start may run at the current limit, which is normal. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load, and DET can stay high for most of the ramp, but PWM_EN stays low through the start and for 100 clocks after READY (start_pwm_en). The same start follows a VIN ramp with EN high, once VIN passes the lockout's rising threshold (uvlo_rising). Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared, so a brown-out restarts softly (brownout).
 
+With EN high, at 0.1 mA, 3.6 V and 25 C, the macro draws 78.5 uA from VIN (quiescent, at commit 0df16ce). The quiescent bench splits that current by block with an ammeter in each block's VIN line: 38.5 uA for the error amplifier, 14.2 uA for the buffer, 4.5 uA for the bias block, 4.2 uA for the detector, 4.1 uA for the divider and its code rail, 2.1 uA for the current limit, 5.0 uA for the soft start and 0.5 uA for the level shifter, and 5.5 uA through the pass array beyond the load, which is the divider string on VOUT and the two replicas. The soft start and the level shifter, the cells of the enable and the start, add 5.4 uA.
+
 READY is a start-done flag, not a power-good. It stays high through load steps, the current limit and a short at the output, and falls only when EN falls or VIN drops below the lockout. `make modes` runs the start's variants with the counter outside CI (VIN ramps with EN high, EN at 0.1 mA, the brown-out, EN toggled during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot) and records them in doc/modes.rst.
 
 ## Use
@@ -130,7 +148,7 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
 
 `make` runs the trim and the system bench at one corner, and `CORNER=ss_cold make` at another. `.ci/run` installs what the build uses and calls `make test`. The trim procedure and the model's characterisation import numpy, the tests use pytest, and `make datasheet` draws with matplotlib. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
-What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints it through signoff. It holds the specification's analog test mux (umbrid_testmux), which is not built; its key is the project's own, so signoff's verdict does not count it. The CI run of commit b159416 on a clean clone with an empty HOME took 9.9 minutes on 8 cores and 65 CPU minutes (user and system time of the whole run), and ended SIGNOFF PASS for both configurations. The pass array simulates as four device lines of its own extraction where Magic's flat extraction gives 530.
+What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints that list before the sign-off runs. It holds the specification's analog test mux (umbrid_testmux), which is not built; its key is the project's own, so signoff's verdict does not count it. The CI run of commit 0df16ce on a clean clone with an empty HOME took 23.2 minutes on 8 cores and 116 CPU minutes (user and system time of the whole run, from `/usr/bin/time`), and ended SIGNOFF PASS for both configurations. Its spec stage took 1121 s and its faults 225 s. Run alone at tt, the start bench, which co-simulates the counter through 0.67 ms, took 6.2 minutes of one core, the longest single run. The pass array simulates as four device lines of its own extraction where Magic's flat extraction gives 530.
 
 ## Contents
 
