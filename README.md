@@ -133,7 +133,7 @@ READY is a start-done flag, not a power-good. It stays high through load steps, 
 The project needs the machine's ngspice 45 (with its shared library), Icarus Verilog 13, Magic, Netgen, KLayout, OpenVAF, the stock OpenROAD flow under FLOW_HOME with its OpenROAD and Yosys, the SKY130 kit under PDK_ROOT, Python 3 and the `signoff` command. `signoff` is a required tool: it judges every locked row, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
     make              # trim at tt, then the whole-circuit run, and a table of the typical results
-    make test         # pytest, then signoff run on each configuration in signoff/
+    make test         # pytest, the pending list, then signoff run on each configuration in signoff/
     make model        # build/model/umbrid.osdi from model/umbrid.va with OpenVAF
     make model-yield  # block testbenches under mismatch, then the trim on the model over 10,000 samples a corner
     make counter-flow # the counter through the stock OpenROAD flow into build/flow
