@@ -138,7 +138,7 @@ When EN rises at a static VIN, the start-up starts the bias again within 20 us (
 
 The undervoltage lockout compares a divider of VIN with VREF. Above its rising threshold (uvlo_rising) the start proceeds as after EN. Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared, so a brown-out restarts softly (brownout). READY is a start-done flag and not a power-good, since it stays high through load steps, the current limit and a short.
 
-The start curve shows a start from EN at a static VIN into 3 mA with the counter co-simulated, from EN's rise until 100 clocks after READY. The power-up curve shows VIN ramped from 0 in 100 us through 0.1 Ohm at a 0.1 mA resistive load, with EN high and VDD18, the clock and RST_N up for 20 clocks before. That run ends 40 clocks after the ramp, with the lockout released and the start delay running, so it shows the rail before the start and the input current while VIN rises. ``make modes`` runs the other starts with the counter (VIN ramps of 10 and 100 us with EN high, EN at 0.1 mA, the brown-out, EN toggled low during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot) outside CI, and doc/modes.rst records them.
+The start curve shows a start from EN at a static VIN into 3 mA with the counter co-simulated, from EN's rise until 100 clocks after READY. The power-up curve shows VIN ramped from 0 in 100 us through 0.1 Ohm at a 0.1 mA resistive load, with EN high and VDD18, the clock and RST_N up for 20 clocks before. That run ends 40 clocks after the ramp, soon after the lockout has released and the soft start has begun, so it shows the rail before the start and the first part of the charging current, and VOUT does not reach 97 % within it. ``make modes`` runs the other starts with the counter (VIN ramps of 10 and 100 us with EN high, EN at 0.1 mA, the brown-out, EN toggled low during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot) outside CI, and doc/modes.rst records them.
 
 Current limit
 -------------
