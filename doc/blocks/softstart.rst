@@ -76,7 +76,7 @@ The rows of this block (ramp_time, start_current_light, start_current_heavy, sta
 
 The softstart bench holds EN low at the operating point, raises it at 10 us through 1 kOhm and runs 1.6 ms, once with 18 kOhm and once with 90 Ohm of load (0.1 and 20 mA at 1.8 V). Resistive loads are used because a current sink would pull VOUT below ground while the pass device is off. The settled values come from an operating point with EN high. ramp_us runs from EN's rise until fb first comes within 1 % of its settled value. A ramp or READY that has not risen by the end of the run is printed as the time to the end, a lower bound, with a note. Overshoot reads slightly negative because VOUT approaches its settled value from below and never passes it. The uvlo bench sweeps VIN from 2.4 V to the corner's supply in 1 ms and back in 1 ms, and reads good where it crosses half of VIN. The brownout bench runs at 3 mA (600 Ohm) and takes VIN from the corner's supply to 1 V in 10 us at 20 us, holds it for 1 ms and returns it in 10 us. peak_ma is the highest VIN current after the return begins.
 
-A bench run took 79 to 103 s of one core for softstart, 51 to 54 s for brownout and 2 to 3 s for uvlo (commit 37e9822). A first timed run of the start bench took 8.0 minutes of one core at ss_cold, before the core fixture solved with KLU. In the ``make modes`` run of commit 42f4e78 it took 6.7 minutes at ss_cold and 4.9 minutes at ff_hot (by the run folders' file times), of which the run with the counter from EN's rise to 100 clocks after READY took 5.7 and 3.9 minutes. Three such runs would add about 17 CPU minutes and three jobs of several minutes to CI, so CI runs start_pwm_en at tt, and ``make modes`` runs it at ss_cold and ff_hot.
+A bench run took 79 to 103 s of one core for softstart, 51 to 54 s for brownout and 2 to 3 s for uvlo (commit 37e9822). A first timed run of the start bench took 8.0 minutes of one core at ss_cold, before the core fixture solved with KLU. In the ``make modes`` run of commit 0df16ce, with five runs beside it, it took 6.5 minutes at ss_cold and 5.1 minutes at ff_hot (by the run folders' file times), of which the run with the counter from EN's rise to 100 clocks after READY took 5.1 and 3.5 minutes. Three such runs would add about 17 CPU minutes and three jobs of several minutes to CI, so CI runs start_pwm_en at tt, and ``make modes`` runs it at ss_cold and ff_hot.
 
 Both transient benches use Gear's method. With the trapezoidal rule and a 100 ns step limit, the READY latch flipped for one time step at EN's rise in the first runs (see the failure log).
 
