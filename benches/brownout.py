@@ -8,7 +8,7 @@ import numpy as np
 from trim.bench import corner, evaluate, figure, run, trimmed_core
 from trim.core import DETECTOR_LOAD
 from trim.measure import crossings
-from trim.start import latch_settled, peak_after
+from trim.start import LATCH, latch_settled, peak_after
 
 DIP_AT = 20e-6
 EDGE = 10e-6
@@ -35,10 +35,9 @@ def main():
     core.supply_wave = (f"pwl(0 {here.vin} {DIP_AT:.9g} {here.vin} {DIP_AT + EDGE:.9g} {LOW} "
                         f"{RETURN_AT:.9g} {LOW} {RETURN_AT + EDGE:.9g} {here.vin})")
     core.transient(DETECTOR_LOAD + LOAD + INTEGRATION, "brownout", here.temperature,
-                   ["v(vin)", "v(vout)", "v(xdut.xcore.ss)", "v(ready)", "i(vsupply)",
-                    "v(xdut.xcore.xsoftstart.latched)"], STOP, MAX_STEP)
+                   ["v(vin)", "v(vout)", "v(xdut.xcore.ss)", "v(ready)", "i(vsupply)", LATCH], STOP, MAX_STEP)
     wave = evaluate(core, time="time", vin="v(vin)", vout="v(vout)", ss="v(xdut.xcore.ss)", ready="v(ready)",
-                    supply="-1e3 * i(vsupply)", latched="v(xdut.xcore.xsoftstart.latched)")
+                    supply="-1e3 * i(vsupply)", latched=LATCH)
     time = wave["time"]
     figure("latch_rail_v", latch_settled(wave["latched"], wave["vin"], "brownout"))
     np.savetxt(here.workdir / "brownout.csv",

@@ -9,7 +9,7 @@ import numpy as np
 from trim.bench import corner, evaluate, figure, ready_rise, run, trimmed_core
 from trim.logic import PERIOD, RESET_CLOCKS, link_counter, logic
 from trim.measure import MeasurementError, crossings, longest_high
-from trim.start import latch_settled
+from trim.start import LATCH, latch_settled
 
 # each case is one run with the counter, chosen by the bench's condition case
 LIGHT = 0.1e-3
@@ -90,10 +90,10 @@ def main():
     figure("ready_us", 1e6 * (ready - start))
 
     core.transient(logic(here.vdd18, lines), "modes", here.temperature,
-                   ["v(pwm_en)", "v(ready)", "v(det)", "v(vout)", "i(vsupply)", "v(vin)",
-                    "v(xdut.xcore.xsoftstart.latched)"], ready + AFTER_CLOCKS * PERIOD, MAX_STEP)
+                   ["v(pwm_en)", "v(ready)", "v(det)", "v(vout)", "i(vsupply)", "v(vin)", LATCH],
+                   ready + AFTER_CLOCKS * PERIOD, MAX_STEP)
     wave = evaluate(core, time="time", supply="-1e3 * i(vsupply)", det="v(det)", pwm_en="v(pwm_en)", vout="v(vout)",
-                    vin="v(vin)", latched="v(xdut.xcore.xsoftstart.latched)")
+                    vin="v(vin)", latched=LATCH)
     time = wave["time"]
     figure("latch_rail_v", latch_settled(wave["latched"], wave["vin"], "modes"))
     rises = crossings(time, wave["pwm_en"], here.vdd18 / 2, "rise")

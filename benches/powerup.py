@@ -11,7 +11,7 @@ from trim.core import VOUT_TARGET, Core
 from trim.logic import PERIOD, RESET_CLOCKS, link_counter, logic
 from trim.measure import crossings
 from trim.procedure import TRIM_SUPPLY, trim
-from trim.start import latch_settled
+from trim.start import LATCH, latch_settled
 
 IDLE_CLOCKS = 20
 RAMP = 100e-6
@@ -43,10 +43,9 @@ def main():
     core.load = 0.0
     core.supply_wave = f"pwl(0 0 {ramp_start:.9g} 0 {ramp_end:.9g} {here.vin})"
     session = core.transient(logic(here.vdd18, LOAD), "powerup", here.temperature,
-                             ["v(clk)", "v(pwm_en)", "v(vout)", "v(det)", "i(vsupply)", "v(vin)",
-                              "v(xdut.xcore.xsoftstart.latched)"], stop, 50e-9)
+                             ["v(clk)", "v(pwm_en)", "v(vout)", "v(det)", "i(vsupply)", "v(vin)", LATCH], stop, 50e-9)
     time = session.vector("time")
-    latched = evaluate(core, vin="v(vin)", latched="v(xdut.xcore.xsoftstart.latched)")
+    latched = evaluate(core, vin="v(vin)", latched=LATCH)
     figure("latch_rail_v", latch_settled(latched["latched"], latched["vin"], "powerup"))
     enable = session.vector("v(pwm_en)")
     rises = crossings(time, enable, here.vdd18 / 2, "rise")

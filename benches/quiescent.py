@@ -14,27 +14,20 @@ STOP = 60e-6
 FROM = 40e-6
 
 
-def averaged(time, current):
-    window = time >= FROM
-    return float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
-
-
-def settle(core, saves):
-    core.set_load(LOAD)
-    core.send_wave([(0.0, LOAD), (1.0, LOAD)])
-    core.command("alter @iload[pwl] = staircase")
-    core.command("save " + " ".join(saves))
-    core.command(f"tran 100n {STOP:.6g}")
-    return core.session.vector("time")
-
-
 def main():
     here = corner()
     core = trimmed_core(here)
-    time = settle(core, ["i(vsupply)", "v(vout)"])
-    total = averaged(time, -core.session.vector("i(vsupply)"))
-    figure("vout_v", float(np.mean(core.session.vector("v(vout)")[time >= FROM])))
-    figure("iq_ua", (total - LOAD) * 1e6)
+    core.set_load(LOAD)
+    core.send_wave([(0.0, LOAD), (1.0, LOAD)])
+    core.command("alter @iload[pwl] = staircase")
+    core.command("save i(vsupply) v(vout)")
+    core.command(f"tran 100n {STOP:.6g}")
+    time = core.session.vector("time")
+    supply = -core.session.vector("i(vsupply)")
+    window = time >= FROM
+    average = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    figure("vout_v", float(np.mean(core.session.vector("v(vout)")[window])))
+    figure("iq_ua", (average - LOAD) * 1e6)
 
     # Each block's share, at the operating point of a copy of the top with an ammeter in each block's
     # VIN line. The pass array's share is the rest less the load, which is the divider string on VOUT,

@@ -7,7 +7,7 @@ import numpy as np
 
 from trim.bench import corner, evaluate, figure, run, trimmed_core
 from trim.core import DETECTOR_LOAD
-from trim.start import latch_settled, start
+from trim.start import LATCH, latch_settled, start
 
 ENABLE_AT = 10e-6
 EDGE = 10e-9
@@ -43,10 +43,9 @@ def main():
         core.enable_wave = f"pwl(0 0 {ENABLE_AT:.9g} 0 {ENABLE_AT + EDGE:.9g} {here.vdd18})"
         core.transient(logic, name, here.temperature,
                        ["v(vout)", "v(xdut.xcore.fb)", "v(xdut.xcore.ss)", "v(ready)", "i(vsupply)", "v(vin)",
-                        "v(xdut.xcore.xsoftstart.latched)"], STOP, MAX_STEP)
+                        LATCH], STOP, MAX_STEP)
         wave = evaluate(core, time="time", vout="v(vout)", fb="v(xdut.xcore.fb)", ss="v(xdut.xcore.ss)",
-                        ready="v(ready)", supply="-1e3 * i(vsupply)", vin="v(vin)",
-                        latched="v(xdut.xcore.xsoftstart.latched)")
+                        ready="v(ready)", supply="-1e3 * i(vsupply)", vin="v(vin)", latched=LATCH)
         figure(f"latch_rail_{name}_v", latch_settled(wave["latched"], wave["vin"], name))
         np.savetxt(here.workdir / f"softstart_{name}.csv",
                    np.column_stack([wave["time"] * 1e6, wave["vout"], wave["fb"], wave["ss"], wave["ready"],

@@ -9,7 +9,7 @@ import numpy as np
 from trim.bench import corner, evaluate, figure, ready_rise, run, trimmed_core
 from trim.logic import PERIOD, RESET_CLOCKS, link_counter, logic
 from trim.measure import crossings, longest_high
-from trim.start import latch_settled
+from trim.start import LATCH, latch_settled
 
 LOAD = 3e-3
 EN_RISE = (RESET_CLOCKS + 10) * PERIOD
@@ -43,10 +43,9 @@ def main():
 
     stop = ready + AFTER_CLOCKS * PERIOD
     core.transient(logic(here.vdd18, RESISTIVE + INTEGRATION), "start", here.temperature,
-                   ["v(pwm_en)", "v(ready)", "v(det)", "v(vout)", "i(vsupply)", "v(vin)",
-                    "v(xdut.xcore.xsoftstart.latched)"], stop, MAX_STEP)
+                   ["v(pwm_en)", "v(ready)", "v(det)", "v(vout)", "i(vsupply)", "v(vin)", LATCH], stop, MAX_STEP)
     wave = evaluate(core, time="time", vout="v(vout)", supply="-1e3 * i(vsupply)", ready="v(ready)",
-                    det="v(det)", pwm_en="v(pwm_en)", vin="v(vin)", latched="v(xdut.xcore.xsoftstart.latched)")
+                    det="v(det)", pwm_en="v(pwm_en)", vin="v(vin)", latched=LATCH)
     time = wave["time"]
     figure("latch_rail_v", latch_settled(wave["latched"], wave["vin"], "start"))
     started = time >= EN_RISE

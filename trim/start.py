@@ -12,6 +12,8 @@ RAMP_BAND = 0.01
 START_SHARE = 0.1
 # a latch node further than this from both rails at the end of a run has not resolved
 LATCH_TOLERANCE = 0.1
+# READY's latch node in the core fixture, and the rail it sits between
+LATCH = "v(xdut.xcore.xsoftstart.latched)"
 
 
 def _increasing(time):
