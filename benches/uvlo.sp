@@ -23,7 +23,7 @@ rlogic vdd18_source vdd18 1
 renable vin en_hv 1k
 renableb en_hv_b 0 1k
 
-xsoftstart vin 0 vdd18 vref fb ibss en_hv en_hv_b ss ready pass_run umbrid_softstart
+xsoftstart vin 0 vdd18 vref fb ibss en_hv en_hv_b ss ready pass_run ready_hv_b umbrid_softstart
 xreadyload ready 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1
 
 .save v(vin) v(xsoftstart.good) v(ss) v(ready)

@@ -1,4 +1,4 @@
-.subckt umbrid_softstart VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN
+.subckt umbrid_softstart VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B
 
 * bias
 * 1 uA from the bias sink into four units, so that every tail below carries 0.25 uA
@@ -161,6 +161,11 @@ XPQB1 latched_b release VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0
 XPQB2 latched_b latched VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNQB1 latched_b latched latched_b_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNQB2 latched_b_stack release VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* READY's complement on VIN, high while READY is low, for the detector's hold
+* minimum devices, a small load on the latch node beside the level shifter's
+XPRHB READY_HV_B latched VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRHB READY_HV_B latched VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * level shift to VDD18
 * pmos twice the nmos for a threshold near mid-rail
