@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from trim.cpu import print_processor_time  # noqa: E402
+
 REPORTS = Path("reports/sky130hd/umbrid_counter/base")
 ROUTE_LOG = Path("logs/sky130hd/umbrid_counter/base/5_2_route.log")
 CORNERS = ("slow", "fast")
@@ -107,4 +111,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        print_processor_time()

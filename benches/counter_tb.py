@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from trim.cpu import print_processor_time  # noqa: E402
+
 SOURCES = [ROOT / "rtl" / "umbrid_counter.sv", ROOT / "benches" / "counter_tb.sv"]
 FIGURES = ("failures", "unknown_outputs")
 
@@ -58,4 +62,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        print_processor_time()

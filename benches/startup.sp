@@ -259,5 +259,8 @@ if wake_us_4 gt enable_settle_us
   let enable_settle_us = wake_us_4
 end
 echo "enable_settle_us = $&enable_settle_us"
+
+* processor time of the analyses, for the README
+rusage time
 .endc
 .end

@@ -8,3 +8,4 @@ RESULTS_FLAGS ?=
 results: venv
 	$(PYTHON) tools/results.py $(RESULTS_RUNS) --readme README.md --rows doc/datasheet_rows.rst \
 		--generator "make results" $(RESULTS_FLAGS)
+	$(PYTHON) tools/bench_time.py $(RESULTS_RUNS) --readme README.md --written doc/datasheet_rows.rst $(RESULTS_FLAGS)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .core import DETECTOR_LOAD, Core
+from .cpu import print_processor_time
 from .measure import MeasurementError, crossings
 from .procedure import TRIM_SUPPLY, trim, trim_vout_only
 
@@ -50,6 +51,8 @@ def run(main):
     except Exception:
         traceback.print_exc()
         sys.exit(1)
+    finally:
+        print_processor_time()
 
 
 def trimmed_core(here, detector=False, **options):

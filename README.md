@@ -150,6 +150,11 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
 
 What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints that list before the sign-off runs. It holds the specification's analog test mux (umbrid_testmux), which is not built; its key is the project's own, so signoff's verdict does not count it. The CI run of commit 0df16ce on a clean clone with an empty HOME took 23.2 minutes on 8 cores and 116 CPU minutes (user and system time of the whole run, from `/usr/bin/time`), and ended SIGNOFF PASS for both configurations. Its spec stage took 1121 s and its faults 225 s. The CI run of commit a959d36, which adds the printed pending list and the documents, took 24.8 minutes and 125 CPU minutes on the same machine, ended SIGNOFF PASS for both configurations, and wrote values equal to the first run's in every row. The last, of commit 2815760 in a clone beside the shared lock (bench code tidied, figures unchanged), took 22.7 minutes and 116 CPU minutes, passed the lock check and both configurations, and again wrote the same values. Run alone at tt, the start bench, which co-simulates the counter through 0.67 ms, took 6.2 minutes of one core, the longest single run. The pass array simulates as four device lines of its own extraction where Magic's flat extraction gives 530.
 
+### Processor time
+
+<!-- processor time: written by make results from one sign-off run's bench logs; edits between these lines are lost -->
+<!-- end of processor time -->
+
 ## Contents
 
 | Path | Contents |
