@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from tools.datasheet import DataError
-from tools.modes_table import collect, collect_start, document
+from tools.modes_table import collect, collect_ready, collect_start, document
 
 CASES = Path(__file__).parent / "cases" / "modes" / "spec" / "modes"
 
@@ -62,3 +62,28 @@ def test_a_missing_start_corner_fails(tmp_path):
     shutil.rmtree(tmp_path / "start" / "ss_cold")
     with pytest.raises(DataError):
         collect_start(tmp_path / "start")
+
+
+READY = Path(__file__).parent / "cases" / "modes_ready" / "spec" / "ready_early"
+
+
+def test_the_long_ramps_and_a_failed_one():
+    readies = collect_ready(READY)
+    assert readies["tt"]["figures"]["early_rises"] == 0
+    assert readies["ss_cold"]["figures"]["ready_ramp_heavy_us"] == pytest.approx(701.6)
+    assert readies["ff_hot"]["failed"].startswith("trim.measure.MeasurementError: READY latch at 2.430 V")
+    text = document(collect(CASES), "0" * 40, "signoff sim signoff/umbrid.toml modes", readies=readies,
+                    ready_command="signoff sim signoff/umbrid.toml ready_early --at ramp_us=1000")
+    section = text[text.index("the ready_early row"):]
+    light = next(line for line in section.splitlines() if line.startswith("READY after the ramp, 0.1 mA"))
+    assert light.split()[-3:] == ["512", "640", "455"]
+    heavy = next(line for line in section.splitlines() if line.startswith("READY after the ramp, 20 mA"))
+    assert heavy.split()[-3:] == ["531", "702", "failed"]
+    assert "At ff_hot the run failed: trim.measure.MeasurementError" in text
+
+
+def test_a_missing_ramp_corner_fails(tmp_path):
+    shutil.copytree(READY, tmp_path / "ready")
+    shutil.rmtree(tmp_path / "ready" / "tt_ramp_us_1000")
+    with pytest.raises(DataError):
+        collect_ready(tmp_path / "ready")
