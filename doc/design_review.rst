@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each of their cases (R1 to R13) was worked through from the plan and the kit's device curves, without simulation. A second review of the plan added cases C1 and C2. The review of the first landing (L1 to L8) simulated the landed design at the corners it names. The review of the second landing (V1 to V10) simulated cases beyond the specification's table on the corner netlists of a CI run, with the corner's trimmed codes. The review of the plan for the power-up, protection and test modes (P1 to P8) worked cases through that plan and the landed netlists, and simulated the landed circuit where a case rests on its figures. The table keeps the case, its severity, the fix and the row, run or test that covers it.
+The plan was reviewed before design by reviewers who took no part in it and were given only the requirements and the plan. Each of their cases (R1 to R13) was worked through from the plan and the kit's device curves, without simulation. A second review of the plan added cases C1 and C2. The review of the first landing (L1 to L8) simulated the landed design at the corners it names. The review of the second landing (V1 to V10) simulated cases beyond the specification's table on the corner netlists of a CI run, with the corner's trimmed codes. The review of the plan for the power-up, protection and test modes (P1 to P8) worked cases through that plan and the landed netlists, and simulated the landed circuit where a case rests on its figures. The review of the landed modes (T1 to T8) ran the macro through the edges between its modes on the corner netlists of a CI run, and the review of the plan for those transitions (Q1 to Q5) worked its decisions through the landed netlists. The table keeps the case, its severity, the fix and the row, run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,68 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - Moderate
      - A code rail of at least 2.8 V referred to ground, with at least 20 dB of rejection from VIN from 10 kHz to 2 MHz.
      - code_rail_level and code_rail_rejection, with psrr_band and line_immunity, built in this landing
+   * - T1
+     - A VIN ramp of 10 us with EN high at ff_hot and 20 mA, with a 100 ns step limit, left the READY latch at its balance point (2.43 V) from the end of the start delay, and READY read high 350 us before Vout was up.
+     - Serious
+     - The latch is cleared while the start is held, set only by a condition that has held for 3.6 to 5.5 us, and skewed so that a disturbance resolves to reset. Every start bench prints the latch node's distance from its rail and fails above 0.1 V.
+     - ready_early, a VIN ramp of 10 us at 20 mA and an EN rise at 0.1 mA with a 100 ns step limit, at every corner. The 1 ms ramps at both loads run in ``make modes`` (doc/modes.rst). The fault ready_clear_from_run plants the clear taken from run alone.
+   * - T2
+     - VREF rising with a 0.5 ms time constant while VIN ramped from 0 in 1 ms released the lockout at 1.4 V of VIN and pulsed READY for 65 us at about 1 V.
+     - Serious
+     - A VIN floor of the cell's own and a reference-good level beside the VREF-relative lockout, with a sink for good that does not need VREF. The port table states that VREF must be settled before EN rises.
+     - vref_late and vref_release in the vref_late bench at every corner
+   * - T3
+     - At 4.19 mA, inside the hysteresis band, the start's charging current asserted the comparator and DET stayed high after READY.
+     - Moderate
+     - The comparator is held released while READY is low.
+     - start_band at every corner, with detector_assert, detector_hysteresis and switch_clock for the hold device's effect on the trips and the step's clock
+   * - T4
+     - VIN falling from 5.5 V to 0 in 10 us at ff_hot and 3 mA drew up to 1.48 A backwards out of the output capacitor, and the gate went to -0.35 V.
+     - Serious
+     - A well node switched to the higher of VIN and VOUT carries the array's n-well and the wells of every device whose drain is on GATE. In shutdown and lockout the gate is pulled to it and the follower's path to VSS is opened.
+     - reverse_current at every corner, with psrr, psrr_band and the stability rows on the switched well. The fault well_switch_gates_exchanged plants the switch pair's gates exchanged. The array's DRC, LVS and replica_ratio run on the redrawn well.
+   * - T5
+     - VIN at 2.6 V for 5 us at tt and 20 mA dropped Vout to 1.0 V for half a millisecond.
+     - Moderate
+     - The restart presets the ramp to the output's present level before the pass is released.
+     - dip_vout and dip_recovery in the dip bench at every corner, which also prints how long READY is low
+   * - T6
+     - The short bench's waveform showed 0.5 to 1.0 A for about 2 us before the limit acted, and EN into a short 102 to 145 mA.
+     - Moderate
+     - A Vsg clamp from a replica at three to four times the limit bounds the gate's fall, and the limit amplifier pulls GATE as well as OTA_OUT.
+     - short_peak at every corner, with limit_quiet, current_limit, short_current and gate_headroom
+   * - T7
+     - CI took 43 minutes and 244 CPU minutes, and every whole-core operating point fell back to true gmin stepping.
+     - Serious
+     - The lockout comparator's weak sink is gone, its output legs are four units, the core solves with KLU, and the counter variants run in ``make modes``.
+     - CI's time and the processor time of each bench in the README, from one run; the trim bench prints its fallback count, and doc/failures.rst records it before and after
+   * - T8
+     - READY stays high through a short and the limit, the limit between the lockout and 3.6 V was not run, a VIN source above a few ohms could trip the lockout again, the new cells drew 12.6 uA against 10 uA, and a dip's effect on PWM_EN was not stated.
+     - Minor
+     - The port table calls READY a start-done flag. The limit is printed at 3.2 V, the source resistance is run, the quiescent bench splits the current by cell, and the README states the dip's behaviour.
+     - current_limit (limit_3v2_ma), the source_resistance bench, the quiescent bench's split, the dip bench
+   * - Q1
+     - A limit amplifier resting near its threshold cannot act before the saturated OTA has pulled the gate down, about 0.1 us after the short.
+     - Serious
+     - The gate's fall is bounded directly by the clamp of T6.
+     - short_peak
+   * - Q2
+     - The dip's preset would read an fb held at 0 through the lockout and the start delay, and the soft-start device's width leaves the target 45 to 75 mV of Vout low.
+     - Serious
+     - fb is released before the preset samples it, and the dip row asks 1.6 V.
+     - dip_vout, and SS less fb printed at the pass's release in the dip, brown-out and soft-start benches
+   * - Q3
+     - Through the landed buffer the gate cannot reach VOUT, since the pull-ups' drains clamp it near VIN + 0.5 V and the follower sinks it.
+     - Serious
+     - The pull-ups and the shutdown switch sit on the switched well, the gate is pulled from it, and a series NMOS opens the follower's path.
+     - reverse_current, which prints gate less VOUT during the collapse
+   * - Q4
+     - A late-reference row against the final Vout cannot be met, and a Vth-based level spreads from about 0.6 to 1.0 V over the corners.
+     - Serious
+     - VREF is settled before EN as a port rule, READY is judged against 1.5 VREF of the moment, and an absolute VIN floor of at least 2.2 V stands beside the reference-good level.
+     - vref_late and vref_release
+   * - Q5
+     - Every new run at every corner could not fit 30 minutes if priced like the start with the counter.
+     - Serious
+     - Each new bench runs without the clock and the counter, its cost estimated first, and the 1 ms ramps run in ``make modes``.
+     - CI's time and the README's processor time table
