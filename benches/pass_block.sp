@@ -5,7 +5,7 @@ VGATE vin gate 1.2
 VOUT vout 0 1.8
 VSENSE sense 0 0.6
 VLIMIT ilim 0 0.6
-XDUT vin gate vout sense ilim umbrid_pass
+XDUT vin gate vout sense ilim vin umbrid_pass
 
 .control
 set num_threads=1

@@ -7,8 +7,8 @@ XCORE VIN VSS VOUT VOUT VREF TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 TRIM_D2 TRI
 XLEVELUP VIN VSS VDD18 EN EN_HV EN_HV_B umbrid_levelup
 XBIAS VIN VSS EN_HV EN_HV_B IBOTA IBBUF IBDET IBRAIL IBLIM IBSS umbrid_bias
 XOTA VIN VSS VREF SS FB IBOTA OTA_OUT umbrid_ota
-XBUFFER VIN VSS PASS_RUN OTA_OUT GATE IBBUF umbrid_buffer
-XPASS VIN_ARRAY GATE DRAIN SENSE ILIM umbrid_pass
+XBUFFER VIN VSS PASS_RUN OTA_OUT GATE IBBUF VOUT WELL umbrid_buffer
+XPASS VIN_ARRAY GATE DRAIN SENSE ILIM WELL umbrid_pass
 XDIVIDER VIN VSS VOUT_SENSE FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
 XLIMIT VIN VSS VREF ILIM IBLIM OTA_OUT umbrid_limit
@@ -20,6 +20,7 @@ RWIREVIN VIN VIN_ARRAY 0.05
 RWIREOUT DRAIN VOUT 0.05
 * gate route from the buffer to the array's port; the array's own gate grid is extracted
 CWIREGATE GATE VSS 20f
+CWIREWELL WELL VSS 20f
 CWIREOTA OTA_OUT VSS 15f
 CWIREFB FB VSS 20f
 CWIRESENSE SENSE VSS 60f

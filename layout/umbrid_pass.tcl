@@ -96,7 +96,7 @@ set last_y [unit_y [expr {$rows - 1}]]
 set first_active_y [unit_y 1]
 set last_active_y [unit_y [expr {$rows - 2}]]
 
-# well and n-tap guard ring
+# well and n-tap guard ring, the WELL net
 rect nwell -1.95 -6.95 [expr {$last_x + 1.95}] [expr {$last_y + 6.95}]
 foreach side [list \
         [list -1.6 -6.6 -1.0 [expr {$last_y + 6.6}]] \
@@ -129,13 +129,15 @@ foreach boundary $taps {
     }
 }
 
-# VIN band over the upper half of every row, tied to the ring at both ends
+# VIN band over the upper half of every row. The ring and the strips are the WELL net, so
+# the bands are joined by a met2 strap left of the ring instead, which also ties the dummy row 0
+# that no stripe reaches.
+set join_x -3.2
 for {set row 0} {$row < $rows} {incr row} {
     set y [unit_y $row]
-    rect metal2 -1.6 [expr {$y + 0.5}] [expr {$last_x + 1.6}] [expr {$y + 4.5}]
-    rect via1 -1.57 [expr {$y + 0.6}] -1.03 [expr {$y + 4.4}]
-    rect via1 [expr {$last_x + 1.03}] [expr {$y + 0.6}] [expr {$last_x + 1.57}] [expr {$y + 4.4}]
+    rect metal2 $join_x [expr {$y + 0.5}] [expr {$last_x + 1.6}] [expr {$y + 4.5}]
 }
+rect metal2 $join_x 0.5 [expr {$join_x + 1.0}] [expr {$last_y + 4.5}]
 
 # VOUT band over the lower half of every active row
 for {set row 1} {$row < $rows - 1} {incr row} {
@@ -275,7 +277,8 @@ foreach {name layer box} [list \
         GATE metal2 [list $spine_x $first_active_y [expr {$spine_x + 1.0}] $last_active_y] \
         VOUT metal4 [list $bus_left $vout_low $bus_right $vout_plate_high] \
         SENSE metal4 $pin(SENSE) \
-        ILIM metal4 $pin(ILIM)] {
+        ILIM metal4 $pin(ILIM) \
+        WELL metal1 [list -1.6 -6.6 [expr {$last_x + 1.6}] -6.0]] {
     lassign $box x1 y1 x2 y2
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer

@@ -25,7 +25,7 @@ $(LAYOUT_BUILD)/umbrid_pass.spice: $(LAYOUT_BUILD)/umbrid_pass.gds layout/umbrid
 	@test -s $(LAYOUT_BUILD)/umbrid_pass_flat.spice || { tail -20 $(LAYOUT_BUILD)/umbrid_pass_extract.log; \
 		echo "error: magic wrote no netlist" >&2; exit 1; }
 	python3 layout/merge_units.py $(LAYOUT_BUILD)/umbrid_pass_flat.spice $@ \
-		--cell umbrid_pass --ports "VIN GATE VOUT SENSE ILIM" --source $<
+		--cell umbrid_pass --ports "VIN GATE VOUT SENSE ILIM WELL" --source $<
 
 doc/umbrid_pass.png: $(LAYOUT_BUILD)/umbrid_pass.gds tools/gds_png.py
 	$(KLAYOUT_PYTHON) tools/gds_png.py $< $@
