@@ -25,7 +25,7 @@ XMOFF GATE PASS_RUN WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.1
 XMOFFOTA OTA_OUT PASS_RUN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * well switch, WELL to the higher of VIN and VOUT
-* the VIN side at most 5 kOhm at 1.8 V of Vsg, so that WELL follows VIN ripple
+* the VIN side below 1.8 kOhm at 3.6 V at any corner, so that WELL follows VIN ripple
 XMWELLIN WELL VOUT VIN WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMWELLOUT WELL VIN VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends
