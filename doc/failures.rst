@@ -224,3 +224,8 @@ READY set at the end of the start delay
 ---------------------------------------
 
 The first CI run after the core fixture moved to KLU (commit c922d67) missed ready_ramp and ready_fb at ff_hot: in the softstart bench's 20 mA start READY rose 10.7 us after EN, at the end of the start delay, with SS and fb still at 0. The same deck run alone from a fresh operating point did not show it, so the latch's fall had depended on the path of the run, the numerical accident that a latch released at an edge leaves. READY's latch was set by a NAND of the two comparators and run, and cleared only while run was low. It is now cleared through the start delay as well, by a copy of PASS_RUN, it is set only after the set condition has held for 3.6 to 5.5 us (a 0.25 uA mirror unit into 0.5 pF), and it is skewed to reset. With these changes alone the bench still read READY high for one time step at PASS_RUN's edge at ff_hot, which a saved run showed as the latch's two nodes exchanging states for one step and then returning. The latch's reset input then came from its own inverter with L = 4 um, like run's. That cleared ff_hot, but at tt the 20 mA start and the brown-out set READY at the release edge, which still took about 3 ns. The same run with a 5 ns step limit did not flip, so the integrator had stepped over the edge with a 100 ns step. The inverter's pull-up is now a 0.25 uA mirror unit into 0.13 pF, so that release rises over about 2.5 us and falls at once, and the runs at every corner resolve the edge. Every bench that runs a start (softstart, brownout, start, powerup, modes) now prints the latch node's distance from its nearer rail at the end and fails when it is more than 0.1 V.
+
+Output capacitor drawn back through the array as VIN collapsed
+--------------------------------------------------------------
+
+Design review case T4 found that VIN falling from 5.5 V to 0 in 10 us at ff_hot and 3 mA drew up to 1.48 A back out of the output capacitor, with the gate at -0.35 V. In lockout the gate was tied to VIN, so once VIN fell below VOUT the array conducted with VOUT as its source, and its drains forward-biased into the well on VIN. The buffer's pull-ups and gate switch, with drains on GATE in VIN wells, clamped the gate near VIN + 0.5 V, and the follower still sank it (case Q3). The array's n-well and those wells are now on WELL, which a cross-coupled PMOS pair switches to the higher of VIN and VOUT, the gate is held at WELL while PASS_RUN is low, and an NMOS switch on PASS_RUN opens the follower's path to VSS. The reverse_current bench then read a peak of 0.119 mA at tt and 0.203 mA at ff_hot. The rest comes from the band where VIN is within a threshold of VOUT, in which neither switch conducts and WELL, and with it the gate, sits 0.4 to 0.6 V below VOUT. With VIN at 0 the pull-up units conduct from GATE to VIN, because their gates on IBBUF have fallen with VIN, and about 65 uA keeps flowing out of the VIN pin at ff_hot.

@@ -19,6 +19,7 @@ GATE  met2   Spine 1 um wide right of the guard ring, the only feed of the gate 
 VOUT  met4   Bus along the bottom, 48 um high and as wide as the guard ring, from row 1 down
 SENSE met4   Spine 1 um wide left of the guard ring, beside the replica rows
 ILIM  met4   Spine 1 um wide right of the GATE spine, beside the limit rows
+WELL  met1   Bottom side of the n-tap guard ring, 0.6 um wide
 ===== ====== ==========================================================================
 
 Floorplan
@@ -26,7 +27,7 @@ Floorplan
 
 Rows and columns are counted from 0 at the lower left. The outer ring of the grid (rows 0 and 9, columns 0 and 52) and the four corners of the inner 8 by 51 units are dummies, 126 in all, which leaves 404 active units. A dummy has its gate, source and drain strapped to VIN in metal 1, so LVS drops it as a shorted device. Every active unit therefore has a unit on each side, and the edge units see the same poly and diffusion neighbours as the ones inside.
 
-The units share one n-well. It is tied to VIN by an n-tap ring and by five n-tap strips that cross the array between rows 0 and 1, 2 and 3, 4 and 5, 6 and 7, and 8 and 9. The strips keep every p-diffusion within 15 um of a tap (LU.3), which the ring alone cannot do for an array 100 um across. No substrate tap is drawn, because the block has no ground port and a second ground that taps the substrate would be shorted to the first.
+The units share one n-well, which is a net of its own, WELL, so that the buffer can switch it to the higher of VIN and VOUT. It is tapped by an n-tap ring and by five n-tap strips that cross the array between rows 0 and 1, 2 and 3, 4 and 5, 6 and 7, and 8 and 9. The strips keep every p-diffusion within 15 um of a tap (LU.3), which the ring alone cannot do for an array 100 um across. No substrate tap is drawn, because the block has no ground port and a second ground that taps the substrate would be shorted to the first. The VIN bands cross the ring on met2 without a via and are joined by a met2 strap 1 um wide left of the ring, which also ties the dummy row 0 that no VIN stripe reaches.
 
 Matching
 --------
@@ -79,7 +80,7 @@ Extraction
 
 Magic's flat extraction, as signoff runs it for LVS, keeps each unit as its own device, so its netlist holds 530 devices, the dummies included. ``make layout-extract`` (5 s) writes the netlist that is simulated instead, ``build/layout/umbrid_pass.spice``, which the ``extracted`` key of the block's configuration names. Magic extracts the flattened GDS with capacitance only and no threshold, and ``layout/merge_units.py`` merges the units whose four terminals are on the same nets, with the same model and size, into one line with ``m`` and the kit's ``mult`` both at the unit count. The kit divides its mismatch draw by the square root of ``mult``, so the merged array draws the mismatch of the whole array, as the schematic does. Magic puts the junction area of a net on one of its devices, so the script sums areas and perimeters over each line's units and gives every unit the mean. The substrate node becomes ground, and every capacitor is kept.
 
-Both extractions below are of the GDS of commit edc1993.
+Both extractions below are of the GDS of commit edc1993, before the well became a net of its own. With WELL as its own net the merged extraction holds 21 capacitors and 5410.2 fF, of which 1658 fF is from WELL to the substrate, 424 fF from WELL to VIN and 256 fF from WELL to GATE.
 
 =================================== ============= =================
 Figure                              Magic, flat   Project, merged
@@ -118,7 +119,7 @@ The gate carries 0.96 pF of extracted capacitance. A unit extracted alone gives 
 Results
 -------
 
-``signoff run signoff/umbrid_pass.toml`` at commit edc1993 (29 s on two cores) ended SIGNOFF PASS. It found no violation in Magic's full rules or in the kit's KLayout deck. LVS matched three devices and five ports in the schematic's order after dropping the 126 shorted dummies. Magic gives one extraction warning for each dummy, whose source and drain are one net. The planted fault, a replica place typed with its column digits swapped so that it lands on the dummy column and unit (4, 25) is drawn as a pass unit, was caught by LVS (replica W 30 um in the layout against 40 um in the schematic).
+``signoff run signoff/umbrid_pass.toml`` at commit edc1993 (29 s on two cores) ended SIGNOFF PASS. It found no violation in Magic's full rules or in the kit's KLayout deck. LVS matched three devices and five ports in the schematic's order after dropping the 126 shorted dummies. Magic gives one extraction warning for each dummy, whose source and drain are one net. The planted fault, a replica place typed with its column digits swapped so that it lands on the dummy column and unit (4, 25) is drawn as a pass unit, was caught by LVS (replica W 30 um in the layout against 40 um in the schematic). With the well as its own net (commit 2926283) the same configuration again ended SIGNOFF PASS in both DRC decks and LVS, with six ports matched, the fault caught, and the ratios and figures in the table below unchanged to the digits shown.
 
 The block's own row holds the pass-to-replica current ratio at 5 mA between 70 and 128. The sense resistor codes span 0.70 to 1.28 of R_nom, which is set for the drawn ratio of 100. The trip reaches its target at the code whose share of R_nom equals the ratio over 100, so a ratio outside that span would leave the threshold untrimmable.
 

@@ -22,7 +22,40 @@ The drawn ratio is 100, but the replica runs with 1.2 V more Vsd at L = 0.5 um, 
 Buffer
 ------
 
-``umbrid_buffer`` is a PMOS source follower (W 40 um, four fingers, L 0.5 um) with its body on its source in its own well, and a 12 uA pull-up of six 4/2 units mirrored from the 2 uA that IBBUF draws. Near weak inversion the follower gives well over 110 uS at 12 uA. The lowest gate it can drive, with the OTA overdriven by 100 mV, is 1.10 V at tt and 1.22 V at ss_cold (headroom bench on the schematic, before the array was drawn), against a regulating gate of 2.24 V at ss_cold and 20 mA. While EN is low a PMOS switch holds the gate at VIN, so the pass array is off (see the enable and shutdown note).
+``umbrid_buffer`` is a PMOS source follower (W 40 um, four fingers, L 0.5 um) with its body on its source in its own well, and a 12 uA pull-up of six 4/2 units mirrored from the 2 uA that IBBUF draws. Near weak inversion the follower gives well over 110 uS at 12 uA. The lowest gate it can drive, with the OTA overdriven by 100 mV, is 1.10 V at tt and 1.22 V at ss_cold (headroom bench on the schematic, before the array was drawn), against a regulating gate of 2.24 V at ss_cold and 20 mA. The follower's drain returns to VSS through an NMOS switch (W 20 um, L 0.5 um) gated by PASS_RUN, about 0.1 kOhm with the gate at 3.6 V.
+
+The buffer also makes the well node WELL, the higher of VIN and VOUT. Two PMOS switches (W 10 um, L 0.5 um) are cross-coupled: one joins WELL to VIN with its gate on VOUT, the other joins WELL to VOUT with its gate on VIN. While the macro regulates, the VIN-side switch conducts with at most 1.8 kOhm at 3.6 V at any corner (1.37 kOhm at ss_cold, 0.69 kOhm at tt, 0.74 kOhm at ff_hot), so WELL follows input ripple far beyond the loop's band and the pass devices see no body ripple of their own. The array's n-well and the wells of the pull-up units and of the gate switch are on WELL, since their drains on GATE may sit above a collapsed VIN.
+
+While PASS_RUN is low, in shutdown, lockout and the start delay, a PMOS switch (W 4 um, L 0.5 um) holds the gate at WELL and the NMOS switch opens the follower's path to VSS. The switch that holds OTA_OUT at VIN in the same states stays in a VIN well, because OTA_OUT is a drain of the OTA's VIN wells, which a switch on WELL would forward-bias.
+
+======== ====== =======================================================
+Port     Kind   Use
+======== ====== =======================================================
+VIN      supply Input supply and the pull-ups' sources
+VSS      ground Follower's return through the run switch
+PASS_RUN input  High while the pass runs, on VIN
+OTA_OUT  input  Error output, the follower's gate
+GATE     output Pass gate
+IBBUF    bias   2 uA sink from the bias block
+VOUT     input  Output, the well switch's other side
+WELL     output Higher of VIN and VOUT, to the array's n-well
+======== ====== =======================================================
+
+Reverse blocking
+----------------
+
+When VIN collapses below VOUT, the VOUT-side switch takes WELL to VOUT, and the gate, held at WELL by the lockout, sits at VOUT as well. The array is then off with VOUT as its source, and its drains on VOUT no longer forward-bias into the well. While VIN is within a threshold of VOUT neither switch conducts, and WELL rests a junction drop below the higher of the two. The gate follows it, so the array conducts a little from VOUT in that band. With VIN gone, the pull-up units conduct from GATE to VIN, since their gates on IBBUF have fallen with VIN, which holds the gate about 0.3 V below WELL and leaves a few tens of microamperes flowing out of the VIN pin.
+
+The reverse_current bench runs the trimmed core at 3 mA into 600 Ohm and lets VIN fall from the corner's supply to 0 in 10 us. It reads the peak current out of the VIN pin from the fall to 50 us after it, prints gate less VOUT while VIN is below VOUT, and prints WELL's lowest margin to the higher of VIN and VOUT.
+
+======== =============== ========================= ==================
+Corner   Reverse peak    Gate less VOUT, VIN below WELL margin
+======== =============== ========================= ==================
+tt       0.119 mA        -0.618 to 0.030 V         -0.590 V
+ff_hot   0.203 mA        -0.480 to 0.008 V         -0.418 V
+======== =============== ========================= ==================
+
+Before the well switch, the same fall drew up to 1.48 A out of the output capacitor at ff_hot, and the gate went to -0.35 V. With the switch pair's gates exchanged, so that neither conducts, the peak was 6.0 mA at ff_hot.
 
 Divider
 -------

@@ -37,7 +37,7 @@ Shutdown
 
 With EN_HV low, the bias block clamps ref_p to VIN and ref_n to VSS, so the beta multiplier, its cascode bias and every sink are off. Each of its six output lines (IBOTA, IBBUF, IBDET, IBRAIL, IBLIM, IBSS) is pulled to VIN as well, which turns off the user's mirror at once. Without these pull-ups the OTA's filtered mirror gate rose only in subthreshold, and the OTA still drew 130 nA from VIN 40 us into shutdown (see the failure log). None of the clamps carries current in either state, because the devices that they hold are off.
 
-The buffer holds the pass gate at VIN through a 4/0.5 PMOS gated by EN_HV. OTA_OUT returns to VIN through the OTA's gain resistor, so the follower is off as well. The detector's tail has no current, its weak VDD18-gated sink holds the comparator output low, and DET reads low. The divider's code rail, the current limit and the detector are left without bias. The output discharges through the divider and the load.
+PASS_RUN is low in shutdown, so the buffer holds the pass gate at WELL through a 4/0.5 PMOS and opens the follower's path to VSS. WELL is VIN while the output is below it, so the pass array is off. OTA_OUT returns to VIN through the OTA's gain resistor, so the follower is off as well. The detector's tail has no current, its weak VDD18-gated sink holds the comparator output low, and DET reads low. The divider's code rail, the current limit and the detector are left without bias. The output discharges through the divider and the load.
 
 Restart on EN
 -------------
