@@ -28,4 +28,10 @@ XMOFFOTA OTA_OUT PASS_RUN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad
 * the VIN side below 1.8 kOhm at 3.6 V at any corner, so that WELL follows VIN ripple
 XMWELLIN WELL VOUT VIN WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMWELLOUT WELL VIN VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* WELL also held at VIN while the pass runs, since the pair leaves it to junction leakage
+* with VOUT within a threshold of VIN; the inverter on WELL keeps the switch off once VIN has gone
+XMWELLRUN WELL RUN_B VIN WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRUNUP RUN_B PASS_RUN WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRUNDOWN RUN_B PASS_RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
