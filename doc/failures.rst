@@ -229,3 +229,8 @@ Output capacitor drawn back through the array as VIN collapsed
 --------------------------------------------------------------
 
 Design review case T4 found that VIN falling from 5.5 V to 0 in 10 us at ff_hot and 3 mA drew up to 1.48 A back out of the output capacitor, with the gate at -0.35 V. In lockout the gate was tied to VIN, so once VIN fell below VOUT the array conducted with VOUT as its source, and its drains forward-biased into the well on VIN. The buffer's pull-ups and gate switch, with drains on GATE in VIN wells, clamped the gate near VIN + 0.5 V, and the follower still sank it (case Q3). The array's n-well and those wells are now on WELL, which a cross-coupled PMOS pair switches to the higher of VIN and VOUT, the gate is held at WELL while PASS_RUN is low, and an NMOS switch on PASS_RUN opens the follower's path to VSS. The reverse_current bench then read a peak of 0.119 mA at tt and 0.203 mA at ff_hot. The rest comes from the band where VIN is within a threshold of VOUT, in which neither switch conducts and WELL, and with it the gate, sits 0.4 to 0.6 V below VOUT. With VIN at 0 the pull-up units conduct from GATE to VIN, because their gates on IBBUF have fallen with VIN, and about 65 uA keeps flowing out of the VIN pin at ff_hot.
+
+Well left to leakage in the overdriven core
+-------------------------------------------
+
+With WELL switched by the cross-coupled pair alone, the headroom bench's margin fell from 1.025 to 0.911 V at ss_cold. In its overdriven core VOUT rises to 3.56 V at 3.6 V of VIN, so neither switch conducts, and the operating point put WELL at 2.81 V, held only by junction leakage and gmin. The pull-ups, with their wells 0.79 V below their sources, carried several times their 12 uA, and the follower's source rose with it (the run switch below the follower dropped 5.6 mV). A third switch now holds WELL at VIN while PASS_RUN is high, driven from an inverter on WELL so that it is off once the lockout has dropped PASS_RUN, and the margin reads 1.025 V again.
