@@ -22,9 +22,9 @@ The drawn ratio is 100, but the replica runs with 1.2 V more Vsd at L = 0.5 um, 
 Buffer
 ------
 
-``umbrid_buffer`` is a PMOS source follower (W 40 um, four fingers, L 0.5 um) with its body on its source in its own well, and a 12 uA pull-up of six 4/2 units mirrored from the 2 uA that IBBUF draws. Near weak inversion the follower gives well over 110 uS at 12 uA. The lowest gate it can drive, with the OTA overdriven by 100 mV, is 1.10 V at tt and 1.22 V at ss_cold (headroom bench on the schematic, before the array was drawn), against a regulating gate of 2.24 V at ss_cold and 20 mA. The follower's drain returns to VSS through an NMOS switch (W 20 um, L 0.5 um) gated by PASS_RUN, about 0.1 kOhm with the gate at 3.6 V.
+``umbrid_buffer`` is a PMOS source follower (W 40 um, four fingers, L 0.5 um) with its body on its source in its own well, and a 12 uA pull-up of six 4/2 units mirrored from the 2 uA that IBBUF draws. Near weak inversion the follower gives well over 110 uS at 12 uA. The lowest gate it can drive, with the OTA overdriven by 100 mV, is 1.10 V at tt and 1.22 V at ss_cold (headroom bench, extracted array), against a regulating gate of 2.24 V at ss_cold and 20 mA. The follower's drain returns to VSS through an NMOS switch (W 20 um, L 0.5 um) gated by PASS_RUN, about 0.1 kOhm with the gate at 3.6 V.
 
-The buffer also makes the well node WELL, the higher of VIN and VOUT. Two PMOS switches (W 10 um, L 0.5 um) are cross-coupled: one joins WELL to VIN with its gate on VOUT, the other joins WELL to VOUT with its gate on VIN. While the macro regulates, the VIN-side switch conducts with at most 1.8 kOhm at 3.6 V at any corner (1.37 kOhm at ss_cold, 0.69 kOhm at tt, 0.74 kOhm at ff_hot), so WELL follows input ripple far beyond the loop's band and the pass devices see no body ripple of their own. A third PMOS of the same size joins WELL to VIN while PASS_RUN is high, its gate driven to VSS by a small inverter that runs from WELL. The pair alone leaves WELL to junction leakage whenever VOUT is within a threshold of VIN, as in the headroom bench's overdriven core, where VOUT rises to 3.56 V at 3.6 V of VIN. There an operating point put WELL at 2.81 V, and the forward-biased pull-ups raised the buffer's lowest output from 1.22 to 1.33 V at ss_cold. Once PASS_RUN falls, the inverter takes the third switch's gate to WELL, so it stays off when VIN collapses. The array's n-well and the wells of the pull-up units and of the gate switch are on WELL, since their drains on GATE may sit above a collapsed VIN.
+The buffer also makes the well node WELL, the higher of VIN and VOUT. Two PMOS switches (W 10 um, L 0.5 um) are cross-coupled: one joins WELL to VIN with its gate on VOUT, the other joins WELL to VOUT with its gate on VIN. With VOUT at 1.8 V the VIN-side switch conducts with at most 1.8 kOhm at 3.6 V (0.69 kOhm at tt, 1.37 kOhm at ss_cold and 0.74 kOhm at ff_hot, each at its own supply), so WELL follows input ripple far beyond the loop's band and the pass devices see no body ripple of their own. A third PMOS of the same size holds WELL at VIN while PASS_RUN is high, so that WELL stays defined when VOUT comes within a threshold of VIN, as it does in the headroom bench's overdriven core (see the failure log). Its gate comes from an inverter that runs from WELL, which turns it off once PASS_RUN has fallen. Together the two switches put WELL within 0.57 kOhm of VIN at 3.6 V while the pass runs (0.29, 0.39 and 0.33 kOhm at tt, ss_cold and ff_hot). These resistances are from operating points of the devices alone, at tt and 25 C and at ss and ff at -40 and 125 C. The array's n-well and the wells of the pull-up units and of the gate switch are on WELL, since their drains on GATE may sit above a collapsed VIN.
 
 While PASS_RUN is low, in shutdown, lockout and the start delay, a PMOS switch (W 4 um, L 0.5 um) holds the gate at WELL and the NMOS switch opens the follower's path to VSS. The switch that holds OTA_OUT at VIN in the same states stays in a VIN well, because OTA_OUT is a drain of the OTA's VIN wells, which a switch on WELL would forward-bias.
 
@@ -56,7 +56,7 @@ ss_cold  0.039 mA        -0.646 to 0.048 V         -0.626 V
 ff_hot   0.203 mA        -0.480 to 0.025 V         -0.418 V
 ======== =============== ========================= ==================
 
-Before the well switch, the same fall drew up to 1.48 A out of the output capacitor at ff_hot, and the gate went to -0.35 V. With the switch pair's gates exchanged, so that neither conducts, the peak was 4.0 mA at ff_hot.
+Before the well switch, the same fall drew up to 1.48 A out of the output capacitor at ff_hot, and the gate went to -0.35 V. With the switch pair's gates exchanged, so that neither conducts, the peak was 4.0 mA at ff_hot. In the brown-out bench's dip to 1 V, at most 0.19 mA flows back at ff_hot (0.10 mA at tt, 0.01 mA at ss_cold), against 29.5 mA before.
 
 Divider
 -------
