@@ -234,3 +234,8 @@ Well left to leakage in the overdriven core
 -------------------------------------------
 
 With WELL switched by the cross-coupled pair alone, the headroom bench's margin fell from 1.025 to 0.911 V at ss_cold. In its overdriven core VOUT rises to 3.56 V at 3.6 V of VIN, so neither switch conducts, and the operating point put WELL at 2.81 V, held only by junction leakage and gmin. The pull-ups, with their wells 0.79 V below their sources, carried several times their 12 uA, and the follower's source rose with it (the run switch below the follower dropped 5.6 mV). A third switch now holds WELL at VIN while PASS_RUN is high, driven from an inverter on WELL so that it is off once the lockout has dropped PASS_RUN, and the margin reads 1.025 V again.
+
+Operating points falling back again with the switched well
+----------------------------------------------------------
+
+With the array's well on WELL, the trim bench at tt fell back to true gmin stepping at 75 of 889 operating points over its 20 mismatch samples (1 to 10 a sample), where three samples of the same seeds before the change fell back at none of 44 each. The node is new to the DC solution: the bodies of 540 array units and the buffer's wells now hang on WELL, which reaches VIN only through switches, instead of sitting on a source. With the cross-coupled pair alone the first two samples fell back at 12 and 7 points, with the run switch that holds WELL at VIN at 5 and 1, and with the run switch but without the follower's NMOS switch at 2 and 6. The 20 samples took about 19 minutes of one core, close to the 60 s a sample of the samples before the change on the same machine, so the fallbacks have not cost run time here. The cause inside the continuation has not been found.
