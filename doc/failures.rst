@@ -238,4 +238,4 @@ With WELL switched by the cross-coupled pair alone, the headroom bench's margin 
 Operating points falling back again with the switched well
 ----------------------------------------------------------
 
-With the array's well on WELL, the trim bench at tt fell back to true gmin stepping at 75 of 889 operating points over its 20 mismatch samples (1 to 10 a sample), where three samples of the same seeds before the change fell back at none of 44 each. The node is new to the DC solution: the bodies of the 530 array units and of eleven buffer devices now hang on WELL, which reaches VIN only through switches, instead of sitting on a source. With the cross-coupled pair alone the first two samples fell back at 12 and 7 points, with the run switch that holds WELL at VIN at 5 and 1, and with the run switch but without the follower's NMOS switch at 2 and 6. The 20 samples took 24 minutes of one core (71 s a sample), and the four samples before the change 224 s (one of them ended early on a signal), so the fallbacks have cost little run time here. The cause inside the continuation has not been found.
+With the array's well on WELL, the trim bench at tt fell back to true gmin stepping at 75 of 889 operating points over its 20 mismatch samples (1 to 10 a sample), where three samples of the same seeds before the change fell back at none of 44 each. The node is new to the DC solution: the bodies of the 530 array units and of eleven buffer devices now hang on WELL, which reaches VIN only through switches, instead of sitting on a source. With the cross-coupled pair alone the first two samples fell back at 12 and 7 points, with the run switch that holds WELL at VIN at 5 and 1, with the run switch but without the follower's NMOS switch at 2 and 6, with the array's body back on VIN and the buffer unchanged at 0 and 2, and with the array on WELL but the pull-ups and the gate switch back on VIN at 1 and 3. The 20 samples took 24 minutes of one core (71 s a sample), and the four samples before the change 224 s (one of them ended early on a signal), so the fallbacks have cost little run time here. Neither part alone accounts for the fallbacks, and the cause inside the continuation has not been found.
