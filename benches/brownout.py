@@ -7,8 +7,8 @@ import numpy as np
 
 from trim.bench import corner, evaluate, figure, run, trimmed_core
 from trim.core import DETECTOR_LOAD
-from trim.measure import crossings
-from trim.start import LATCH, latch_settled, peak_after
+from trim.measure import MeasurementError, crossings
+from trim.start import LATCH, PASS_RUN, at_first_rise, latch_settled, peak_after
 
 DIP_AT = 20e-6
 EDGE = 10e-6
@@ -35,11 +35,16 @@ def main():
     core.supply_wave = (f"pwl(0 {here.vin} {DIP_AT:.9g} {here.vin} {DIP_AT + EDGE:.9g} {LOW} "
                         f"{RETURN_AT:.9g} {LOW} {RETURN_AT + EDGE:.9g} {here.vin})")
     core.transient(DETECTOR_LOAD + LOAD + INTEGRATION, "brownout", here.temperature,
-                   ["v(vin)", "v(vout)", "v(xdut.xcore.ss)", "v(ready)", "i(vsupply)", LATCH], STOP, MAX_STEP)
-    wave = evaluate(core, time="time", vin="v(vin)", vout="v(vout)", ss="v(xdut.xcore.ss)", ready="v(ready)",
-                    supply="-1e3 * i(vsupply)", latched=LATCH)
+                   ["v(vin)", "v(vout)", "v(xdut.xcore.ss)", "v(xdut.xcore.fb)", "v(ready)", "i(vsupply)", LATCH,
+                    PASS_RUN], STOP, MAX_STEP)
+    wave = evaluate(core, time="time", vin="v(vin)", vout="v(vout)", ss="v(xdut.xcore.ss)", fb="v(xdut.xcore.fb)",
+                    ready="v(ready)", supply="-1e3 * i(vsupply)", latched=LATCH, pass_run=PASS_RUN)
     time = wave["time"]
     figure("latch_rail_v", latch_settled(wave["latched"], wave["vin"], "brownout"))
+    lead = at_first_rise(time, wave["ss"] - wave["fb"], wave["pass_run"], here.vin / 2, RETURN_AT)
+    if lead is None:
+        raise MeasurementError("the pass was not released after the return")
+    figure("ss_less_fb_mv", 1e3 * lead)
     np.savetxt(here.workdir / "brownout.csv",
                np.column_stack([time * 1e6, wave["vin"], wave["vout"], wave["ss"], wave["ready"], wave["supply"]]),
                delimiter=",", header="time_us,vin_v,vout_v,ss_v,ready_v,input_ma", comments="", fmt="%.9g")

@@ -7,7 +7,8 @@ import numpy as np
 
 from trim.bench import corner, evaluate, figure, run, trimmed_core
 from trim.core import DETECTOR_LOAD
-from trim.start import LATCH, latch_settled, start
+from trim.measure import MeasurementError
+from trim.start import LATCH, PASS_RUN, at_first_rise, latch_settled, start
 
 ENABLE_AT = 10e-6
 EDGE = 10e-9
@@ -43,10 +44,15 @@ def main():
         core.enable_wave = f"pwl(0 0 {ENABLE_AT:.9g} 0 {ENABLE_AT + EDGE:.9g} {here.vdd18})"
         core.transient(logic, name, here.temperature,
                        ["v(vout)", "v(xdut.xcore.fb)", "v(xdut.xcore.ss)", "v(ready)", "i(vsupply)", "v(vin)",
-                        LATCH], STOP, MAX_STEP)
+                        LATCH, PASS_RUN], STOP, MAX_STEP)
         wave = evaluate(core, time="time", vout="v(vout)", fb="v(xdut.xcore.fb)", ss="v(xdut.xcore.ss)",
-                        ready="v(ready)", supply="-1e3 * i(vsupply)", vin="v(vin)", latched=LATCH)
+                        ready="v(ready)", supply="-1e3 * i(vsupply)", vin="v(vin)", latched=LATCH,
+                        pass_run=PASS_RUN)
         figure(f"latch_rail_{name}_v", latch_settled(wave["latched"], wave["vin"], name))
+        lead = at_first_rise(wave["time"], wave["ss"] - wave["fb"], wave["pass_run"], here.vin / 2, ENABLE_AT)
+        if lead is None:
+            raise MeasurementError(f"the pass was not released in the {name} start")
+        figure(f"ss_less_fb_{name}_mv", 1e3 * lead)
         np.savetxt(here.workdir / f"softstart_{name}.csv",
                    np.column_stack([wave["time"] * 1e6, wave["vout"], wave["fb"], wave["ss"], wave["ready"],
                                     wave["supply"]]),

@@ -26,7 +26,7 @@ renableb en_hv_b 0 1k
 xsoftstart vin 0 vdd18 vref fb ibss en_hv en_hv_b ss ready pass_run ready_hv_b umbrid_softstart
 xreadyload ready 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1
 
-.save v(vin) v(xsoftstart.good) v(ss) v(ready)
+.save v(vin) v(xsoftstart.good) v(xsoftstart.disarm) v(ss) v(ready)
 
 .control
 set num_threads=1
@@ -43,5 +43,13 @@ echo "uvlo_hysteresis_v = $&uvlo_hysteresis_v"
 
 * the ramp held at zero until the rising threshold
 meas tran ramp_before_v max v(ss) from=0 to=$&rise_at
+
+* supply floor, VIN from 0 to the corner's supply in 1 ms, where disarm falls through half of VIN
+let top = vecmax(v(vin))
+alter @vsupply[pwl] = [ 0 0 1m $&top 2m $&top ]
+tran 100n 1m 0 1u
+let armed = v(xsoftstart.disarm) - 0.5 * v(vin)
+meas tran floor_at when armed=0 fall=last
+meas tran floor_v find v(vin) at=$&floor_at
 .endc
 .end

@@ -41,8 +41,10 @@ XNDISCHARGE SS hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as
 
 * undervoltage lockout divider
 * rises at 3.1 V and falls at 2.9 V; the bottom 0.2 MOhm is shorted during lockout
+* floor_tap at 0.492 of VIN during lockout, for the supply floor
 XPDIVIDER divider_top EN_HV_B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRUTOP divider_top sense_uvlo VSS sky130_fd_pr__res_high_po w=0.35 l=2705.9
+XRUTOP divider_top floor_tap VSS sky130_fd_pr__res_high_po w=0.35 l=2241.7
+XRUFLOOR floor_tap sense_uvlo VSS sky130_fd_pr__res_high_po w=0.35 l=463.3
 XRUBOTTOM sense_uvlo uvlo_hysteresis VSS sky130_fd_pr__res_high_po w=0.35 l=1708.6
 XRUHYSTERESIS uvlo_hysteresis VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200.2
 XNHYSTERESIS uvlo_hysteresis lockout VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,16 +55,21 @@ XPUA uvlo_left sense_uvlo uvlo_tail uvlo_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l
 XPUB uvlo_right VREF uvlo_tail uvlo_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNUA uvlo_left uvlo_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNUB uvlo_right uvlo_right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output legs of four units, so that the weak sink below is a few percent of their current;
-* at one unit the operating point of the whole core fell back to true gmin stepping
-XNUAO good uvlo_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+XNUAO good uvlo_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNUBO uvlo_mirror uvlo_right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUM uvlo_mirror uvlo_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUO good uvlo_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-* weak sink of a few tens of nA holds good low while the comparator is unbiased or VIN is near 1 V
-XNUW1 good VREF uvlo_weak1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNUW2 uvlo_weak1 VREF uvlo_weak2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNUW3 uvlo_weak2 VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPUO good uvlo_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* supply floor and reference good
+* disarm falls once floor_tap and VREF both pass a threshold of their own, and holds good low until then
+XPDISARM disarm IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long and narrow, so that 0.25 uA sits near the zero-temperature point: 1.18 to 1.37 V of gate
+* from ff_hot to ss_cold, a floor of about 2.4 to 2.8 V
+XNFLOOR disarm floor_tap arm_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reference good near 0.7 to 0.95 V of VREF
+XNREFGOOD arm_stack VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPDISEN disarm EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNGOODHOLD good disarm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ramp comparator, ramp_up high once SS is past 1.65 V
 XPRT ramp_tail IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -103,10 +110,10 @@ XNRUN run discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as
 
 * start delay
 * The code rail, and with it fb, takes a few microseconds to come up after the bias starts, and
-* fb swung 0.1 V below SS meanwhile, which drove the pass fully on. The ramp and the pass are
-* therefore held for about 20 us at 5 V (0.25 uA into 2 pF up to half of VIN) after run rises.
+* fb swung 0.1 V below SS meanwhile, which drove the pass fully on. fb and the ramp are therefore
+* held for about 8 us at 5 V (0.25 uA into 0.8 pF up to half of VIN) after run rises.
 XPDELAY delay IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDELAY delay VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCDELAY delay VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XNDELAY delay discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long devices, since the input ramps slowly through the threshold
 XPDI delay_b delay VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,7 +121,7 @@ XNDI delay_b delay VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=
 XPDO delayed delay_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDO delayed delay_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold while not running or within the delay, and PASS_RUN to the buffer
+* hold while not running or within the delay
 XPH1 hold run VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPH2 hold delayed VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNH1 hold run hold_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,13 +129,53 @@ XNH2 hold_stack delayed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0
 * fb has no path to ground while the code rail is down, so it is held at 0 until the pass runs;
 * l = 2 keeps the off device's leakage into the tap node to a fraction of a nanoampere
 XNFBHOLD FB hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPRUNOUT PASS_RUN hold VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRUNOUT PASS_RUN hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preset phase
+* Once hold falls, SS is charged at 4 uA until it leads fb by the soft-start device's offset, and
+* only then is the pass released, so that a restart begins at the output's present level.
+* phase is high from hold's fall to preset_end's rise and supplies the preset source and comparator
+XPPHASE1 phase_stack hold VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPPHASE2 phase preset_end phase_stack VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNPHASE1 phase hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPHASE2 phase preset_end VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPHASEI phase_b phase VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPHASEI phase_b phase VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sixteen units, 0.2 V/us into the ramp capacitor, a full preset in about 6 us
+* switched at its drain: SS rests near VIN, and a source on phase would discharge it once phase falls
+XPPRESET preset_source IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPPRESETON SS phase_b preset_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preset comparator, behind high while SS is short of fb plus the offset
+* a copy of the ota's SS and fb devices at their current density, 1.5 to 1, so that it has their offset
+XPPT preset_tail IBSS phase VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPA preset_left SS preset_tail preset_tail sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPPB preset_right FB preset_tail preset_tail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPA preset_left preset_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPB preset_right preset_right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPBO behind preset_right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPAO preset_mirror preset_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPM preset_mirror preset_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPO behind preset_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* behind held high outside the phase, where the comparator has no current
+XPBEHIND behind phase VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* end of the preset, set once SS leads and kept until hold rises
+* the reset device sinks far more than the 0.25 uA source, so that hold always wins
+XPENDSOURCE end_source IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPENDSET preset_end behind end_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPENDKEEP preset_end preset_end_b end_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNENDRESET preset_end hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPENDI preset_end_b preset_end VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNENDI preset_end_b preset_end VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PASS_RUN to the buffer once the preset has ended
+XPRUNOUT PASS_RUN preset_end_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRUNOUT PASS_RUN preset_end_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the latch's own copy of PASS_RUN, rising at 0.25 uA into about 0.13 pF (1.3 us to half of 5 V) and
 * falling at once; an edge of a few nanoseconds here flipped the latch in runs with a 100 ns step limit
 XPRELEASESOURCE release_source IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPRELEASE release hold release_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRELEASE release hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRELEASE release preset_end_b release_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRELEASE release preset_end_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCRELEASE release VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ready latch

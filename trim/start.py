@@ -93,3 +93,18 @@ def latch_settled(node, rail, run):
         raise MeasurementError(f"READY latch at {end:.3f} V of a {supply:.3f} V rail at the end of the {run} run, "
                                "between its rails")
     return distance
+
+
+# the pass's release in the core fixture
+PASS_RUN = "v(xdut.xcore.pass_run)"
+
+
+def at_first_rise(time, signal, trigger, level, after):
+    """Value of a signal where a trigger first rises through a level after a moment, or None if it never does."""
+    time, signal, trigger = _vectors(time, signal, trigger)
+    _increasing(time)
+    rises = crossings(time, trigger, level, "rise")
+    rises = rises[rises >= after]
+    if rises.size == 0:
+        return None
+    return float(np.interp(rises[0], time, signal))
