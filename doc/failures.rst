@@ -224,3 +224,18 @@ READY set at the end of the start delay
 ---------------------------------------
 
 The first CI run after the core fixture moved to KLU (commit c922d67) missed ready_ramp and ready_fb at ff_hot: in the softstart bench's 20 mA start READY rose 10.7 us after EN, at the end of the start delay, with SS and fb still at 0. The same deck run alone from a fresh operating point did not show it, so the latch's fall had depended on the path of the run, the numerical accident that a latch released at an edge leaves. READY's latch was set by a NAND of the two comparators and run, and cleared only while run was low. It is now cleared through the start delay as well, by a copy of PASS_RUN, it is set only after the set condition has held for 3.6 to 5.5 us (a 0.25 uA mirror unit into 0.5 pF), and it is skewed to reset. With these changes alone the bench still read READY high for one time step at PASS_RUN's edge at ff_hot, which a saved run showed as the latch's two nodes exchanging states for one step and then returning. The latch's reset input then came from its own inverter with L = 4 um, like run's. That cleared ff_hot, but at tt the 20 mA start and the brown-out set READY at the release edge, which still took about 3 ns. The same run with a 5 ns step limit did not flip, so the integrator had stepped over the edge with a 100 ns step. The inverter's pull-up is now a 0.25 uA mirror unit into 0.13 pF, so that release rises over about 2.5 us and falls at once, and the runs at every corner resolve the edge. Every bench that runs a start (softstart, brownout, start, powerup, modes) now prints the latch node's distance from its nearer rail at the end and fails when it is more than 0.1 V.
+
+Pass driven fully on at the end of the preset
+---------------------------------------------
+
+The first preset ended when a copy of the error amplifier's SS and fb devices, 1.5 to 1 at their current density, found SS past fb by the amplifier's offset. In the softstart bench at tt the pass was then released with SS 44 mV past fb, and VIN drew 519 mA at 0.1 mA of load and 511 mA at 20 mA for about 1 us, against limits of 40 and 80 mA. While the pass is held, the amplifier has no loop, so any lead of SS over its balance leaves its output at the rail, and the buffer passes that to the gate at the release. During the ramp the amplifier's balance read about 22 mV of SS past fb at tt, less than the copy's offset and its comparator's delay together. The comparator's SS device is now a tenth wider than its fb device, the preset stops with SS a few millivolts past fb, and the ramp closes the rest of the gap after the release.
+
+Operating points failing dynamic gmin stepping after the preset was added
+-------------------------------------------------------------------------
+
+With the preset, every whole-core operating point of the dip, late-reference and softstart benches failed dynamic gmin stepping at tt (5 of 5, 4 of 4 and 6 of 7), and at ss_cold the transient's operating point failed true gmin and source stepping as well and fell back to a transient operating point with the output at 7 mV, so the dip bench started from a core that was not running. Bisected on the tt core deck (one operating point at 25 C and 5.0 V and one at -40 C and 3.6 V), both failed, and both completed with PASS_RUN taken from hold again, that is, with the preset's end out of the pass's path. The preset's end was a node set through the 0.25 uA of a mirror unit and kept by a feedback device, and the comparator's tail was switched off outside the preset, so that its nodes hung on unbiased devices. Keeping the comparator biased left both failures, and dropping the feedback device left one. With the set and keep paths fed through a full-size PMOS, dynamic gmin stepping completed at both points. That PMOS is now opened by hold, which alone resets the node, and the comparator's tail stays on VIN, drawing 0.25 uA.
+
+Preset ended before fb had risen
+--------------------------------
+
+With fb held at 0 until the end of the start delay, the dip bench at tt released fb and began the preset together. fb rose from 0.04 V to 1.14 V over about 3 us through the tap's resistance, the comparator read SS as past fb at the first instant, and the preset ended with SS at 23 mV. The output then waited for the ramp from zero and fell to about 1.17 V. At ss_cold and ff_hot the same design had read correctly. fb is now held only while discharge is high and is released with run, so that it has settled by the end of the delay, when the preset reads it.

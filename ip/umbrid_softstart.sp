@@ -126,14 +126,17 @@ XPH1 hold run VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.2
 XPH2 hold delayed VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNH1 hold run hold_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNH2 hold_stack delayed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fb has no path to ground while the code rail is down, so it is held at 0 until the pass runs;
+* fb has no path to ground while the code rail is down, so it is held at 0 in lockout and released
+* with run, so that it has settled by the end of the delay, where the preset reads it. Released with
+* hold, it was still rising from 0 as the preset began, and the preset ended with SS at 23 mV.
 * l = 2 keeps the off device's leakage into the tap node to a fraction of a nanoampere
-XNFBHOLD FB hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFBHOLD FB discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset phase
-* Once hold falls, SS is charged at 4 uA until it leads fb by the soft-start device's offset, and
-* only then is the pass released, so that a restart begins at the output's present level.
-* phase is high from hold's fall to preset_end's rise and supplies the preset source and comparator
+* Once hold falls, SS is charged at 4 uA until it reaches fb, and only then is the pass released,
+* so that a restart begins at the output's present level. SS stops short of the ota's balance,
+* about 20 mV past fb, since a lead over it finds the ota's output at its rail and drove 0.5 A.
+* phase is high from hold's fall to preset_end's rise
 XPPHASE1 phase_stack hold VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPPHASE2 phase preset_end phase_stack VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNPHASE1 phase hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -145,10 +148,12 @@ XNPHASEI phase_b phase VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.
 XPPRESET preset_source IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPPRESETON SS phase_b preset_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preset comparator, behind high while SS is short of fb plus the offset
-* a copy of the ota's SS and fb devices at their current density, 1.5 to 1, so that it has their offset
-XPPT preset_tail IBSS phase VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPPA preset_left SS preset_tail preset_tail sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* preset comparator, behind high while SS is short of fb
+* Biased at all times: with its tail switched off, its nodes hung on unbiased devices and every
+* operating point of the core failed dynamic gmin stepping.
+XPPT preset_tail IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a tenth wider, so that equal inputs read as behind
+XPPA preset_left SS preset_tail preset_tail sky130_fd_pr__pfet_g5v0d10v5 w=1.1 l=1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XPPB preset_right FB preset_tail preset_tail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNPA preset_left preset_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNPB preset_right preset_right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,12 +161,11 @@ XNPBO behind preset_right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0
 XNPAO preset_mirror preset_left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPPM preset_mirror preset_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPPO behind preset_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* behind held high outside the phase, where the comparator has no current
-XPBEHIND behind phase VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* end of the preset, set once SS leads and kept until hold rises
-* the reset device sinks far more than the 0.25 uA source, so that hold always wins
-XPENDSOURCE end_source IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* end of the preset, set once SS reaches fb and kept until hold rises
+* Set and kept through a full-size device that hold opens, so that hold alone resets it. With a
+* 0.25 uA source in place of it, every operating point of the core failed dynamic gmin stepping.
+XPENDSOURCE end_source hold VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPENDSET preset_end behind end_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPENDKEEP preset_end preset_end_b end_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNENDRESET preset_end hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,28 +1,29 @@
 Soft start, undervoltage lockout and READY
 ==========================================
 
-``umbrid_softstart`` (``ip/umbrid_softstart.sp``) brings the output up along a ramp after EN rises or after VIN returns, holds the ramp discharged while EN is low or VIN is below the lockout threshold, and raises READY once the output is up. The ramp (SS) drives a third input device of the error amplifier, beside the VREF device, so that fb follows the lower of SS and VREF. Every device is a g5v0d10v5 transistor or a kit passive, except the output inverter, which is a sky130_fd_sc_hd cell on VDD18.
+``umbrid_softstart`` (``ip/umbrid_softstart.sp``) brings the output up along a ramp after EN rises or after VIN returns, holds the ramp discharged while EN is low or VIN is below the lockout threshold, and raises READY once the output is up. After a dip below the lockout the ramp restarts from the output's present level rather than from zero. The ramp (SS) drives a third input device of the error amplifier, beside the VREF device, so that fb follows the lower of SS and VREF. Every device is a g5v0d10v5 transistor or a kit passive, except the output inverter, which is a sky130_fd_sc_hd cell on VDD18.
 
 Ports
 -----
 
-The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN.
+The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B.
 
-========  =========  ================================================================
-Port      Direction  Function
-========  =========  ================================================================
-VIN       supply     Input supply, wells, lockout divider
-VSS       ground     Ground
-VDD18     supply     Rail of READY's level shift
-VREF      input      1.2 V reference, gates only
-FB        input      Divider tap, one gate
-IBSS      output     Bias diode, draws 1 uA through the bias block's IBSS sink
-EN_HV     input      Enable at VIN level, high is on
-EN_HV_B   input      Complement of EN_HV
-SS        output     Ramp, to the error amplifier's soft-start input
-READY     output     High at VDD18 once the output is up after a start
-PASS_RUN  output     High once the start delay has ended, releases the buffer's gate pull-up
-========  =========  ================================================================
+===========  =========  =======================================================================================
+Port         Direction  Function
+===========  =========  =======================================================================================
+VIN          supply     Input supply, wells, lockout divider
+VSS          ground     Ground
+VDD18        supply     Rail of READY's level shift
+VREF         input      1.2 V reference, gates only
+FB           input      Divider tap, two gates and the device that holds it at 0 through the start delay
+IBSS         output     Bias diode, draws 1 uA through the bias block's IBSS sink
+EN_HV        input      Enable at VIN level, high is on
+EN_HV_B      input      Complement of EN_HV
+SS           output     Ramp, to the error amplifier's soft-start input
+READY        output     High at VDD18 once the output is up after a start
+PASS_RUN     output     High once the start delay and the preset have ended, releases the buffer's gate pull-up
+READY_HV_B   output     Complement of READY at VIN level, for the detector's hold
+===========  =========  =======================================================================================
 
 In the macro, EN_HV and EN_HV_B come from EN through the level shifter ``umbrid_levelup``, which reads EN as low while VDD18 is down (see Enable, level shifter and shutdown).
 
@@ -33,11 +34,15 @@ A small amplifier holds the node string_ref at VREF through an NMOS follower, so
 
 Once the ramp passes VREF, the SS input device turns off and the error amplifier is as it was. SS keeps rising until XPRAMP runs out of headroom near VIN. The SS device is a copy of the VREF device (W 100 um, L 1 um), so both carry half of that side's current where SS crosses VREF. It adds only its off-state capacitance to the tail and to the folding node.
 
-The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN is low, an NMOS shorts the bottom 0.2 MOhm of the divider, so the divider releases at 3.1 V and locks out again at 2.9 V. A PMOS switch on EN_HV_B disconnects the divider while EN is low. The comparator's output (good) has a weak sink of 30 to 66 nA, three NMOS of W 0.42 um and L 20 um in series with their gates at VREF. It therefore reads as locked out while the bias is off or VIN is near 1 V, since nothing else then drives good. The output legs carry four times their diodes' current, so that the sink is a few percent of it. With legs of one unit, every operating point of the whole core fell back to true gmin stepping (see the failure log).
+The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN is low, an NMOS shorts the bottom 0.2 MOhm of the divider, so the divider releases at 3.1 V and locks out again at 2.9 V. A PMOS switch on EN_HV_B disconnects the divider while EN is low.
 
-The discharge node is high while good is low or EN_HV is low. It drives the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V, and it clears both READY comparators. Its inverse, run, enables READY's latch. During a brown-out the lockout discharges SS while VIN falls through 2.9 V, and the discharge device keeps it at zero while VIN stays near 1 V. When VIN returns, the start repeats from zero.
+Because the comparator reads a ratio to VREF, a late or absent reference would release it at a low VIN. Two conditions of the cell's own therefore stand beside it. A tap of the same divider (floor_tap, 0.492 of VIN while locked out) drives an NMOS of W 0.5 um and L 20 um, and VREF drives a wide NMOS below it. Together they pull the node disarm down against one 0.25 uA mirror unit once floor_tap is past about 1.2 to 1.4 V and VREF is past about 0.7 to 0.95 V. The long device sits near its zero-temperature point at that current, so the supply floor spreads only from about 2.4 V at ff_hot to 2.8 V at ss_cold, below the lockout's 2.9 V, and the VREF-relative thresholds are unchanged wherever the reference is present. While disarm is high, a full-size NMOS holds good low. A PMOS on EN_HV pulls disarm high while EN is low, so that good has a defined state in shutdown. Nothing in the lockout then depends on VREF to hold it locked, and no node hangs on a stack of weak devices. Below about 1.5 V of VIN the bias block has not started, nothing drives good up, and it stays at ground.
 
-READY is the output of a NAND latch. It is held cleared while the start is held, that is while run is low and through the start delay, by release, a copy of PASS_RUN. It is set when the ramp is past string_top (SS at least 0.45 V past VREF) and fb is past string_low (97 % of VREF) while release is high, and only once that condition has held for a few microseconds: while it holds, 0.25 uA charges about 0.5 pF, and set_b falls when that node passes half of VIN, after 3.6 us at 3.6 V and 5.5 us at 5.5 V. A glitch of either comparator therefore cannot set it. The latch is skewed to reset, with its reset-side devices twice as wide and its opposing feedback devices long, so that a disturbance from the balance point resolves to reset. release comes from its own inverter, whose pull-up is a 0.25 uA mirror unit into 0.13 pF, so that it rises over about 2.5 us and falls at once. Released by an edge of a few nanoseconds, the latch flipped in runs with a 100 ns step limit. A load step after READY rises does not clear it. The ramp comparator's SS device is twice as wide as its other input, so that it reads as not past while both inputs sit near 0 V just after a start, before the string is up. The latch's output drives a g5v0d10v5 inverter on VDD18 and a sky130_fd_sc_hd inverter, the same level shift as the detector's, so READY is low while VIN is down.
+The discharge node is high while good is low or EN_HV is low. It clears both READY comparators, and it holds fb at 0 through an NMOS on the tap, since the tap has no path to ground while the code rail is down. Its inverse, run, releases fb and starts the start delay, 0.25 uA into 0.8 pF up to half of VIN (about 8 us at 5 V), which covers the bias block's start and the code rail's rise, so that fb has settled by the delay's end. Until then hold is high and keeps SS at 0 through the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V.
+
+When hold falls, the preset begins. A 4 uA source of sixteen mirror units charges SS at about 0.2 V/us until a comparator finds SS at fb, and only then does PASS_RUN release the buffer. A start from EN or from a power-up finds fb at 0 and ends the preset within a few tens of millivolts. After a dip or a brown-out, SS is set to the output's present level within about 6 us, and the output then follows the ramp up from there instead of waiting for a ramp from zero. The comparator is a one-unit copy of the others with its SS device a tenth wider, so that equal inputs read as not yet reached. The preset deliberately stops short of the error amplifier's balance, which lies about 20 mV of fb past SS at tt because its SS device is 1.5 times its partner. At or past that balance the amplifier's output sits at its rail while the pass is held, and a first version that aimed at the balance drove 0.5 A for about 1 us at the pass's release. The preset's end is kept by a latch that hold resets, set and kept through a full-size device that hold opens. The comparator stays biased at all times (0.25 uA). Both choices keep every node defined at an operating point (see the failure log).
+
+READY is the output of a NAND latch. It is held cleared while the start is held, that is while run is low and through the start delay and the preset, by release, a copy of PASS_RUN. It is set when the ramp is past string_top (SS at least 0.45 V past VREF) and fb is past string_low (97 % of VREF) while release is high, and only once that condition has held for a few microseconds: while it holds, 0.25 uA charges about 0.5 pF, and set_b falls when that node passes half of VIN, after 3.6 us at 3.6 V and 5.5 us at 5.5 V. A glitch of either comparator therefore cannot set it. The latch is skewed to reset, with its reset-side devices twice as wide and its opposing feedback devices long, so that a disturbance from the balance point resolves to reset. release comes from its own inverter, whose pull-up is a 0.25 uA mirror unit into 0.13 pF, so that it rises over about 2.5 us and falls at once. Released by an edge of a few nanoseconds, the latch flipped in runs with a 100 ns step limit. A load step after READY rises does not clear it. The ramp comparator's SS device is twice as wide as its other input, so that it reads as not past while both inputs sit near 0 V just after a start, before the string is up. The latch's output drives a g5v0d10v5 inverter on VDD18 and a sky130_fd_sc_hd inverter, the same level shift as the detector's, so READY is low while VIN is down.
 
 While EN is low, a device on EN_HV_B holds the follower's gate at VSS. The string and the ramp source then draw nothing, and once the bias block stops in shutdown the cell draws only leakage.
 
@@ -55,11 +60,16 @@ XCCONVERT                  MIM 16 by 16 um                    About 0.5 pF, the 
 XPSOURCE, XPRAMP           1/8, twenty units and one          50 nA of ramp current
 XCRAMP                     MIM 95 by 95 um                    About 18 pF, ramp near 400 us at tt
 XNDISCHARGE                2/1                                1.5 uA at 1 V of gate at ss_cold, 0.1 nA of leakage at ff_hot
-XRUTOP, XRUBOTTOM,         res_high_po w 0.35, l 2705.9,      Lockout at 3.1 V rising and 2.9 V falling
-XRUHYSTERESIS              1708.6, 200.2
-XNUW1 to XNUW3             0.42/20 each                       30 to 66 nA, below the 0.25 uA that the comparator sources
-XNUAO, XPUO                1/4, four units each               Four times the diodes' current against the sink, and the
-                                                              diodes' own geometry so that both mirrors keep one ratio
+XRUTOP, XRUFLOOR,          res_high_po w 0.35, l 2241.7,      Lockout at 3.1 V rising and 2.9 V falling, floor_tap at
+XRUBOTTOM, XRUHYSTERESIS   463.3, 1708.6, 200.2               0.492 of VIN while locked out
+XNFLOOR                    0.5/20                             0.25 uA near the zero-temperature point, a floor of about
+                                                              2.4 to 2.8 V over the corners
+XNREFGOOD                  4/1                                Reference good at about 0.7 to 0.95 V of VREF
+XNGOODHOLD                 2/0.5                              Holds good low against the comparator's 0.25 uA
+XCDELAY                    MIM 20 by 20 um                    About 0.8 pF, a start delay near 8 us at 5 V
+XPPRESET                   4/2, sixteen mirror units          4 uA, SS preset at about 0.2 V/us
+XPPA, XPPB                 1.1/1 against 1/1                  Equal inputs read as SS short of fb
+XPENDSOURCE                1/0.5, gate on hold                The preset's end set and kept at full strength
 XPSF, XCSF                 1/8 mirror unit, MIM 16 by 16 um   0.25 uA into 0.5 pF, READY's set must hold 3.6 to 5.5 us
 XNQ1, XNQ2, XPQB2          2/0.5                              Reset side twice as strong as the set side
 XPQ2, XNQB1                1/2                                Weak feedback against reset
