@@ -239,3 +239,8 @@ Preset ended before fb had risen
 --------------------------------
 
 With fb held at 0 until the end of the start delay, the dip bench at tt released fb and began the preset together. fb rose from 0.04 V to 1.14 V over about 3 us through the tap's resistance, the comparator read SS as past fb at the first instant, and the preset ended with SS at 23 mV. The output then waited for the ramp from zero and fell to about 1.17 V. At ss_cold and ff_hot the same design had read correctly. fb is now held only while discharge is high and is released with run, so that it has settled by the end of the delay, when the preset reads it.
+
+Preset ended by its own switching edge, and a late stop at a start from zero
+----------------------------------------------------------------------------
+
+With fb released with run, the dip bench at tt still ended the preset at once. Saved nodes showed preset_end, which floats while the preset runs, kicked from 0 to about 1 V at hold's fall, when a NOR gate of hold and preset_end that switched the preset source raised its output and coupled the edge back through its own gate. A 0.13 pF capacitor on preset_end held the kick down but slowed the set, and the softstart bench then drew 0.41 A at 0.1 mA and 0.39 A at 20 mA at the release. The NOR gate was removed, and the preset source is now switched by two PMOS in series with their gates on hold and preset_end, which brought the dip's lead to 0.15 mV. In the same run of the softstart bench SS still led fb by 41 mV at the release of a start from zero, and the pass drew 0.41 A. The comparator, alone on a ramp of 0.22 V/us with fb at 0, switched with SS at 17 mV, and 18 to 24 mV late with fb at 20 to 100 mV, because its inputs sit near ground and its currents are 0.125 uA. Its SS device is now a fifth narrower than its fb device, so that equal inputs read as reached, and the preset source is halved to 2 uA.

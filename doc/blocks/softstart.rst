@@ -6,7 +6,7 @@ Soft start, undervoltage lockout and READY
 Ports
 -----
 
-The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B.
+The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B RAILUP.
 
 ===========  =========  =======================================================================================
 Port         Direction  Function
@@ -23,6 +23,7 @@ SS           output     Ramp, to the error amplifier's soft-start input
 READY        output     High at VDD18 once the output is up after a start
 PASS_RUN     output     High once the start delay and the preset have ended, releases the buffer's gate pull-up
 READY_HV_B   output     Complement of READY at VIN level, for the detector's hold
+RAILUP       input      Drain of the divider's rail-up sink, low while the code rail is in regulation
 ===========  =========  =======================================================================================
 
 In the macro, EN_HV and EN_HV_B come from EN through the level shifter ``umbrid_levelup``, which reads EN as low while VDD18 is down (see Enable, level shifter and shutdown).
@@ -38,9 +39,9 @@ The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN
 
 Because the comparator reads a ratio to VREF, a late or absent reference would release it at a low VIN. Two conditions of the cell's own therefore stand beside it. A tap of the same divider (floor_tap, 0.492 of VIN while locked out) drives an NMOS of W 0.5 um and L 20 um, and VREF drives a wide NMOS below it. Together they pull the node disarm down against one 0.25 uA mirror unit once floor_tap is past about 1.2 to 1.4 V and VREF is past about 0.7 to 0.95 V. The long device sits near its zero-temperature point at that current, so the supply floor spreads only from about 2.4 V at ff_hot to 2.8 V at ss_cold, below the lockout's 2.9 V, and the VREF-relative thresholds are unchanged wherever the reference is present. While disarm is high, a full-size NMOS holds good low. A PMOS on EN_HV pulls disarm high while EN is low, so that good has a defined state in shutdown. Nothing in the lockout then depends on VREF to hold it locked, and no node hangs on a stack of weak devices. Below about 1.5 V of VIN the bias block has not started, nothing drives good up, and it stays at ground.
 
-The discharge node is high while good is low or EN_HV is low. It clears both READY comparators, and it holds fb at 0 through an NMOS on the tap, since the tap has no path to ground while the code rail is down. Its inverse, run, releases fb and starts the start delay, 0.25 uA into 0.8 pF up to half of VIN (about 8 us at 5 V), which covers the bias block's start and the code rail's rise, so that fb has settled by the delay's end. Until then hold is high and keeps SS at 0 through the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V.
+The discharge node is high while good is low or EN_HV is low. It clears both READY comparators and holds fb at 0 through an NMOS on the tap, since the tap has no path to ground while the code rail is down. Its inverse, run, starts the start delay, and until the delay has ended hold is high and keeps SS at 0 through the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V. The divider's sink on RAILUP, a copy of its rail amplifier's diode, carries 0.5 uA while the code rail is in regulation, against half a mirror unit here. Before the pass runs, fb is also held at 0 until the rail is up, and the delay is charged at 0.25 uA into 0.4 pF only once the rail is up, about 4 us at 5 V, which lets fb settle to the output's present level before the preset reads it. A sixth of a unit charges the delay at all times, so that the delay ends after about 24 us where the rail cannot come up and has a single state at an operating point. Once the pass runs, RAILUP acts on nothing, so that a sag of VIN that the lockout lets through cannot stop a running regulator. A dip that leaves the bias running finds the rail back within about a microsecond of VIN's return, so the restart skips the time that a start from EN spends on the bias and the rail.
 
-When hold falls, the preset begins. A 4 uA source of sixteen mirror units charges SS at about 0.2 V/us until a comparator finds SS at fb, and only then does PASS_RUN release the buffer. A start from EN or from a power-up finds fb at 0 and ends the preset within a few tens of millivolts. After a dip or a brown-out, SS is set to the output's present level within about 6 us, and the output then follows the ramp up from there instead of waiting for a ramp from zero. The comparator is a one-unit copy of the others with its SS device a tenth wider, so that equal inputs read as not yet reached. The preset deliberately stops short of the error amplifier's balance, which lies about 20 mV of fb past SS at tt because its SS device is 1.5 times its partner. At or past that balance the amplifier's output sits at its rail while the pass is held, and a first version that aimed at the balance drove 0.5 A for about 1 us at the pass's release. The preset's end is kept by a latch that hold resets, set and kept through a full-size device that hold opens. The comparator stays biased at all times (0.25 uA). Both choices keep every node defined at an operating point (see the failure log).
+When hold falls, the preset begins. A 2 uA source of eight mirror units charges SS at about 0.1 V/us until a comparator finds SS at fb, and only then does PASS_RUN release the buffer. After a dip or a brown-out, SS is set to the output's present level within about 11 us, and the output follows the ramp up from there instead of waiting for a ramp from zero. A start from EN or from a power-up finds fb near 0 and ends the preset at once. The comparator is a one-unit copy of the others with its SS device a fifth narrower than its fb device, so that equal inputs read as reached. The preset thus stops a few millivolts short of fb, and short of the error amplifier's balance, which lies about 22 mV of fb past SS at tt because the amplifier's SS device is 1.5 times its partner. The output's target at the release is therefore a few tens of millivolts below its present level, and the ramp closes that gap within about 10 us. The preset must not stop past the balance. While the pass is held the amplifier has no loop, its output then sits at its rail, and at the release the pass conducts fully until the loop recovers, 0.4 to 0.5 A for about 1 us in the first versions. The preset's end is a latch that hold resets, set and kept through a full-size PMOS that hold opens. The comparator stays biased at all times (0.25 uA), and both choices keep every node defined at an operating point (see the failure log).
 
 READY is the output of a NAND latch. It is held cleared while the start is held, that is while run is low and through the start delay and the preset, by release, a copy of PASS_RUN. It is set when the ramp is past string_top (SS at least 0.45 V past VREF) and fb is past string_low (97 % of VREF) while release is high, and only once that condition has held for a few microseconds: while it holds, 0.25 uA charges about 0.5 pF, and set_b falls when that node passes half of VIN, after 3.6 us at 3.6 V and 5.5 us at 5.5 V. A glitch of either comparator therefore cannot set it. The latch is skewed to reset, with its reset-side devices twice as wide and its opposing feedback devices long, so that a disturbance from the balance point resolves to reset. release comes from its own inverter, whose pull-up is a 0.25 uA mirror unit into 0.13 pF, so that it rises over about 2.5 us and falls at once. Released by an edge of a few nanoseconds, the latch flipped in runs with a 100 ns step limit. A load step after READY rises does not clear it. The ramp comparator's SS device is twice as wide as its other input, so that it reads as not past while both inputs sit near 0 V just after a start, before the string is up. The latch's output drives a g5v0d10v5 inverter on VDD18 and a sky130_fd_sc_hd inverter, the same level shift as the detector's, so READY is low while VIN is down.
 
@@ -66,7 +67,9 @@ XNFLOOR                    0.5/20                             0.25 uA near the z
                                                               2.4 to 2.8 V over the corners
 XNREFGOOD                  4/1                                Reference good at about 0.7 to 0.95 V of VREF
 XNGOODHOLD                 2/0.5                              Holds good low against the comparator's 0.25 uA
-XCDELAY                    MIM 20 by 20 um                    About 0.8 pF, a start delay near 8 us at 5 V
+XCDELAY                    MIM 14 by 14 um                    About 0.4 pF, a start delay near 4 us at 5 V once the
+                                                              code rail is up
+XPRAILUP                   1/16                               Half a unit against the divider's 0.5 uA rail-up sink
 XPPRESET                   4/2, sixteen mirror units          4 uA, SS preset at about 0.2 V/us
 XPPA, XPPB                 1.1/1 against 1/1                  Equal inputs read as SS short of fb
 XPENDSOURCE                1/0.5, gate on hold                The preset's end set and kept at full strength
@@ -82,9 +85,11 @@ XPRUN, XNRUN               1/4                                Slow edge of run i
 Measured figures
 ----------------
 
-The rows of this block (ramp_time, start_current_light, start_current_heavy, start_overshoot, ready_time, ready_ramp, ready_fb, uvlo_rising, uvlo_hysteresis, brownout and start_pwm_en) are given at each corner in the README's results table and the datasheet's electrical characteristics, both generated from one sign-off run that they name. The softstart and brownout benches trim the Vout code at 25 C and 5.0 V and then run at the corner's temperature and supply, without the clock and the counter. The uvlo bench runs the bias block and the soft-start block alone. The start bench trims both codes and runs the counter co-simulated.
+The rows of this block (ramp_time, start_current_light, start_current_heavy, start_overshoot, ready_time, ready_ramp, ready_fb, uvlo_rising, uvlo_hysteresis, brownout, vref_late, vref_release, dip_vout, dip_recovery and start_pwm_en) are given at each corner in the README's results table and the datasheet's electrical characteristics, both generated from one sign-off run that they name. The softstart, brownout, dip and vref_late benches trim the Vout code at 25 C and 5.0 V and then run at the corner's temperature and supply, without the clock and the counter. The uvlo bench runs the bias block and the soft-start block alone. The start bench trims both codes and runs the counter co-simulated.
 
-The softstart bench holds EN low at the operating point, raises it at 10 us through 1 kOhm and runs 1.6 ms, once with 18 kOhm and once with 90 Ohm of load (0.1 and 20 mA at 1.8 V). Resistive loads are used because a current sink would pull VOUT below ground while the pass device is off. The settled values come from an operating point with EN high. ramp_us runs from EN's rise until fb first comes within 1 % of its settled value. A ramp or READY that has not risen by the end of the run is printed as the time to the end, a lower bound, with a note. Overshoot reads slightly negative because VOUT approaches its settled value from below and never passes it. The uvlo bench sweeps VIN from 2.4 V to the corner's supply in 1 ms and back in 1 ms, and reads good where it crosses half of VIN. The brownout bench runs at 3 mA (600 Ohm) and takes VIN from the corner's supply to 1 V in 10 us at 20 us, holds it for 1 ms and returns it in 10 us. peak_ma is the highest VIN current after the return begins.
+The softstart bench holds EN low at the operating point, raises it at 10 us through 1 kOhm and runs 1.6 ms, once with 18 kOhm and once with 90 Ohm of load (0.1 and 20 mA at 1.8 V). Resistive loads are used because a current sink would pull VOUT below ground while the pass device is off. The settled values come from an operating point with EN high. ramp_us runs from EN's rise until fb first comes within 1 % of its settled value. A ramp or READY that has not risen by the end of the run is printed as the time to the end, a lower bound, with a note. Overshoot reads slightly negative because VOUT approaches its settled value from below and never passes it. The uvlo bench sweeps VIN from 2.4 V to the corner's supply in 1 ms and back in 1 ms, and reads good where it crosses half of VIN. The brownout bench runs at 3 mA (600 Ohm) and takes VIN from the corner's supply to 1 V in 10 us at 20 us, holds it for 1 ms and returns it in 10 us. peak_ma is the highest VIN current after the return begins. The softstart, brownout and dip benches print ss_less_fb_mv, SS less fb where PASS_RUN rises through half of VIN, for each restart. The uvlo bench also ramps VIN from 0 to the corner's supply in 1 ms and prints floor_v, the VIN at which disarm last falls through half of VIN.
+
+The dip bench runs at 20 mA (90 Ohm) and takes VIN from the corner's supply to 2.6 V in 1 us at 20 us, holds it for 5 us and returns it in 1 us. dip_vout_v is the lowest VOUT after the dip begins, dip_recovery_us the time from the dip's end until VOUT stays within 1 % of its value before the dip, and ready_low_us the time for which READY is low. READY, and with it PWM_EN, is low through the restart by design, since the ramp must pass string_top again. The vref_late bench ramps VIN from 0 to the corner's supply in 1 ms with EN high from the start, at 3 mA (600 Ohm), while VREF rises as 1.2 V (1 - exp(-t / 0.5 ms)), made by a decaying sink on the fixture's 100 Ohm reference resistor, and runs 2.2 ms. The lockout releases where good rises through half of VIN, and vref_release_v is the VIN there. vref_late counts READY's rises before that moment and those at which VOUT is more than 3 % from 1.5 times the VREF of the moment, and a run in which READY never rises fails.
 
 A bench run took 79 to 103 s of one core for softstart, 51 to 54 s for brownout and 2 to 3 s for uvlo (commit 37e9822). A first timed run of the start bench took 8.0 minutes of one core at ss_cold, before the core fixture solved with KLU. In the ``make modes`` run of commit 0df16ce, with five runs beside it, it took 6.5 minutes at ss_cold and 5.1 minutes at ff_hot (by the run folders' file times), of which the run with the counter from EN's rise to 100 clocks after READY took 5.1 and 3.5 minutes. Three such runs would add about 17 CPU minutes and three jobs of several minutes to CI, so CI runs start_pwm_en at tt, and ``make modes`` runs it at ss_cold and ff_hot.
 
