@@ -8,9 +8,7 @@ VREFERENCE vref_source 0 1.2
 RREFERENCE vref_source vref 100
 * code rail bias, as the bias block's sink
 IRAIL ibrail 0 1u
-* rail-up sink into a stand-in for the soft start's pull-up
-RRAILUP vin railup 10meg
-XDUT vin 0 vout fb vref ibrail code4 code0 code0 code0 code0 railup umbrid_divider
+XDUT vin 0 vout fb vref ibrail code4 code0 code0 code0 code0 umbrid_divider
 
 .control
 set num_threads=1

@@ -9,10 +9,10 @@ XBIAS VIN VSS EN_HV EN_HV_B IBOTA IBBUF IBDET IBRAIL IBLIM IBSS umbrid_bias
 XOTA VIN VSS VREF SS FB IBOTA OTA_OUT umbrid_ota
 XBUFFER VIN VSS PASS_RUN OTA_OUT GATE IBBUF umbrid_buffer
 XPASS VIN_ARRAY GATE DRAIN SENSE ILIM umbrid_pass
-XDIVIDER VIN VSS VOUT_SENSE FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 RAILUP umbrid_divider
+XDIVIDER VIN VSS VOUT_SENSE FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET umbrid_detector
 XLIMIT VIN VSS VREF ILIM IBLIM OTA_OUT umbrid_limit
-XSOFTSTART VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B RAILUP umbrid_softstart
+XSOFTSTART VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B umbrid_softstart
 
 * estimated wire loads
 * supply and output straps to the pass array's buses, sized for 80 mA
@@ -35,5 +35,4 @@ CWIREBIAS6 IBSS VSS 30f
 CWIRESS SS VSS 30f
 CWIRERUN PASS_RUN VSS 30f
 CWIREREADY READY_HV_B VSS 30f
-CWIRERAIL RAILUP VSS 30f
 .ends

@@ -1,4 +1,4 @@
-.subckt umbrid_divider VIN VSS VOUT FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 RAILUP
+.subckt umbrid_divider VIN VSS VOUT FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0
 * string, 720 kOhm of res_high_po at w = 1 um: 2.5 uA and a tap near 160 kOhm
 * top section, 210.3 kOhm
 XRTOP VOUT TAP0 VSS sky130_fd_pr__res_high_po w=1 l=645.8
@@ -54,9 +54,6 @@ XNRD railgate railgate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58
 XNRE raildump raildump VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * shunt, twice XNRD, so the pair balances at 1 uA of shunt current
 XNRS CODERAIL railgate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
-* rail up, for the soft start: a copy of XNRD sinks 0.5 uA while the rail is in regulation and
-* nothing while the rail is short of it, when the amplifier holds railgate at VSS
-XNRAILUP RAILUP railgate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 3 MOhm sense string, tap at 0.4 of the rail
 XRRT CODERAIL railtap VSS sky130_fd_pr__res_high_po w=0.35 l=1800
 XRRB railtap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1200

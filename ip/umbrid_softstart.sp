@@ -1,4 +1,4 @@
-.subckt umbrid_softstart VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B RAILUP
+.subckt umbrid_softstart VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B
 
 * bias
 * 1 uA from the bias sink into four units, so that every tail below carries 0.25 uA
@@ -108,23 +108,13 @@ XNDEN discharge_stack EN_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 
 XPRUN run discharge VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRUN run discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* code rail up
-* RAILUP is high while the divider's sink is off, that is, until its code rail is in regulation
-* half a unit, against the divider's 0.5 uA
-XPRAILUP RAILUP IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPRAILEN RAILUP EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * start delay
-* The code rail, and with it fb, takes a few microseconds to come up after the bias starts, and
-* fb swung 0.1 V below SS meanwhile, which drove the pass fully on. The delay is therefore charged
-* at one unit only once the rail is up, about 4 us at 5 V (0.25 uA into 0.4 pF up to half of VIN),
-* time for fb to settle. A sixth of a unit charges it at all times, so that it ends in about 24 us
-* where the rail cannot come up, and it has one state at an operating point. Reset by the rail
-* while hold was high, it made a second, stable state with the pass held.
-XPDELAY delay_source IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDELAYRAIL delay RAILUP delay_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDELAYSLOW delay IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCDELAY delay VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The code rail takes a few microseconds to come up after the bias starts, and at a start from EN
+* fb swung 0.1 V below ground about 5 us after EN as the error amplifier's bias came up. The pass
+* is therefore held for about 12 us at 5 V (0.25 uA into 1.2 pF up to half of VIN) after run rises,
+* long enough for fb to settle before the preset reads it.
+XPDELAY delay IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDELAY delay VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XNDELAY delay discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long devices, since the input ramps slowly through the threshold
 XPDI delay_b delay VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -137,19 +127,17 @@ XPH1 hold run VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.2
 XPH2 hold delayed VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNH1 hold run hold_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNH2 hold_stack delayed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fb has no path to ground while the code rail is down, so it is held at 0 in lockout and, before
-* the pass runs, until the rail is up. It is released before the delay, so that it has settled when
-* the preset reads it. Released at the delay's end, it was still rising from 0 as the preset began,
-* and the preset ended with SS at 23 mV.
-* l = 2 keeps the off devices' leakage into the tap node to a fraction of a nanoampere
+* fb has no path to ground while the code rail is down, so it is held at 0 in lockout and released
+* with run, so that it has settled by the end of the delay, where the preset reads it. Released at
+* the delay's end, it was still rising from 0 as the preset began, and the preset ended with SS at 23 mV.
+* l = 2 keeps the off device's leakage into the tap node to a fraction of a nanoampere
 XNFBHOLD FB discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNFBRAIL FB RAILUP fb_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNFBRAILHOLD fb_stack hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset phase
 * Once hold falls, SS is charged at 2 uA until it reaches fb, and only then is the pass released,
-* so that a restart begins at the output's present level. SS stops short of the ota's balance,
-* about 20 mV past fb, since a lead over it finds the ota's output at its rail and drove 0.5 A.
+* so that a restart begins at the output's present level. SS must stop short of the ota's balance,
+* about 22 mV of SS past fb at tt: the ota has no loop while the pass is held, so a lead over the
+* balance finds its output at the rail, and the pass drew 0.4 to 0.5 A at the release.
 * eight units, 0.1 V/us into the ramp capacitor, a full preset in about 11 us; at twice that the
 * comparator's delay let SS pass fb by 41 mV in a start from zero, and the pass drew 0.4 A
 * Switched at its drain by hold and preset_end in series. Switched through a NOR gate instead, the
