@@ -228,7 +228,7 @@ The first CI run after the core fixture moved to KLU (commit c922d67) missed rea
 Pass driven fully on at the end of the preset
 ---------------------------------------------
 
-The first preset ended when a copy of the error amplifier's SS and fb devices, 1.5 to 1 at their current density, found SS past fb by the amplifier's offset. In the softstart bench at tt the pass was then released with SS 44 mV past fb, and VIN drew 519 mA at 0.1 mA of load and 511 mA at 20 mA for about 1 us, against limits of 40 and 80 mA. While the pass is held, the amplifier has no loop, so any lead of SS over its balance leaves its output at the rail, and the buffer passes that to the gate at the release. During the ramp the amplifier's balance read about 22 mV of SS past fb at tt, less than the copy's offset and its comparator's delay together. The comparator's SS device is now a tenth wider than its fb device, the preset stops with SS a few millivolts past fb, and the ramp closes the rest of the gap after the release.
+The first preset ended when a copy of the error amplifier's SS and fb devices, 1.5 to 1 at their current density, found SS past fb by the amplifier's offset. In the softstart bench at tt the pass was then released with SS 44 mV past fb, and VIN drew 519 mA at 0.1 mA of load and 511 mA at 20 mA for about 1 us, against limits of 40 and 80 mA. While the pass is held, the amplifier has no loop, so any lead of SS over its balance leaves its output at the rail, and the buffer passes that to the gate at the release. During the ramp the amplifier's balance read about 22 mV of SS past fb at tt, less than the copy's offset and its comparator's delay together. The comparator was then made a one-to-one copy with its SS device a tenth wider, so that the preset stops near fb and the ramp closes the rest of the gap after the release, and later a fifth narrower (see the notes below).
 
 Operating points failing dynamic gmin stepping after the preset was added
 -------------------------------------------------------------------------
@@ -244,3 +244,8 @@ Preset ended by its own switching edge, and a late stop at a start from zero
 ----------------------------------------------------------------------------
 
 With fb released with run, the dip bench at tt still ended the preset at once. Saved nodes showed preset_end, which floats while the preset runs, kicked from 0 to about 1 V at hold's fall, when a NOR gate of hold and preset_end that switched the preset source raised its output and coupled the edge back through its own gate. A 0.13 pF capacitor on preset_end held the kick down but slowed the set, and the softstart bench then drew 0.41 A at 0.1 mA and 0.39 A at 20 mA at the release. The NOR gate was removed, and the preset source is now switched by two PMOS in series with their gates on hold and preset_end, which brought the dip's lead to 0.15 mV. In the same run of the softstart bench SS still led fb by 41 mV at the release of a start from zero, and the pass drew 0.41 A. The comparator, alone on a ramp of 0.22 V/us with fb at 0, switched with SS at 17 mV, and 18 to 24 mV late with fb at 20 to 100 mV, because its inputs sit near ground and its currents are 0.125 uA. Its SS device is now a fifth narrower than its fb device, so that equal inputs read as reached, and the preset source is halved to 2 uA.
+
+fb below ground at the end of a short start delay, and a rail-up signal withdrawn
+---------------------------------------------------------------------------------
+
+With the start delay cut to about 8 us from run and fb released with run, the softstart bench at tt released the pass with fb at -40 mV and SS at 0, so that SS led fb by 40 mV, and VIN drew 0.38 A at the release. fb had swung to -0.1 V about 5 us after EN, together with a smaller dip of SS, as the error amplifier's bias came up, after the code rail was already up. A rail-up signal from the divider (a copy of its rail amplifier's diode, sinking 0.5 uA while the rail is in regulation) was tried to gate fb's release and the delay's charge. The delay then had to run about 10 us after the rail was up, which cleared the start (SS 2.8 mV past fb at the release), but the trim bench at tt fell back to true gmin stepping at 39 of 44 operating points, against 0 of 44 without it, and reset by the rail the delay had a second, stable state with the pass held. The rail-up signal was withdrawn. The delay now runs about 12 us from run (0.25 uA into 1.2 pF), and the start released with SS 2.3 mV past fb at 0.1 mA and 2.6 mV at 20 mA, with 0 of 45 and 0 of 44 fallbacks in two trims at tt.

@@ -6,7 +6,7 @@ Soft start, undervoltage lockout and READY
 Ports
 -----
 
-The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B RAILUP.
+The port order is VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B.
 
 ===========  =========  =======================================================================================
 Port         Direction  Function
@@ -23,7 +23,6 @@ SS           output     Ramp, to the error amplifier's soft-start input
 READY        output     High at VDD18 once the output is up after a start
 PASS_RUN     output     High once the start delay and the preset have ended, releases the buffer's gate pull-up
 READY_HV_B   output     Complement of READY at VIN level, for the detector's hold
-RAILUP       input      Drain of the divider's rail-up sink, low while the code rail is in regulation
 ===========  =========  =======================================================================================
 
 In the macro, EN_HV and EN_HV_B come from EN through the level shifter ``umbrid_levelup``, which reads EN as low while VDD18 is down (see Enable, level shifter and shutdown).
@@ -39,7 +38,7 @@ The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN
 
 Because the comparator reads a ratio to VREF, a late or absent reference would release it at a low VIN. Two conditions of the cell's own therefore stand beside it. A tap of the same divider (floor_tap, 0.492 of VIN while locked out) drives an NMOS of W 0.5 um and L 20 um, and VREF drives a wide NMOS below it. Together they pull the node disarm down against one 0.25 uA mirror unit once floor_tap is past about 1.2 to 1.4 V and VREF is past about 0.7 to 0.95 V. The long device sits near its zero-temperature point at that current, so the supply floor spreads only from about 2.4 V at ff_hot to 2.8 V at ss_cold, below the lockout's 2.9 V, and the VREF-relative thresholds are unchanged wherever the reference is present. While disarm is high, a full-size NMOS holds good low. A PMOS on EN_HV pulls disarm high while EN is low, so that good has a defined state in shutdown. Nothing in the lockout then depends on VREF to hold it locked, and no node hangs on a stack of weak devices. Below about 1.5 V of VIN the bias block has not started, nothing drives good up, and it stays at ground.
 
-The discharge node is high while good is low or EN_HV is low. It clears both READY comparators and holds fb at 0 through an NMOS on the tap, since the tap has no path to ground while the code rail is down. Its inverse, run, starts the start delay, and until the delay has ended hold is high and keeps SS at 0 through the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V. The divider's sink on RAILUP, a copy of its rail amplifier's diode, carries 0.5 uA while the code rail is in regulation, against half a mirror unit here. Before the pass runs, fb is also held at 0 until the rail is up, and the delay is charged at 0.25 uA into 0.4 pF only once the rail is up, about 4 us at 5 V, which lets fb settle to the output's present level before the preset reads it. A sixth of a unit charges the delay at all times, so that the delay ends after about 24 us where the rail cannot come up and has a single state at an operating point. Once the pass runs, RAILUP acts on nothing, so that a sag of VIN that the lockout lets through cannot stop a running regulator. A dip that leaves the bias running finds the rail back within about a microsecond of VIN's return, so the restart skips the time that a start from EN spends on the bias and the rail.
+The discharge node is high while good is low or EN_HV is low. It clears both READY comparators and holds fb at 0 through an NMOS on the tap, since the tap has no path to ground while the code rail is down. Its inverse, run, releases fb and starts the start delay, 0.25 uA into 1.2 pF up to half of VIN (about 12 us at 5 V). Until the delay has ended, hold is high and keeps SS at 0 through the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V. The delay covers the bias block's start and the code rail's rise at a start from EN, and it lets fb settle to the output's present level before the preset reads it. At a start from EN, fb swung to about -0.1 V some 5 us after EN, as the error amplifier's bias came up, and was back near 0 V within about 10 us.
 
 When hold falls, the preset begins. A 2 uA source of eight mirror units charges SS at about 0.1 V/us until a comparator finds SS at fb, and only then does PASS_RUN release the buffer. After a dip or a brown-out, SS is set to the output's present level within about 11 us, and the output follows the ramp up from there instead of waiting for a ramp from zero. A start from EN or from a power-up finds fb near 0 and ends the preset at once. The comparator is a one-unit copy of the others with its SS device a fifth narrower than its fb device, so that equal inputs read as reached. The preset thus stops a few millivolts short of fb, and short of the error amplifier's balance, which lies about 22 mV of fb past SS at tt because the amplifier's SS device is 1.5 times its partner. The output's target at the release is therefore a few tens of millivolts below its present level, and the ramp closes that gap within about 10 us. The preset must not stop past the balance. While the pass is held the amplifier has no loop, its output then sits at its rail, and at the release the pass conducts fully until the loop recovers, 0.4 to 0.5 A for about 1 us in the first versions. The preset's end is a latch that hold resets, set and kept through a full-size PMOS that hold opens. The comparator stays biased at all times (0.25 uA), and both choices keep every node defined at an operating point (see the failure log).
 
@@ -67,9 +66,7 @@ XNFLOOR                    0.5/20                             0.25 uA near the z
                                                               2.4 to 2.8 V over the corners
 XNREFGOOD                  4/1                                Reference good at about 0.7 to 0.95 V of VREF
 XNGOODHOLD                 2/0.5                              Holds good low against the comparator's 0.25 uA
-XCDELAY                    MIM 14 by 14 um                    About 0.4 pF, a start delay near 4 us at 5 V once the
-                                                              code rail is up
-XPRAILUP                   1/16                               Half a unit against the divider's 0.5 uA rail-up sink
+XCDELAY                    MIM 24 by 24 um                    About 1.2 pF, a start delay near 12 us at 5 V
 XPPRESET                   4/2, sixteen mirror units          4 uA, SS preset at about 0.2 V/us
 XPPA, XPPB                 1.1/1 against 1/1                  Equal inputs read as SS short of fb
 XPENDSOURCE                1/0.5, gate on hold                The preset's end set and kept at full strength
