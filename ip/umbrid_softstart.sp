@@ -140,11 +140,12 @@ XNFBHOLD FB discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 
 * balance finds its output at the rail, and the pass drew 0.4 to 0.5 A at the release.
 * eight units, 0.1 V/us into the ramp capacitor, a full preset in about 11 us; at twice that the
 * comparator's delay let SS pass fb by 41 mV in a start from zero, and the pass drew 0.4 A
-* Switched at its drain by hold and preset_end in series. Switched through a NOR gate instead, the
-* gate's output edge at hold's fall kicked preset_end, which then floats, up to 1 V.
+* Switched at its drain by preset_end and then hold, in series. preset_end floats while the preset
+* runs, and an edge at its switch's source at hold's fall kicked it up, far enough at ff_hot to end
+* the preset at once: through a NOR gate's output first, then with the hold switch above it.
 XPPRESET preset_source IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPPRESETHOLD preset_switch hold preset_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPPRESETEND SS preset_end preset_switch VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPPRESETEND preset_switch preset_end preset_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPRESETHOLD SS hold preset_switch VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset comparator, behind high while SS is short of fb
 * Biased at all times: with its tail switched off, its nodes hung on unbiased devices and every
