@@ -249,3 +249,8 @@ fb below ground at the end of a short start delay, and a rail-up signal withdraw
 ---------------------------------------------------------------------------------
 
 With the start delay cut to about 8 us from run and fb released with run, the softstart bench at tt released the pass with fb at -40 mV and SS at 0, so that SS led fb by 40 mV, and VIN drew 0.38 A at the release. fb had swung to -0.1 V about 5 us after EN, together with a smaller dip of SS, as the error amplifier's bias came up, after the code rail was already up. A rail-up signal from the divider (a copy of its rail amplifier's diode, sinking 0.5 uA while the rail is in regulation) was tried to gate fb's release and the delay's charge. The delay then had to run about 10 us after the rail was up, which cleared the start (SS 2.8 mV past fb at the release), but the trim bench at tt fell back to true gmin stepping at 39 of 44 operating points, against 0 of 44 without it, and reset by the rail the delay had a second, stable state with the pass held. The rail-up signal was withdrawn. The delay now runs about 12 us from run (0.25 uA into 1.2 pF), and the start released with SS 2.3 mV past fb at 0.1 mA and 2.6 mV at 20 mA, with 0 of 45 and 0 of 44 fallbacks in two trims at tt.
+
+Preset ended by the hold switch's edge at ff_hot
+------------------------------------------------
+
+With the preset source switched by two PMOS in series, hold's switch next to the source and preset_end's next to SS, the dip bench at ff_hot ended the preset with SS at 10 mV and fb at 1.17 V, and VOUT fell to 1.09 V, while tt and ss_cold read correctly. At hold's fall the node between the switches rose to VIN and coupled through the second switch's gate into preset_end, which floats while the preset runs. The switch on preset_end is now next to the source, whose node already sits at VIN, and hold's switch next to SS. The same bench then read 1.705 V at ff_hot.

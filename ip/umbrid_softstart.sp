@@ -63,8 +63,8 @@ XPUO good uvlo_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 
 * supply floor and reference good
 * disarm falls once floor_tap and VREF both pass a threshold of their own, and holds good low until then
 XPDISARM disarm IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* long and narrow, so that 0.25 uA sits near the zero-temperature point: 1.18 to 1.37 V of gate
-* from ff_hot to ss_cold, a floor of about 2.4 to 2.8 V
+* long and narrow, so that 0.25 uA sits near the zero-temperature point; the floor reads 2.60 to
+* 2.66 V over the corners
 XNFLOOR disarm floor_tap arm_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * reference good near 0.7 to 0.95 V of VREF
 XNREFGOOD arm_stack VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

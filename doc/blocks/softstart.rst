@@ -36,7 +36,7 @@ Once the ramp passes VREF, the SS input device turns off and the error amplifier
 
 The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN is low, an NMOS shorts the bottom 0.2 MOhm of the divider, so the divider releases at 3.1 V and locks out again at 2.9 V. A PMOS switch on EN_HV_B disconnects the divider while EN is low.
 
-Because the comparator reads a ratio to VREF, a late or absent reference would release it at a low VIN. Two conditions of the cell's own therefore stand beside it. A tap of the same divider (floor_tap, 0.492 of VIN while locked out) drives an NMOS of W 0.5 um and L 20 um, and VREF drives a wide NMOS below it. Together they pull the node disarm down against one 0.25 uA mirror unit once floor_tap is past about 1.2 to 1.4 V and VREF is past about 0.7 to 0.95 V. The long device sits near its zero-temperature point at that current, so the supply floor spreads only from about 2.4 V at ff_hot to 2.8 V at ss_cold, below the lockout's 2.9 V, and the VREF-relative thresholds are unchanged wherever the reference is present. While disarm is high, a full-size NMOS holds good low. A PMOS on EN_HV pulls disarm high while EN is low, so that good has a defined state in shutdown. Nothing in the lockout then depends on VREF to hold it locked, and no node hangs on a stack of weak devices. Below about 1.5 V of VIN the bias block has not started, nothing drives good up, and it stays at ground.
+Because the comparator reads a ratio to VREF, a late or absent reference would release it at a low VIN. Two conditions of the cell's own therefore stand beside it. A tap of the same divider (floor_tap, 0.492 of VIN while locked out) drives an NMOS of W 0.5 um and L 20 um, and VREF drives a wide NMOS below it. Together they pull the node disarm down against one 0.25 uA mirror unit once floor_tap is past about 1.2 to 1.4 V and VREF is past about 0.7 to 0.95 V. The long device sits near its zero-temperature point at that current, and the supply floor read 2.60 V at tt and ss_cold and 2.66 V at ff_hot (uvlo bench), below the lockout's 2.9 V, and the VREF-relative thresholds are unchanged wherever the reference is present. While disarm is high, a full-size NMOS holds good low. A PMOS on EN_HV pulls disarm high while EN is low, so that good has a defined state in shutdown. Nothing in the lockout then depends on VREF to hold it locked, and no node hangs on a stack of weak devices. Below about 1.5 V of VIN the bias block has not started, nothing drives good up, and it stays at ground.
 
 The discharge node is high while good is low or EN_HV is low. It clears both READY comparators and holds fb at 0 through an NMOS on the tap, since the tap has no path to ground while the code rail is down. Its inverse, run, releases fb and starts the start delay, 0.25 uA into 1.2 pF up to half of VIN (about 12 us at 5 V). Until the delay has ended, hold is high and keeps SS at 0 through the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V. The delay covers the bias block's start and the code rail's rise at a start from EN, and it lets fb settle to the output's present level before the preset reads it. At a start from EN, fb swung to about -0.1 V some 5 us after EN, as the error amplifier's bias came up, and was back near 0 V within about 10 us.
 
@@ -62,8 +62,8 @@ XCRAMP                     MIM 95 by 95 um                    About 18 pF, ramp 
 XNDISCHARGE                2/1                                1.5 uA at 1 V of gate at ss_cold, 0.1 nA of leakage at ff_hot
 XRUTOP, XRUFLOOR,          res_high_po w 0.35, l 2241.7,      Lockout at 3.1 V rising and 2.9 V falling, floor_tap at
 XRUBOTTOM, XRUHYSTERESIS   463.3, 1708.6, 200.2               0.492 of VIN while locked out
-XNFLOOR                    0.5/20                             0.25 uA near the zero-temperature point, a floor of about
-                                                              2.4 to 2.8 V over the corners
+XNFLOOR                    0.5/20                             0.25 uA near the zero-temperature point, a floor of 2.60
+                                                              to 2.66 V over the corners
 XNREFGOOD                  4/1                                Reference good at about 0.7 to 0.95 V of VREF
 XNGOODHOLD                 2/0.5                              Holds good low against the comparator's 0.25 uA
 XCDELAY                    MIM 24 by 24 um                    About 1.2 pF, a start delay near 12 us at 5 V
