@@ -254,3 +254,8 @@ Preset ended by the hold switch's edge at ff_hot
 ------------------------------------------------
 
 With the preset source switched by two PMOS in series, hold's switch next to the source and preset_end's next to SS, the dip bench at ff_hot ended the preset with SS at 10 mV and fb at 1.17 V, and VOUT fell to 1.09 V, while tt and ss_cold read correctly. At hold's fall the node between the switches rose to VIN and coupled through the second switch's gate into preset_end, which floats while the preset runs. The switch on preset_end is now next to the source, whose node already sits at VIN, and hold's switch next to SS. The same bench then read 1.705 V at ff_hot.
+
+Brown-out restart without the preset at ss_cold and ff_hot
+----------------------------------------------------------
+
+After a brown-out to 1 V for 1 ms the brownout bench released the pass with SS 5.7 mV past fb at tt, but 827 mV short of it at ss_cold and 741 mV short at ff_hot: the preset ended at once, and those two restarts ramped from zero as before the preset, with peaks of 19.9 and 28.6 mA against the row's 80 mA. The dip bench, where the bias block keeps running at 2.6 V, preset correctly at all three corners. At 1 V the bias block stops, and it restarts on VIN's return, so the comparator and the error amplifier start again within the 12 us delay, as at a start from EN. The cause was not isolated, and the case is open.
