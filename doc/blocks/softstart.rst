@@ -95,7 +95,7 @@ Both transient benches use Gear's method. With the trapezoidal rule and a 100 ns
 Effect on the other rows
 ------------------------
 
-At 0.1 mA, 3.6 V and tt the quiescent bench gives 78.28 uA, against 73.07 uA with the soft-start block and its two EN inverters left out of the same core (commit 37e9822). Of the 5.2 uA, 1 uA is the bias diode, 1 uA the string, 0.8 uA the lockout divider, 1 uA the four tails and about 1 uA the comparators' output branches. The stand-in EN inverter drew 0.25 uA through its weak pull-up at 3.6 V (1.9 uA at 5.5 V), which the level shifter removed. In the CI run of commit 0df16ce, with the level shifter, the lockout's wider output legs and the filtered READY latch, the quiescent bench gave 78.51 uA, of which the soft start drew 4.96 uA and the level shifter 0.49 uA (the bench's split by block).
+At 0.1 mA, 3.6 V and tt the quiescent bench gives 78.28 uA, against 73.07 uA with the soft-start block and its two EN inverters left out of the same core (commit 37e9822). Of the 5.2 uA, 1 uA is the bias diode, 1 uA the string, 0.8 uA the lockout divider, 1 uA the four tails and about 1 uA the comparators' output branches. The stand-in EN inverter drew 0.25 uA through its weak pull-up at 3.6 V (1.9 uA at 5.5 V), which the level shifter removed. In the CI run of commit 0df16ce, with the level shifter, the lockout's wider output legs and the filtered READY latch, the quiescent bench gave 78.51 uA, of which the soft start drew 4.96 uA and the level shifter 0.49 uA (the bench's split by block). With the supply floor, the reference-good level and the preset, the bench gave 78.99 uA at tt and 3.6 V, of which the soft start drew 5.44 uA, against 78.51 and 4.96 uA for the same bench on the design before them, run side by side. Of the 0.48 uA, 0.25 uA is the preset comparator's tail and most of the rest the branch that pulls disarm down. The lockout's output legs are back to one unit each, since the sink that they had to outweigh is gone.
 
 Against the same core with the OTA's SS device removed, the worst phase margin moved from 72.51 to 72.35 degrees at ss_cold and from 75.54 to 75.31 degrees at tt, the derated-capacitor margin from 57.99 to 57.93 degrees at ss_cold, and PSRR at 1.8 MHz from 62.91 to 62.84 dB at ss_cold and from 64.27 to 64.15 dB at tt (stability and psrr benches, commit ac12bc1). With the block in place at commit ac12bc1, every other row that the block can move was met at the corners run: phase_margin, stability_derated, psrr, psrr_band, code_rail_level and code_rail_rejection at tt, ss_cold and ff_hot, function at all three, the trim rows at ss_cold with two mismatch samples, the model rows at all three, bias_startup and bias_settle at tt and ss_cold, switch_clock, ripple_immunity and switch_vout at ss_cold and ff_hot, line_immunity at ss_cold, current_limit and limit_quiet at tt, the short-circuit rows and gate_headroom at ss_cold. The change after that commit moved only the ramp comparator's tap and the discharge device, which these rows do not reach, and they were not run again. In all of them SS rests near VIN, where the SS device is off.
 
