@@ -66,7 +66,7 @@ XPDISARM disarm IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 a
 * long and narrow, so that 0.25 uA sits near the zero-temperature point; the floor reads 2.60 to
 * 2.66 V over the corners
 XNFLOOR disarm floor_tap arm_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* reference good near 0.7 to 0.95 V of VREF
+* reference good at about one threshold of VREF
 XNREFGOOD arm_stack VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPDISEN disarm EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNGOODHOLD good disarm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -127,22 +127,18 @@ XPH1 hold run VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.2
 XPH2 hold delayed VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNH1 hold run hold_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNH2 hold_stack delayed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fb has no path to ground while the code rail is down, so it is held at 0 in lockout and released
-* with run, so that it has settled by the end of the delay, where the preset reads it. Released at
-* the delay's end, it was still rising from 0 as the preset began, and the preset ended with SS at 23 mV.
+* fb has no path to ground while the code rail is down, so it is held at 0 in lockout. It is
+* released with run, so that it has settled when the preset reads it at the end of the delay.
 * l = 2 keeps the off device's leakage into the tap node to a fraction of a nanoampere
 XNFBHOLD FB discharge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset phase
-* Once hold falls, SS is charged at 2 uA until it reaches fb, and only then is the pass released,
-* so that a restart begins at the output's present level. SS must stop short of the ota's balance,
-* about 22 mV of SS past fb at tt: the ota has no loop while the pass is held, so a lead over the
-* balance finds its output at the rail, and the pass drew 0.4 to 0.5 A at the release.
-* eight units, 0.1 V/us into the ramp capacitor, a full preset in about 11 us; at twice that the
-* comparator's delay let SS pass fb by 41 mV in a start from zero, and the pass drew 0.4 A
-* Switched at its drain by preset_end and then hold, in series. preset_end floats while the preset
-* runs, and an edge at its switch's source at hold's fall kicked it up, far enough at ff_hot to end
-* the preset at once: through a NOR gate's output first, then with the hold switch above it.
+* Once hold falls, SS is charged until it reaches fb, and only then is the pass released. SS must
+* stop short of the ota's balance (SS about 22 mV past fb at tt): the ota has no loop while the pass
+* is held, so a lead finds its output at the rail, and the pass drew 0.4 A at the release.
+* eight units, 0.1 V/us, a full preset in about 11 us
+* preset_end floats while the preset runs, so its switch sits next to the source, whose node does
+* not move; below the hold switch, hold's fall kicked preset_end up and ended the preset at ff_hot
 XPPRESET preset_source IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPPRESETEND preset_switch preset_end preset_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPPRESETHOLD SS hold preset_switch VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
