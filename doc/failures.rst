@@ -259,3 +259,8 @@ Brown-out restart without the preset at ss_cold and ff_hot
 ----------------------------------------------------------
 
 After a brown-out to 1 V for 1 ms the brownout bench released the pass with SS 5.7 mV past fb at tt, but 827 mV short of it at ss_cold and 741 mV short at ff_hot: the preset ended at once, and those two restarts ramped from zero as before the preset, with peaks of 19.9 and 28.6 mA against the row's 80 mA. The dip bench, where the bias block keeps running at 2.6 V, preset correctly at all three corners. At 1 V the bias block stops, and it restarts on VIN's return, so the comparator and the error amplifier start again within the 12 us delay, as at a start from EN. The cause was not isolated, and the case is open.
+
+One fallback to true gmin stepping left in the trim
+---------------------------------------------------
+
+With the final soft start, two trims at tt (samples 1 and 2) fell back to true gmin stepping at 1 of 45 and 0 of 44 operating points, against 0 of 45 and 0 of 44 before the supply floor and the preset, and 0 and 0 with the preset switches in their first order. The one fallback is the trim's third operating point. A 0.13 pF capacitor on preset_end with the switches back in their first order, which would have kept the operating points of that version, did not stop the preset from ending at once in the dip bench at ff_hot, so the kick there is not only capacitive, and it was withdrawn. The case is open.
