@@ -67,8 +67,8 @@ XNFLOOR                    0.5/20                             0.25 uA near the z
 XNREFGOOD                  4/1                                Reference good at about 0.7 to 0.95 V of VREF
 XNGOODHOLD                 2/0.5                              Holds good low against the comparator's 0.25 uA
 XCDELAY                    MIM 24 by 24 um                    About 1.2 pF, a start delay near 12 us at 5 V
-XPPRESET                   4/2, sixteen mirror units          4 uA, SS preset at about 0.2 V/us
-XPPA, XPPB                 1.1/1 against 1/1                  Equal inputs read as SS short of fb
+XPPRESET                   2/2, eight mirror units            2 uA, SS preset at about 0.1 V/us
+XPPA, XPPB                 0.8/1 against 1/1                  Equal inputs read as reached, so the preset stops short
 XPENDSOURCE                1/0.5, gate on hold                The preset's end set and kept at full strength
 XPSF, XCSF                 1/8 mirror unit, MIM 16 by 16 um   0.25 uA into 0.5 pF, READY's set must hold 3.6 to 5.5 us
 XNQ1, XNQ2, XPQB2          2/0.5                              Reset side twice as strong as the set side
