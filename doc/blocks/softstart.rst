@@ -30,7 +30,7 @@ In the macro, EN_HV and EN_HV_B come from EN through the level shifter ``umbrid_
 Design
 ------
 
-A small amplifier holds the node string_ref at VREF through an NMOS follower, so that 1 uA flows in the 1.2 MOhm of res_high_po below string_ref. The same current flows in 0.45 MOhm above it, which puts string_top at 1.65 V. A tap 3 % of the way down gives string_low at 1.164 V, 97 % of VREF. The follower's drain current comes from a PMOS diode of twenty units, and one more unit (XPRAMP) charges the 18 pF ramp capacitor with 50 nA. The ramp's slope is therefore VREF over twenty times R times C, and the time from 0 to VREF is 20·R·C, about 400 us at tt. It depends on the resistor and capacitor corners and the mirror ratio, and not on the bias current, which spreads from 1.65 to 3.04 uA over the corners. The amplifier and the three comparators are PMOS pairs with NMOS diode loads whose currents are mirrored to a push-pull output, each with a 0.25 uA tail mirrored from IBSS. The amplifier's output pole, set by 0.5 pF on the follower's gate, is its dominant pole, because the follower keeps string_top at tens of kOhm.
+A small amplifier holds the node string_ref at VREF through an NMOS follower, so that 1 uA flows in the 1.2 MOhm of res_high_po below string_ref. The same current flows in 0.45 MOhm above it, which puts string_top at 1.65 V. A tap 3 % of the way down gives string_low at 1.164 V, 97 % of VREF. The follower's drain current comes from a PMOS diode of twenty units, and one more unit (XPRAMP) charges the 18 pF ramp capacitor with 50 nA. The ramp's slope is therefore VREF over twenty times R times C, and the time from 0 to VREF is 20·R·C, about 400 us at tt. It depends on the resistor and capacitor corners and the mirror ratio, and not on the bias current, which spreads from 1.65 to 3.04 uA over the corners. The amplifier and the four comparators are PMOS pairs with NMOS diode loads whose currents are mirrored to a push-pull output, each with a 0.25 uA tail mirrored from IBSS. The amplifier's output pole, set by 0.5 pF on the follower's gate, is its dominant pole, because the follower keeps string_top at tens of kOhm.
 
 Once the ramp passes VREF, the SS input device turns off and the error amplifier is as it was. SS keeps rising until XPRAMP runs out of headroom near VIN. The SS device is a copy of the VREF device (W 100 um, L 1 um), so both carry half of that side's current where SS crosses VREF. It adds only its off-state capacitance to the tail and to the folding node.
 
