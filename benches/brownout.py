@@ -46,8 +46,10 @@ def main():
         raise MeasurementError("the pass was not released after the return")
     figure("ss_less_fb_mv", 1e3 * lead)
     np.savetxt(here.workdir / "brownout.csv",
-               np.column_stack([time * 1e6, wave["vin"], wave["vout"], wave["ss"], wave["ready"], wave["supply"]]),
-               delimiter=",", header="time_us,vin_v,vout_v,ss_v,ready_v,input_ma", comments="", fmt="%.9g")
+               np.column_stack([time * 1e6, wave["vin"], wave["vout"], wave["ss"], wave["fb"], wave["ready"],
+                                wave["pass_run"], wave["supply"]]),
+               delimiter=",", header="time_us,vin_v,vout_v,ss_v,fb_v,ready_v,pass_run_v,input_ma", comments="",
+               fmt="%.9g")
 
     figure("peak_ma", peak_after(time, wave["supply"], RETURN_AT))
     figure("ramp_at_return_v", float(np.interp(RETURN_AT, time, wave["ss"])))

@@ -258,7 +258,7 @@ With the preset source switched by two PMOS in series, hold's switch next to the
 Brown-out restart without the preset at ss_cold and ff_hot
 ----------------------------------------------------------
 
-After a brown-out to 1 V for 1 ms the brownout bench released the pass with SS 5.7 mV past fb at tt, but 827 mV short of it at ss_cold and 741 mV short at ff_hot: the preset ended at once, and those two restarts ramped from zero as before the preset, with peaks of 19.9 and 28.6 mA against the row's 80 mA. The dip bench, where the bias block keeps running at 2.6 V, preset correctly at all three corners. At 1 V the bias block stops, and it restarts on VIN's return, so the comparator and the error amplifier start again within the 12 us delay, as at a start from EN. The cause was not isolated, and the case is open.
+After a brown-out to 1 V for 1 ms the brownout bench released the pass with SS 5.7 mV past fb at tt, but 827 mV short of it at ss_cold and 741 mV short at ff_hot: the preset ended at once, and those two restarts ramped from zero as before the preset, with peaks of 19.9 and 28.6 mA against the row's 80 mA. The dip bench, where the bias block keeps running at 2.6 V, preset correctly at all three corners. At 1 V the bias block stops, and it restarts on VIN's return. At ff_hot, with fb and PASS_RUN saved, fb had settled at 0.756 V about 1 us before the delay ended, and the preset then ended within about 0.15 us with SS at 15 mV, so it was the comparator or the latch that read SS as at fb, not an unsettled fb. The cause was not isolated, and the case is open.
 
 One fallback to true gmin stepping left in the trim
 ---------------------------------------------------
