@@ -239,3 +239,43 @@ Operating points falling back again with the switched well
 ----------------------------------------------------------
 
 With the array's well on WELL, the trim bench at tt fell back to true gmin stepping at 75 of 889 operating points over its 20 mismatch samples (1 to 10 a sample), where three samples of the same seeds before the change fell back at none of 44 each. The node is new to the DC solution: the bodies of the 530 array units and of eleven buffer devices now hang on WELL, which reaches VIN only through switches, instead of sitting on a source. With the cross-coupled pair alone the first two samples fell back at 12 and 7 points, with the run switch that holds WELL at VIN at 5 and 1, with the run switch but without the follower's NMOS switch at 2 and 6, with the array's body back on VIN and the buffer unchanged at 0 and 2, and with the array on WELL but the pull-ups and the gate switch back on VIN at 1 and 3. The 20 samples took 24 minutes of one core (71 s a sample), and the four samples before the change 224 s (one of them ended early on a signal), so the fallbacks have cost little run time here. Neither part alone accounts for the fallbacks, and the cause inside the continuation has not been found.
+
+Pass driven fully on at the end of the preset
+---------------------------------------------
+
+The first preset ended when a copy of the error amplifier's SS and fb devices, 1.5 to 1 at their current density, found SS past fb by the amplifier's offset. In the softstart bench at tt the pass was then released with SS 44 mV past fb, and VIN drew 519 mA at 0.1 mA of load and 511 mA at 20 mA for about 1 us, against limits of 40 and 80 mA. While the pass is held, the amplifier has no loop, so any lead of SS over its balance leaves its output at the rail, and the buffer passes that to the gate at the release. During the ramp the amplifier's balance read about 22 mV of SS past fb at tt, less than the copy's offset and its comparator's delay together. The comparator was then made a one-to-one copy with its SS device a tenth wider, so that the preset stops near fb and the ramp closes the rest of the gap after the release, and later a fifth narrower (see the notes below).
+
+Operating points failing dynamic gmin stepping after the preset was added
+-------------------------------------------------------------------------
+
+With the preset, every whole-core operating point of the dip, late-reference and softstart benches failed dynamic gmin stepping at tt (5 of 5, 4 of 4 and 6 of 7), and at ss_cold the transient's operating point failed true gmin and source stepping as well and fell back to a transient operating point with the output at 7 mV, so the dip bench started from a core that was not running. Bisected on the tt core deck (one operating point at 25 C and 5.0 V and one at -40 C and 3.6 V), both failed, and both completed with PASS_RUN taken from hold again, that is, with the preset's end out of the pass's path. The preset's end was a node set through the 0.25 uA of a mirror unit and kept by a feedback device, and the comparator's tail was switched off outside the preset, so that its nodes hung on unbiased devices. Keeping the comparator biased left both failures, and dropping the feedback device left one. With the set and keep paths fed through a full-size PMOS, dynamic gmin stepping completed at both points. That PMOS is now opened by hold, which alone resets the node, and the comparator's tail stays on VIN, drawing 0.25 uA.
+
+Preset ended before fb had risen
+--------------------------------
+
+With fb held at 0 until the end of the start delay, the dip bench at tt released fb and began the preset together. fb rose from 0.04 V to 1.14 V over about 3 us through the tap's resistance, the comparator read SS as past fb at the first instant, and the preset ended with SS at 23 mV. The output then waited for the ramp from zero and fell to about 1.17 V. At ss_cold and ff_hot the same design had read correctly. fb is now held only while discharge is high and is released with run, so that it has settled by the end of the delay, when the preset reads it.
+
+Preset ended by its own switching edge, and a late stop at a start from zero
+----------------------------------------------------------------------------
+
+With fb released with run, the dip bench at tt still ended the preset at once. Saved nodes showed preset_end, which floats while the preset runs, kicked from 0 to about 1 V at hold's fall, when a NOR gate of hold and preset_end that switched the preset source raised its output and coupled the edge back through its own gate. A 0.13 pF capacitor on preset_end held the kick down but slowed the set, and the softstart bench then drew 0.41 A at 0.1 mA and 0.39 A at 20 mA at the release. The NOR gate was removed, and the preset source is now switched by two PMOS in series with their gates on hold and preset_end, which brought the dip's lead to 0.15 mV. In the same run of the softstart bench SS still led fb by 41 mV at the release of a start from zero, and the pass drew 0.41 A. The comparator, alone on a ramp of 0.22 V/us with fb at 0, switched with SS at 17 mV, and 18 to 24 mV late with fb at 20 to 100 mV, because its inputs sit near ground and its currents are 0.125 uA. Its SS device is now a fifth narrower than its fb device, so that equal inputs read as reached, and the preset source is halved to 2 uA.
+
+fb below ground at the end of a short start delay, and a rail-up signal withdrawn
+---------------------------------------------------------------------------------
+
+With the start delay cut to about 8 us from run and fb released with run, the softstart bench at tt released the pass with fb at -40 mV and SS at 0, so that SS led fb by 40 mV, and VIN drew 0.38 A at the release. fb had swung to -0.1 V about 5 us after EN, together with a smaller dip of SS, as the error amplifier's bias came up, after the code rail was already up. A rail-up signal from the divider (a copy of its rail amplifier's diode, sinking 0.5 uA while the rail is in regulation) was tried to gate fb's release and the delay's charge. The delay then had to run about 10 us after the rail was up, which cleared the start (SS 2.8 mV past fb at the release), but the trim bench at tt fell back to true gmin stepping at 39 of 44 operating points, against 0 of 44 without it, and reset by the rail the delay had a second, stable state with the pass held. The rail-up signal was withdrawn. The delay now runs about 12 us from run (0.25 uA into 1.2 pF), and the start released with SS 2.3 mV past fb at 0.1 mA and 2.6 mV at 20 mA, with 0 of 45 and 0 of 44 fallbacks in two trims at tt.
+
+Preset ended by the hold switch's edge at ff_hot
+------------------------------------------------
+
+With the preset source switched by two PMOS in series, hold's switch next to the source and preset_end's next to SS, the dip bench at ff_hot ended the preset with SS at 10 mV and fb at 1.17 V, and VOUT fell to 1.09 V, while tt and ss_cold read correctly. At hold's fall the node between the switches rose to VIN and coupled through the second switch's gate into preset_end, which floats while the preset runs. The switch on preset_end is now next to the source, whose node already sits at VIN, and hold's switch next to SS. The same bench then read 1.705 V at ff_hot.
+
+Brown-out restart without the preset at ss_cold and ff_hot
+----------------------------------------------------------
+
+After a brown-out to 1 V for 1 ms the brownout bench released the pass with SS 5.7 mV past fb at tt, but 827 mV short of it at ss_cold and 741 mV short at ff_hot: the preset ended at once, and those two restarts ramped from zero as before the preset, with peaks of 19.9 and 28.6 mA against the row's 80 mA. The dip bench, where the bias block keeps running at 2.6 V, preset correctly at all three corners. At 1 V the bias block stops, and it restarts on VIN's return. At ff_hot, with fb and PASS_RUN saved, fb had settled at 0.756 V about 1 us before the delay ended, and the preset then ended within about 0.15 us with SS at 15 mV, so it was the comparator or the latch that read SS as at fb, not an unsettled fb. The cause was not isolated, and the case is open.
+
+One fallback to true gmin stepping left in the trim
+---------------------------------------------------
+
+With the final soft start, two trims at tt (samples 1 and 2) fell back to true gmin stepping at 1 of 45 and 0 of 44 operating points, against 0 of 45 and 0 of 44 before the supply floor and the preset, and 0 and 0 with the preset switches in their first order. The one fallback is the trim's third operating point. A 0.13 pF capacitor on preset_end with the switches back in their first order, which would have kept the operating points of that version, did not stop the preset from ending at once in the dip bench at ff_hot, so the kick there is not only capacitive, and it was withdrawn. The case is open.
