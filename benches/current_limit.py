@@ -9,6 +9,8 @@ from trim.limit import falling_point
 
 LIMIT_VOUT = 1.71
 SUPPLY_ENDS = (3.6, 5.5)
+# above the lockout's rising threshold of 3.15 V, below the supply range
+LOW_SUPPLY = 3.2
 # load conductance range, from about 20 mA at 1.8 V to a hard short
 LIGHTEST = 1 / 90.0
 HEAVIEST = 1 / 0.1
@@ -36,6 +38,10 @@ def main():
         core.set_supply(supply)
         print(f"limit at {supply} V")
         figure("limit_ma", 1e3 * LIMIT_VOUT * falling_point(vout, LIGHTEST, HEAVIEST, LIMIT_VOUT))
+
+    core.set_supply(LOW_SUPPLY)
+    print(f"limit at {LOW_SUPPLY} V")
+    figure("limit_3v2_ma", 1e3 * LIMIT_VOUT * falling_point(vout, LIGHTEST, HEAVIEST, LIMIT_VOUT))
 
 
 run(main)

@@ -22,15 +22,18 @@ VA4 src4 sense4 0
 VA0 src0 sense0 0
 VA7 src7 sense7 0
 
+* READY's complement, low as after a start
+VHOLD hold 0 0
+
 * code 4, with its own supply ammeters
 VIN4 vin vin4 0
 VREF4 vref vref4 0
-XD4 vin4 0 vdd18 sense4 vref4 ib4 vin 0 0 det4 umbrid_detector
+XD4 vin4 0 vdd18 sense4 vref4 ib4 vin 0 0 hold det4 umbrid_detector
 CW4 det4 0 5f
 
 * codes 0 and 7
-XD0 vin 0 vdd18 sense0 vref ib0 0 0 0 det0 umbrid_detector
-XD7 vin 0 vdd18 sense7 vref ib7 vin vin vin det7 umbrid_detector
+XD0 vin 0 vdd18 sense0 vref ib0 0 0 0 hold det0 umbrid_detector
+XD7 vin 0 vdd18 sense7 vref ib7 vin vin vin hold det7 umbrid_detector
 CW0 det0 0 5f
 CW7 det7 0 5f
 
@@ -57,6 +60,13 @@ op
 let det_unbiased = max(max(v(det4), v(det0)), v(det7))
 echo "det_unbiased = $&det_unbiased"
 alter VBIAS dc = $vin
+
+* held through a start, sense far above the trip
+alter VHOLD dc = $vin
+op
+let det_start_held = max(max(v(det4), v(det0)), v(det7))
+echo "det_start_held = $&det_start_held"
+alter VHOLD dc = 0
 
 * idle current at 0.1 mA load
 alter ISET dc = 1u

@@ -1,4 +1,4 @@
-.subckt umbrid_detector VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 DET
+.subckt umbrid_detector VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 READY_HV_B DET
 
 * sense string
 * 2 um wide for 200 uA at 20 mA, lengths give tap k = 0.70*1.090^k of 12 kOhm
@@ -86,6 +86,12 @@ XMN3 left left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4
 XMN3X left right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN4 right right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4X right left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start hold
+* right held at VSS while READY is low, so that the start's charging current leaves the latch
+* released; the dummy on left keeps the two sides' loads alike
+XMNHOLD right READY_HV_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNHOLDDUMMY left VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output stage
 * mirrors the loads, 2 uA pull-up when asserted and no current when released
