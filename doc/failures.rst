@@ -224,3 +224,23 @@ READY set at the end of the start delay
 ---------------------------------------
 
 The first CI run after the core fixture moved to KLU (commit c922d67) missed ready_ramp and ready_fb at ff_hot: in the softstart bench's 20 mA start READY rose 10.7 us after EN, at the end of the start delay, with SS and fb still at 0. The same deck run alone from a fresh operating point did not show it, so the latch's fall had depended on the path of the run, the numerical accident that a latch released at an edge leaves. READY's latch was set by a NAND of the two comparators and run, and cleared only while run was low. It is now cleared through the start delay as well, by a copy of PASS_RUN, it is set only after the set condition has held for 3.6 to 5.5 us (a 0.25 uA mirror unit into 0.5 pF), and it is skewed to reset. With these changes alone the bench still read READY high for one time step at PASS_RUN's edge at ff_hot, which a saved run showed as the latch's two nodes exchanging states for one step and then returning. The latch's reset input then came from its own inverter with L = 4 um, like run's. That cleared ff_hot, but at tt the 20 mA start and the brown-out set READY at the release edge, which still took about 3 ns. The same run with a 5 ns step limit did not flip, so the integrator had stepped over the edge with a 100 ns step. The inverter's pull-up is now a 0.25 uA mirror unit into 0.13 pF, so that release rises over about 2.5 us and falls at once, and the runs at every corner resolve the edge. Every bench that runs a start (softstart, brownout, start, powerup, modes) now prints the latch node's distance from its nearer rail at the end and fails when it is more than 0.1 V.
+
+Gate clamp replica off its share at ff_hot
+------------------------------------------
+
+The first gate clamp used a replica of a fifth and then two fifths of a pass unit's width (2 and 4 um at L = 0.5 um), with the sink scaled to the same share. In a scratch run of the 20 mA short at ff_hot the clamp held the pass current at 54 mA, about the limit itself, and the limit loop no longer had anything to do. An ammeter in the replica's drain read 195 uA at 50 mA of load from a 4 um unit, four times its share by width, while a 10 um unit read 131 uA, a ratio of 1:383 against the array's 1:398. The replica is now one unit of the array's own size, and the sink 400 uA.
+
+Gate clamp held too low with the sink in triode
+-----------------------------------------------
+
+With the sink's drains directly on excess, the pull-up device turned on at one NMOS threshold, about 0.45 V at ff_hot, where the sink was still in triode and carried well under its 400 uA. The clamp then held 115 mA at ff_hot, about twice the limit, against 133 mA at tt, and excess rested at 0.28 V at 20 mA. The pull-up's source now sits on a diode, so that it conducts near two thresholds, and a cascode keeps the sink's drain capacitance off excess. The clamp then held 140 to 150 mA at tt and ff_hot in the same runs, with a peak of 268 mA at tt against 298 mA before the sink was made narrow and short.
+
+Switch spike in the short's peak current
+----------------------------------------
+
+The short bench's switch closes within one time step. In the 20 mA short the VIN current read 603 mA at the one time point where the switch closed, 10 ps long, and 94 mA 4 ns later, a displacement current through the pass array's gate-drain capacitance as VOUT fell by 1.7 V at once. The short from 20 mA now closes as a conductance ramped over the 10 ns edge of the switch's control, and short_peak reads that run. The short from 1 mA keeps the switch, so its input_peak_ma, which no row reads, still holds such a spike.
+
+Deck error read as the previous run
+-----------------------------------
+
+A short bench started while the detector's port list was being changed parsed one deck with the new top and the old detector cell. ngspice printed "Too many parameters for subcircuit type" and "Simulation interrupted due to error!", kept the previous circuit and ran its transient again, and the bench printed the same peak, 560.15 mA, for both of its later runs. The fixture treats only lines that begin with "error" or "fatal" as errors, so neither line failed the run. The run was discarded and repeated after the change.

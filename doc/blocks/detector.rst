@@ -6,20 +6,21 @@ The detector turns the replica current into a logic flag. The replica drain (SEN
 Ports
 -----
 
-======= ========= ===========================================================
-Port    Level     Function
-======= ========= ===========================================================
-VIN     3.6-5.5 V Comparator, code inverters, tap tree wells
-VSS     0 V       Ground
-VDD18   1.8 V     Level shift and output inverter
-SENSE   0-3.4 V   Replica drain, load current / 100
-VREF    1.2 V     Reference, loaded by 1 MOhm
-IBDET   VIN-1.3 V 2 uA sink in the bias block, taken by a PMOS diode
-TRIM_D2 0 or VIN  Threshold code, MSB
-TRIM_D1 0 or VIN  Threshold code
-TRIM_D0 0 or VIN  Threshold code, LSB
-DET     VDD18     High when the load is above the trip
-======= ========= ===========================================================
+========== ========= ===========================================================
+Port       Level     Function
+========== ========= ===========================================================
+VIN        3.6-5.5 V Comparator, code inverters, tap tree wells
+VSS        0 V       Ground
+VDD18      1.8 V     Level shift and output inverter
+SENSE      0-3.4 V   Replica drain, load current / 100
+VREF       1.2 V     Reference, loaded by 1 MOhm
+IBDET      VIN-1.3 V 2 uA sink in the bias block, taken by a PMOS diode
+TRIM_D2    0 or VIN  Threshold code, MSB
+TRIM_D1    0 or VIN  Threshold code
+TRIM_D0    0 or VIN  Threshold code, LSB
+READY_HV_B 0 or VIN  High while READY is low, holds the comparator released
+DET        VDD18     High when the load is above the trip
+========== ========= ===========================================================
 
 Design
 ------
@@ -29,6 +30,8 @@ The string totals 15.36 kOhm. Tap k sits 0.70·1.0900^k of R_nom = 12 kOhm above
 The filter is a 180 kOhm resistor into 1.3 pF, then 600 kOhm into 0.33 pF, about 0.23 and 0.2 us. Scaling the second section's impedance up by three leaves the 1.8 MHz attenuation set by the product of the two time constants but removes most of the loading term, which shortens the step response. The reference tap is two 500 kOhm resistors with 1.4 pF at the midpoint.
 
 The comparator tail is a 16/8 PMOS mirrored 1:1 from the 16/8 diode into IBDET, so it carries 2 uA. At L = 2 um the tail, with about 3.8 V across it at 5.5 V, carried 3.02 uA of drain and 0.78 uA of substrate current at ff_hot against 2.78 uA in its diode, a 1.37:1 mirror made by the model's impact ionisation. That term falls with the channel length, so both devices are 8 um long and four times as wide, which keeps their Vsg. The input pair (4/2) sits in its own well. Each load is a 2/2 diode with a 4/2 cross-coupled device, a ratio of two, which gives about ±60 mV of hysteresis around the tap. The output stage mirrors both loads. It draws 2 uA when asserted and nothing when released. A 0.42/20 NMOS with its gate on VDD18 holds the output low when IBDET sinks nothing, so an unbiased comparator reads as released. With VIN at 0 the output cannot rise above ground, so DET reads low as well.
+
+While READY is low, READY_HV_B from the soft start holds the comparator's right-hand load node at VSS through a 1/0.5 NMOS. The latch is then released whatever the sense current, so the charging current of a start leaves no state in the hysteresis, and a load between the release and assert points reads as released once READY rises. A device of the same size with its gate at VSS sits on the left-hand node, so that both nodes carry the same load. With READY high the hold device is off with its gate at VSS. An unbiased or unpowered comparator still reads as released, since the hold only pulls toward the released state.
 
 When the tap rises past VIN minus a threshold, the sense-side input device turns off and the reference side keeps the tail, so DET stays asserted up to 20 mA with no clamp.
 
@@ -47,6 +50,8 @@ XM1, XM2      4/2                          Input pair near strong inversion
 XMN3, XMN4    2/2                          Diode loads
 XMN3X, XMN4X  4/2                          Hysteresis ratio of two
 XMN9          0.42/20                      Weak pull-down from VDD18
+XMNHOLD       1/0.5                        Start hold from READY_HV_B
+XMNHOLDDUMMY  1/0.5                        Matching load on the other node
 ============= ============================ ===================================
 
 Measured figures

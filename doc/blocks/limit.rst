@@ -1,12 +1,12 @@
 Current limit
 =============
 
-``umbrid_limit`` (``ip/umbrid_limit.sp``) limits the pass current by holding OTA_OUT up, and with it the pass gate, once the current of the limit replica passes a threshold taken from VREF. The limit replica is two units of the pass array (port ILIM) beside 398 pass units, so it carries about 1/199 of the load current. Its drain feeds a 5 kOhm res_high_po to VSS, and the limit amplifier compares the drain voltage with VREF. Below the threshold the amplifier's output device is off with its gate at VSS and draws nothing from OTA_OUT.
+``umbrid_limit`` (``ip/umbrid_limit.sp``) limits the pass current by holding OTA_OUT up, and with it the pass gate, once the current of the limit replica passes a threshold taken from VREF. The limit replica is two units of the pass array (port ILIM) beside 398 pass units, so it carries about 1/199 of the load current. Its drain feeds a 5 kOhm res_high_po to VSS, and the limit amplifier compares the drain voltage with VREF. Below the threshold the amplifier's output devices are off with their gate at VSS and draw nothing from OTA_OUT. A gate clamp in the same cell bounds the first microseconds of a short, before the limit loop can act, by pulling GATE and OTA_OUT up once a third replica carries more than 3.5 times its share of the limit current.
 
 Ports
 -----
 
-The port order is VIN VSS VREF ILIM IBLIM OTA_OUT.
+The port order is VIN VSS VREF ILIM IBLIM OTA_OUT GATE WELL.
 
 ==========  =========  ==============================================================
 Port        Direction  Function
@@ -16,7 +16,9 @@ VSS         ground     Ground, sense resistor return
 VREF        input      1.2 V reference, one gate
 ILIM        input      Limit replica drain, 1.2 V at the threshold
 IBLIM       output     Bias diode, draws 1 uA through the bias block's IBLIM sink
-OTA_OUT     output     Error amplifier output, held from below while the limit acts
+OTA_OUT     output     Error amplifier output, held from below while the limit or the clamp acts
+GATE        output     Pass gate, gate of the clamp replica, pulled up while the clamp acts
+WELL        supply     Well of the PMOS whose drain is on GATE, the higher of VIN and VOUT
 ==========  =========  ==============================================================
 
 Design
@@ -30,7 +32,16 @@ Drive is the gate of an NMOS follower from VIN to OTA_OUT. While the limit acts,
 
 In a short the error amplifier is overdriven (fb near 0 V) and sinks its full current, but OTA_OUT is held at the level that gives the limit current, not at a rail. When the short is removed, Vout charges at the limit current, about 10 mV/us into 4.7 uF. The error amplifier takes over as fb comes within its linear range, with OTA_OUT already close to its regulating level, so no windup remains to unwind and Vout settles without overshoot.
 
-The limit acts only after drive has slewed from VSS to the follower's threshold above OTA_OUT. The 2 uA of the output mirrors into 1.3 pF gives about 1.6 V/us. A hard short therefore draws 0.3 to 1 A for about 2 us (0.3 to 1.1 uC) before the current settles, because the error amplifier pulls the gate to the buffer's lowest output within a fraction of a microsecond.
+The limit acts only after drive has slewed from VSS to the follower's threshold above OTA_OUT, at about 1.6 V/us from the 2 uA of the output mirrors into 1.3 pF. In a hard short the output capacitor's ESR drops Vout by about a volt at once, the error amplifier pulls OTA_OUT down at up to 200 V/us, and the buffer's follower takes the gate down within about 10 ns. Without a faster path the pass array drew 0.5 to 1 A for about 2 us before the limit settled. A device at the follower's gate and source (XNGATE, a quarter of its width) also carries drive's current into the pull-up mirror below, so the limit loop pulls GATE as well as OTA_OUT. It conducts only when the follower does, and adds nothing below the threshold.
+
+Gate clamp
+----------
+
+The clamp bounds the gate's fall directly. XPCLAMP is one unit of the pass array's size, with its gate on GATE and its source on VIN, so it carries 1/398 of the pass current. Its drain (excess) meets a cascoded sink of 400 uA, 160 copies of twice the 1 uA bias, which is 160 mA in the array, 3.5 times the limit at tt. Below that current the sink is in triode and holds excess near VSS, and no current flows in the pull-up. Above it, excess rises and turns on XNPULL, whose current a PMOS mirror repeats 20 times onto GATE (XPGATE) and 4 times onto OTA_OUT (XPOTA). The current into OTA_OUT outweighs the error amplifier's sink and turns the buffer's follower off, and the current into GATE holds the gate while the follower still conducts. The clamp is thus a Vsg clamp referenced to VIN by the replica's characteristic at the sink current. Once drive has risen, the limit loop takes OTA_OUT back and the replica falls below the sink, which leaves the clamp off.
+
+Three choices set how soon the clamp acts. The replica is a full 10 um unit, because a 4 um unit carried up to four times its share at ff_hot. The sink's units are narrow and short, and a cascode separates their drains from excess, so that excess swings with a small capacitance. A diode under XNPULL (XNFOOT) raises its threshold to about two NMOS thresholds, so that the sink and its cascode are saturated before the pull-up conducts. Without it the clamp held about twice the limit at ff_hot. XNCLAMPREST, a 0.42/20 device with its gate on VIN, holds excess at VSS when the bias is off.
+
+In a short the clamp holds 140 to 150 mA after its first overshoot, 2.8 to 3.3 times the limit at the same corner, and the limit loop settles the current about 2 us later. The clamp's level lies far above the pass current at 20 mA, so at 3.6 V and ss_cold it sits below the buffer's lowest output at 20 mA and the gate-headroom row, which is run without the limit block, is unchanged. At 20 mA the clamp replica carries about 50 uA, an eighth of the sink, and excess rests within 0.1 V of VSS.
 
 Sizes
 -----
@@ -47,6 +58,18 @@ XNDOWNOUT, XPUPOUT  2/4 and 4/4, two units      1:2 into drive, 2 uA of slew cur
 XNUPOUT, XPMIRROR   2/4, 4/4                    Folds the VREF side up to VIN
 XCC                 MIM 25 by 25 um             About 1.3 pF, crossover near 1 MHz in a short
 XNOUT               8/0.5                       0.6 V below VIN at ff_hot with twice the present OTA sink
+XNGATE              2/0.5                       A quarter of XNOUT, at its gate and source
+XPCLAMP             10/0.5                      One pass unit, 1/398 of the array
+XPCOPY              4/4, two units              2 uA, twice the bias
+XNCLAMPBIAS         0.5/1                       Sink diode
+XNCASCODEBIAS       0.5/1                       Cascode gate one diode above the sink's
+XNCLAMPSINK         0.5/1, 160 units            400 uA, narrow for a small drain capacitance
+XNCASCODE           4/0.5                       Keeps the sink's drains off excess
+XNCLAMPREST         0.42/20                     Holds excess at VSS with the bias off
+XNPULL, XNFOOT      16/0.5                      Pull-up threshold near two NMOS thresholds
+XPPULL              2/0.5                       Mirror diode
+XPGATE              40/0.5                      1:20 onto GATE, several mA against the follower
+XPOTA               8/0.5                       1:4 onto OTA_OUT
 ==================  ==========================  ==========================================================
 
 Measured figures
