@@ -79,6 +79,25 @@ det_unbiased (V)                    0.00    0.00    0.00
 
 Five mismatch samples at tt, run with the earlier filter of 1.9 and 0.5 pF, gave hysteresis from 1.06 to 1.28 mA and an assert from 5.58 to 5.76 mA. The slow ramp makes both independent of the filter. iq_det_ua counts VIN, VREF and SENSE current. At ff_hot the stand-in sinks more than 2 uA, which raises it.
 
+Start hold
+----------
+
+The start_band bench trims both codes at the corner's process, finds the trimmed assert and release points at the corner's temperature and supply with the trim's staircases, and starts the core from EN into a resistor that draws the load midway between them. It runs 1.6 ms without the clock and the counter and reads start_band_us, the longest time DET is high after READY rises, and the READY latch's distance from its rail. In the runs below (commit f88e4a0, extracted pass array) DET stayed low through the whole start as well.
+
+===================== ======= ======= =======
+Figure                tt      ss_cold ff_hot
+===================== ======= ======= =======
+detector_code         3       2       5
+assert_ma             5.047   4.885   4.637
+release_ma            3.830   3.812   3.352
+load_ma               4.438   4.348   3.995
+ready_us              565.9   699.8   470.1
+start_band_us         0       0       0
+latch_rail_v          2.5e-8  1.7e-8  1.4e-6
+===================== ======= ======= =======
+
+The bench costs about 40 s of one core for the trim and 65 s for the start at each corner. The hold device leaves the trips and the step's clock where they were. The trim bench at tt gave detector_assert from 4.44 to 5.01 mA and detector_hysteresis from 1.0 to 1.3 mA over its 20 samples, as before the hold, and the system bench at tt gave rise_clock 9 and 10 with det_delay_us of 0.943 and 0.966 against 0.942 and 0.965 on the same bench without the hold. The detector_block bench reads det_start_held, the highest DET of the three codes with READY_HV_B at VIN and the sense current far above the trip, which was 3 nV at ss_cold_3v6.
+
 Departures from the plan
 ------------------------
 

@@ -41,7 +41,7 @@ The clamp bounds the gate's fall directly. XPCLAMP is one unit of the pass array
 
 Three choices set how soon the clamp acts. The replica is a full 10 um unit, because a 4 um unit carried up to four times its share at ff_hot. The sink's units are narrow and short, and a cascode separates their drains from excess, so that excess swings with a small capacitance. A diode under XNPULL (XNFOOT) raises its threshold to about two NMOS thresholds, so that the sink and its cascode are saturated before the pull-up conducts. Without it the clamp held about twice the limit at ff_hot. XNCLAMPREST, a 0.42/20 device with its gate on VIN, holds excess at VSS when the bias is off.
 
-In a short the clamp holds 140 to 150 mA after its first overshoot, 2.8 to 3.3 times the limit at the same corner, and the limit loop settles the current about 2 us later. The clamp's level lies far above the pass current at 20 mA, so at 3.6 V and ss_cold it sits below the buffer's lowest output at 20 mA and the gate-headroom row, which is run without the limit block, is unchanged. At 20 mA the clamp replica carries about 50 uA, an eighth of the sink, and excess rests within 0.1 V of VSS.
+In a short the clamp holds 140 to 150 mA after its first overshoot, 2.8 to 3.3 times the limit at the same corner, and the limit loop settles the current about 2 us later. The clamp's level lies far above the pass current at 20 mA. With the pass device in triode, as in the headroom bench's overdriven core, the limit replica acts before the clamp, and the gate-headroom row is run without the limit block. At 20 mA the clamp replica carries about 50 uA, an eighth of the sink, and excess rests within 0.1 V of VSS.
 
 Sizes
 -----
@@ -98,14 +98,40 @@ The benches take 10 to 14 s (current_limit), 31 to 39 s (short_circuit), 23 to 2
 
 An AC run outside the benches, with a voltage source between drive and the follower's gate in a 0.1 Ohm short, gave a limit loop crossover of 0.96 to 1.17 MHz with 75 to 77 degrees of phase margin and 34 to 49 dB of DC loop gain, at each corner at both ends of the supply (tt at 5.0 and 3.6 V). With the error amplifier's currents doubled, or 1 pF more from OTA_OUT to VIN, the same run at ss_cold and ff_hot moved the margin by less than 3 degrees and the limit point by less than 0.2 mA.
 
+With the gate clamp
+-------------------
+
+These figures are ``signoff sim`` runs at commits f88e4a0 and 742949c with the extracted pass array and every other block from its schematic, each bench trimming the Vout code as above.
+
+=================================================  ==============  ==============  ==============
+Figure                                             tt              ss_cold         ff_hot
+=================================================  ==============  ==============  ==============
+short_circuit loaded_peak_ma (short from 20 mA)    268.5           217.7           235.4
+short_circuit enable_peak_ma (EN into a short)     136.9           102.6           131.0
+short_circuit input_ma, settled                    55.68           50.83           62.23
+short_circuit recovery_us                          169.5           187.4           153.3
+current_limit limit_ma at the corner's supply      46.25 (5.0 V)   41.16 (3.6 V)   51.49 (5.5 V)
+current_limit limit_ma at the other supply end     45.37 (3.6 V)   42.03 (5.5 V)   49.86 (3.6 V)
+current_limit limit_3v2_ma                         44.84           40.72           49.22
+limit_quiet vout_difference_mv                     0.012           not run         not run
+=================================================  ==============  ==============  ==============
+
+short_peak is the larger of the two peaks. The short from 20 mA closes as a conductance ramped over 10 ns and is read for 30 us, and the start runs for 100 us after EN rises into a standing 0.1 Ohm short, both with a 5 ns step limit. The peak from 20 mA comes about 10 ns after the short closes, before the clamp has turned the gate, and the clamp then holds the array near 140 mA at tt and 150 mA at ff_hot (scratch runs of the same transient) until the limit loop takes over about 2 us later. The start into a short stays below the clamp's level, so the clamp does not act in it. The short from 1 mA still closes through the bench switch, whose one-step edge gives a displacement spike of about 470 mA in input_peak_ma. The two added transients cost about 15 s of one core a corner.
+
+current_limit finds each point as an operating point solved afresh. At ss_cold and 5.5 V three points of the bisection landed on the unstarted state, with PASS_RUN low and Vout at 0, and were solved again from a fresh parse of the deck. The limit at 3.2 V, above the lockout's rising threshold, is 1 to 3 % below that at 3.6 V.
+
 Effect on the other rows
 ------------------------
 
 The block adds 3.1 uA at 0.1 mA, 3.6 V and tt (quiescent bench 69.0 uA against 65.9 uA without it), of which 1 uA is the bias diode, 1 uA the tail and 1 uA the limit replica into the sense resistor. Against the same benches at the commit before the block (138c54b, 400 pass units), the worst phase margin fell by 0.4 degrees to 68.7 at tt and 62.8 at ss_cold (78.1 at ff_hot), and the PSRR at 1.8 MHz by 0.4 dB to 65.3 and 65.5 dB (64.8 dB at ff_hot). The load_step bench at tt gave a step of 3.705 mV against 3.701 mV and the same settling time of 4.17 us.
 
-The headroom bench's overdriven core now reads the limit rather than the buffer. With fb held 100 mV low the pass device runs in triode at 20 mA with VOUT near 3.4 V, but the limit replica still sees VIN - 1.2 V and the limit holds the gate at the level of its threshold, 2.12 V at ss_cold. gate_margin_v therefore reads 0.13 V against 1.03 V without the limit, and gate_headroom misses. A limit high enough to leave 0.3 V of gate below the 20 mA point at ss_cold would by estimate put ff_hot above the 68 mA ceiling, so the row needs the buffer's lowest output measured with the limit block left out of the overdriven core. That change is in the headroom bench and has not been made.
+The headroom bench's overdriven core runs the pass device in triode far past 20 mA, where the limit, and now the clamp, would take the gate over, so it leaves the limit block out and gate_headroom reads the error amplifier and buffer alone (1.025 V at ss_cold). With the limit block left in, the same overdriven core at ss_cold held the gate at 2.115 V (margin 0.127 V), the level of the limit's threshold as before the clamp, because the limit replica acts first there.
+
+The clamp adds 2 uA of bias to the quiescent current, and its replica about 0.25 uA at 0.1 mA of load. The quiescent bench was not run with the clamp.
 
 Planted fault
 -------------
 
 ``tests/faults/limit_sense_tenth.patch`` types the sense resistor's length as 2.9 for 29. Applied to a copy at commit a4583fe, the current_limit bench read 339 and 315 mA at tt, 268 and 308 mA at ss_cold and 371 and 355 mA at ff_hot (schematic), and the current_limit row missed at every corner.
+
+With the gate clamp in place the same fault reads 127.9 and 123.0 mA at tt (commit 742949c, extracted pass array), because the clamp then sets the load at which Vout falls to 1.71 V, and the current_limit row still misses.
