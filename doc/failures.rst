@@ -244,3 +244,8 @@ Deck error read as the previous run
 -----------------------------------
 
 A short bench started while the detector's port list was being changed parsed one deck with the new top and the old detector cell. ngspice printed "Too many parameters for subcircuit type" and "Simulation interrupted due to error!", kept the previous circuit and ran its transient again, and the bench printed the same peak, 560.15 mA, for both of its later runs. The fixture treats only lines that begin with "error" or "fatal" as errors, so neither line failed the run. The run was discarded and repeated after the change.
+
+Current limit bench on the unstarted state
+------------------------------------------
+
+With the gate clamp and the detector's start hold in the core, the current_limit bench at ss_cold stopped at 5.5 V with a singular matrix. Its bisection had solved the load at 47.6 Ohm to Vout = -2 mV, with PASS_RUN low, the start delay's node at 0 and READY low, and the next point did not converge. The same bisection on the core without the hold, at the same commit, solved every point started. A fresh parse and operating point at 67.8 Ohm landed on the same unstarted state, while its neighbours did not, so neither smaller steps in load (each operating point begins with gmin stepping in this core) nor a DC sweep, at about 0.6 s a point, gave a dependable path. A nodeset on the latch and delay nodes had no effect. The bench now checks PASS_RUN at every point and solves a point that lands unstarted again from a fresh parse, 0.01 % heavier each time, up to three times. At ss_cold three points needed one more solve each. In the same walk READY's latch read 2.03 V, its balance point, at two loads while PASS_RUN stayed high, so the bench does not read READY.
