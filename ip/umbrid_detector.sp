@@ -88,8 +88,8 @@ XMN4 right right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd
 XMN4X right left VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start hold
-* right held at VSS while READY is low, so that the start's charging current leaves the latch
-* released; the dummy on left keeps the two sides' loads alike
+* Right is held at VSS while READY is low, so that the start's charging current leaves the latch
+* released. The dummy on left keeps the two sides' loads alike.
 XMNHOLD right READY_HV_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNHOLDDUMMY left VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

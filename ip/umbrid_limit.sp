@@ -35,12 +35,12 @@ XCC drive VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * holds OTA_OUT from below once drive rises, and is off with its gate at VSS otherwise
 * 8 um leaves 0.6 V below VIN at ff_hot with twice the OTA's present sink current
 XNOUT VIN drive OTA_OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* a quarter of the follower at its gate and source, so that both conduct together; its current
-* reaches GATE and OTA_OUT through the pull-up mirror
+* a quarter of the follower at its gate and source, so that both conduct together, with its
+* current mirrored onto GATE and OTA_OUT
 XNGATE pull drive OTA_OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate clamp replica
-* one pass unit, 1/398 of the array, so that 400 uA here is 160 mA in the array, 3.5 times the limit;
+* one pass unit, 1/398 of the array, so that 400 uA here is 160 mA in the array, 3.5 times the limit
 * a 4 um unit carried up to four times its share at ff_hot
 XPCLAMP excess GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -55,8 +55,8 @@ XNCASCODE excess cascode_bias sink VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf
 XNCLAMPREST excess VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-up mirror
-* the foot raises the pull device's threshold, so that the sink is saturated before it conducts;
-* without it the clamp held about twice the limit at ff_hot
+* The foot raises the pull device's threshold, so that the sink is saturated before it conducts.
+* Without it the clamp held about twice the limit at ff_hot.
 XNPULL pull excess foot VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNFOOT foot foot VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPPULL pull pull VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
