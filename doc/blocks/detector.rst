@@ -96,7 +96,7 @@ start_band_us         0       0       0
 latch_rail_v          2.5e-8  1.7e-8  1.4e-6
 ===================== ======= ======= =======
 
-The bench costs about 40 s of one core for the trim and 65 s for the start at each corner. The hold device leaves the trips and the step's clock where they were. The trim bench at tt gave detector_assert from 4.44 to 5.01 mA and detector_hysteresis from 1.0 to 1.3 mA over its 20 samples, as before the hold, and the system bench at tt gave rise_clock 9 and 10 with det_delay_us of 0.943 and 0.966 against 0.942 and 0.965 on the same bench without the hold. The detector_block bench reads det_start_held, the highest DET of the three codes with READY_HV_B at VIN and the sense current far above the trip, which was 3 nV at ss_cold_3v6.
+The bench costs about 40 s of one core for the trim and 65 s for the start at each corner. The hold device leaves the trips and the step's clock where they were. The trim bench at tt gave detector_assert from 4.44 to 5.01 mA and detector_hysteresis from 1.0 to 1.3 mA over its 20 samples. Against the first five samples of the same bench without the hold (commit 5641249), all ten asserts were equal, and two of the ten releases moved, by one and by three steps of 0.02 mA. The hold devices sit ahead of the comparator's output stage in the netlist, so the devices after them draw other mismatch values, and the runs do not separate that from the hold itself. The system bench at tt gave rise_clock 9 and 10 with det_delay_us of 0.943 and 0.966 against 0.942 and 0.965 without the hold. The detector_block bench reads det_start_held, the highest DET of the three codes with READY_HV_B at VIN and the sense current far above the trip, which was 3 nV at ss_cold_3v6.
 
 Departures from the plan
 ------------------------
