@@ -5,8 +5,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from trim.bench import corner, figure, run, trimmed_core
+from trim.bench import corner, evaluate, figure, run, trimmed_core
 from trim.core import DETECTOR_LOAD
+from trim.measure import MeasurementError
 
 # resistive loads from open to a hard short, denser through the limit
 RESISTANCES = np.concatenate([[1e9], np.geomspace(1.8e3, 60.0, 12), np.geomspace(55.0, 25.0, 25),
@@ -24,8 +25,13 @@ def main():
     rows = []
     for resistance in RESISTANCES:
         core.command(f"alter RLOAD resistance = {resistance:.9g}")
-        point = core.operating_point("v(vout)", "i(vsupply)")
-        rows.append((1e3 * point["v(vout)"] / resistance, point["v(vout)"], -1e3 * point["i(vsupply)"]))
+        core.command("op")
+        point = evaluate(core, vout="v(vout)", supply="i(vsupply)", run="v(xdut.xcore.pass_run)", vin="v(vin)")
+        # an operating point can land on the unstarted state, with PASS_RUN low and Vout at 0
+        if point["run"][0] < point["vin"][0] / 2:
+            raise MeasurementError(f"PASS_RUN low at {resistance:.6g} Ohm")
+        vout = float(point["vout"][0])
+        rows.append((1e3 * vout / resistance, vout, -1e3 * float(point["supply"][0])))
     curve = np.array(rows)
     np.savetxt(here.workdir / "limit_curve.csv", curve, delimiter=",", header="load_ma,vout_v,input_ma",
                comments="", fmt="%.9g")

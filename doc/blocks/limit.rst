@@ -113,10 +113,13 @@ short_circuit recovery_us                          169.5           187.4        
 current_limit limit_ma at the corner's supply      46.25 (5.0 V)   41.16 (3.6 V)   51.49 (5.5 V)
 current_limit limit_ma at the other supply end     45.37 (3.6 V)   42.03 (5.5 V)   49.86 (3.6 V)
 current_limit limit_3v2_ma                         44.84           40.72           49.22
-limit_quiet vout_difference_mv                     0.012           not run         not run
+limit_quiet vout_difference_mv, 20 mA              0.0006          0.0003          0.104
+limit_quiet vout_difference_mv, step to 20 mA      0.012           0.015           0.114
 =================================================  ==============  ==============  ==============
 
 short_peak is the larger of the two peaks. The short from 20 mA closes as a conductance ramped over 10 ns and is read for 30 us, and the start runs for 100 us after EN rises into a standing 0.1 Ohm short, both with a 5 ns step limit. The peak from 20 mA comes about 10 ns after the short closes, before the clamp has turned the gate, and the clamp then holds the array near 140 mA at tt and 150 mA at ff_hot (scratch runs of the same transient) until the limit loop takes over about 2 us later. The start into a short stays below the clamp's level, so the clamp does not act in it. The short from 1 mA still closes through the bench switch, whose one-step edge gives a displacement spike of about 470 mA in input_peak_ma. The two added transients cost about 55 s of one core at tt, 21 s for the short from 20 mA and 35 s for the start.
+
+At ff_hot the clamp's mirror leaks into GATE. Its diode rests about 0.37 V below VIN with only the pull device's leakage in it, and an ammeter in XPGATE's drain read 42 nA at 20 mA in a scratch operating point, which moves Vout by 0.10 mV against 0.0003 mV before the clamp. A 0.42/20 PMOS from the diode's node to VIN, gate at VSS, cut that to 0.1 nA in the same run but raised the peak from 20 mA by about 7 mA at tt (275 mA in a scratch transient), so it was left out.
 
 current_limit finds each point as an operating point solved afresh. At ss_cold and 5.5 V three points of the bisection landed on the unstarted state, with PASS_RUN low and Vout at 0, and were solved again from a fresh parse of the deck. The limit at 3.2 V, above the lockout's rising threshold, is 1 to 3 % below that at 3.6 V.
 
