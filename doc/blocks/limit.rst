@@ -39,7 +39,7 @@ Gate clamp
 
 The clamp bounds the gate's fall directly. XPCLAMP is one unit of the pass array's size, with its gate on GATE and its source on VIN, so it carries 1/398 of the pass current. Its drain (excess) meets a cascoded sink of 400 uA, 160 copies of twice the 1 uA bias, which is 160 mA in the array, 3.5 times the limit at tt. Below that current the sink is in triode and holds excess near VSS, and no current flows in the pull-up. Above it, excess rises and turns on XNPULL, whose current a PMOS mirror repeats 20 times onto GATE (XPGATE) and 4 times onto OTA_OUT (XPOTA). The current into OTA_OUT outweighs the error amplifier's sink and turns the buffer's follower off, and the current into GATE holds the gate while the follower still conducts. The clamp is thus a Vsg clamp referenced to VIN by the replica's characteristic at the sink current. Once drive has risen, the limit loop takes OTA_OUT back and the replica falls below the sink, which leaves the clamp off.
 
-Three choices set how soon the clamp acts. The replica is a full 10 um unit, because a 4 um unit carried up to four times its share at ff_hot. The sink's units are narrow and short, and a cascode separates their drains from excess, so that excess swings with a small capacitance. A diode under XNPULL (XNFOOT) raises its threshold to about two NMOS thresholds, so that the sink and its cascode are saturated before the pull-up conducts. Without it the clamp held about twice the limit at ff_hot. XNCLAMPREST, a 0.42/20 device with its gate on VIN, holds excess at VSS when the bias is off.
+Three choices set how soon and at what current the clamp acts. The replica is a full 10 um unit, because a 4 um unit carried up to four times its share at ff_hot. The sink's units are narrow and short, and a cascode separates their drains from excess, so that excess swings with a small capacitance. A diode under XNPULL (XNFOOT) raises its threshold to about two NMOS thresholds, so that the sink and its cascode are saturated before the pull-up conducts. Without it the clamp held about twice the limit at ff_hot. XNCLAMPREST, a 0.42/20 device with its gate on VIN, holds excess at VSS when the bias is off.
 
 In a short the clamp holds 140 to 150 mA after its first overshoot, 2.8 to 3.3 times the limit at the same corner, and the limit loop settles the current about 2 us later. The clamp's level lies far above the pass current at 20 mA. With the pass device in triode, as in the headroom bench's overdriven core, the limit replica acts before the clamp, and the gate-headroom row is run without the limit block. At 20 mA the clamp replica carries about 50 uA, an eighth of the sink, and excess rests within 0.1 V of VSS.
 
@@ -117,11 +117,11 @@ limit_quiet vout_difference_mv, 20 mA              0.0006          0.0003       
 limit_quiet vout_difference_mv, step to 20 mA      0.012           0.015           0.114
 =================================================  ==============  ==============  ==============
 
-short_peak is the larger of the two peaks. The short from 20 mA closes as a conductance ramped over 10 ns and is read for 30 us, and the start runs for 100 us after EN rises into a standing 0.1 Ohm short, both with a 5 ns step limit. The peak from 20 mA comes about 10 ns after the short closes, before the clamp has turned the gate, and the clamp then holds the array near 140 mA at tt and 150 mA at ff_hot (scratch runs of the same transient) until the limit loop takes over about 2 us later. The start into a short stays below the clamp's level, so the clamp does not act in it. The short from 1 mA still closes through the bench switch, whose one-step edge gives a displacement spike of about 470 mA in input_peak_ma. The two added transients cost about 55 s of one core at tt, 21 s for the short from 20 mA and 35 s for the start.
+short_peak is the larger of the two peaks. The short from 20 mA closes as a conductance ramped over 10 ns and is read for 30 us, and the start runs for 100 us after EN rises into a standing 0.1 Ohm short, both with a 5 ns step limit. The peak from 20 mA comes about 10 ns after the short closes, before the clamp has turned the gate, and the clamp then holds the array near 140 mA at tt and 150 mA at ff_hot (scratch runs of the same transient) until the limit loop takes over about 2 us later. The start into a short stays below the clamp's level, so the clamp does not act in it. The short from 1 mA keeps the bench switch. Its input_peak_ma, which no row reads, was 462 to 494 mA, and with the same switch the short from 20 mA had shown a spike of 603 mA for one 10 ps step (see the failure notes). The two added transients cost about 55 s of one core at tt, 21 s for the short from 20 mA and 35 s for the start.
 
 At ff_hot the clamp's mirror leaks into GATE. Its diode rests about 0.37 V below VIN with only the pull device's leakage in it, and an ammeter in XPGATE's drain read 42 nA at 20 mA in a scratch operating point, which moves Vout by 0.10 mV against 0.0003 mV before the clamp. A 0.42/20 PMOS from the diode's node to VIN, gate at VSS, cut that to 0.1 nA in the same run but raised the peak from 20 mA by about 7 mA at tt (275 mA in a scratch transient), so it was left out.
 
-current_limit finds each point as an operating point solved afresh. At ss_cold and 5.5 V three points of the bisection landed on the unstarted state, with PASS_RUN low and Vout at 0, and were solved again from a fresh parse of the deck. The limit at 3.2 V, above the lockout's rising threshold, is 1 to 3 % below that at 3.6 V.
+current_limit finds each point as an operating point solved afresh. At ss_cold and 5.5 V three points of the bisection landed on the unstarted state, with PASS_RUN low and Vout at 0, and were solved again from a fresh parse of the deck. The limit at 3.2 V, above the lockout's rising threshold, is 1.1 to 1.3 % below that at 3.6 V.
 
 Effect on the other rows
 ------------------------
