@@ -117,7 +117,7 @@ limit_quiet vout_difference_mv, 20 mA              0.0006          0.0003       
 limit_quiet vout_difference_mv, step to 20 mA      0.012           0.015           0.114
 =================================================  ==============  ==============  ==============
 
-short_peak is the larger of the two peaks. The short from 20 mA closes as a conductance ramped over 10 ns and is read for 30 us, and the start runs for 100 us after EN rises into a standing 0.1 Ohm short, both with a 5 ns step limit. The peak from 20 mA comes about 10 ns after the short closes, before the clamp has turned the gate, and the clamp then holds the array near 140 mA at tt and 150 mA at ff_hot (scratch runs of the same transient) until the limit loop takes over about 2 us later. The start into a short stays below the clamp's level, so the clamp does not act in it. The short from 1 mA keeps the bench switch. Its input_peak_ma, which no row reads, was 462 to 494 mA, and with the same switch the short from 20 mA had shown a spike of 603 mA for one 10 ps step (see the failure notes). The two added transients cost about 55 s of one core at tt, 21 s for the short from 20 mA and 35 s for the start.
+short_peak is the larger of the two peaks. The short from 20 mA closes as a conductance ramped over 10 ns and is read for 30 us, and the start runs for 100 us after EN rises into a standing 0.1 Ohm short, both with a 5 ns step limit. The peak from 20 mA comes about 10 ns after the short closes, before the clamp has turned the gate, and the clamp then holds the array near 140 mA at tt and 150 mA at ff_hot (scratch runs of the same transient) until the limit loop takes over about 2 us later. The start into a short stays below the clamp's level, so the clamp does not act in it. The short from 1 mA keeps the bench switch. Its input_peak_ma, which no row reads, was 462 to 494 mA, and with the same switch the short from 20 mA had shown a spike of 603 mA for one 10 ps step (Design failures, "Switch spike in the short's peak current"). The two added transients cost about 55 s of one core at tt, 21 s for the short from 20 mA and 35 s for the start.
 
 At ff_hot the clamp's mirror leaks into GATE. Its diode rests about 0.37 V below VIN with only the pull device's leakage in it, and an ammeter in XPGATE's drain read 42 nA at 20 mA in a scratch operating point, which moves Vout by 0.10 mV against 0.0003 mV before the clamp. A 0.42/20 PMOS from the diode's node to VIN, gate at VSS, cut that to 0.1 nA in the same run but raised the peak from 20 mA by about 7 mA at tt (275 mA in a scratch transient), so it was left out.
 
