@@ -279,3 +279,28 @@ One fallback to true gmin stepping left in the trim
 ---------------------------------------------------
 
 With the final soft start, two trims at tt (samples 1 and 2) fell back to true gmin stepping at 1 of 45 and 0 of 44 operating points, against 0 of 45 and 0 of 44 before the supply floor and the preset, and 0 and 0 with the preset switches in their first order. The one fallback is the trim's third operating point. A 0.13 pF capacitor on preset_end with the switches back in their first order, which would have kept the operating points of that version, did not stop the preset from ending at once in the dip bench at ff_hot, so the kick there is not only capacitive, and it was withdrawn. The case is open.
+
+Gate clamp replica off its share at ff_hot
+------------------------------------------
+
+The first gate clamp used a replica of a fifth and then two fifths of a pass unit's width (2 and 4 um at L = 0.5 um), with the sink scaled to the same share. In a scratch run of the 20 mA short at ff_hot the clamp held the pass current at 54 mA, about the limit itself, and the limit loop no longer had anything to do. An ammeter in the replica's drain read 195 uA at 50 mA of load from a 4 um unit, four times its share by width, while a 10 um unit read 131 uA, a ratio of 1:383 against the array's 1:398. The replica is now one unit of the array's own size, and the sink 400 uA.
+
+Gate clamp held too low with the sink in triode
+-----------------------------------------------
+
+With the sink's drains directly on excess, the pull-up device turned on at one NMOS threshold, about 0.45 V at ff_hot, where the sink was still in triode and carried well under its 400 uA. The clamp then held 115 mA at ff_hot, about twice the limit, against 133 mA at tt, and excess rested at 0.28 V at 20 mA. The pull-up's source now sits on a diode, so that it conducts near two thresholds, and a cascode keeps the sink's drain capacitance off excess. The clamp then held 140 to 150 mA at tt and ff_hot in the same runs, with a peak of 268 mA at tt against 298 mA before the sink was made narrow and short.
+
+Switch spike in the short's peak current
+----------------------------------------
+
+The short bench's switch closes within one time step. In the 20 mA short the VIN current read 603 mA at the one time point where the switch closed, 10 ps long, and 94 mA 4 ns later, a displacement current through the pass array's gate-drain capacitance as VOUT fell by 1.7 V at once. The short from 20 mA now closes as a conductance ramped over the 10 ns edge of the switch's control, and short_peak reads that run. The short from 1 mA keeps the switch, so its input_peak_ma, which no row reads, still holds such a spike.
+
+Deck error read as the previous run
+-----------------------------------
+
+A short bench started while the detector's port list was being changed parsed one deck with the new top and the old detector cell. ngspice printed "Too many parameters for subcircuit type" and "Simulation interrupted due to error!", kept the previous circuit and ran its transient again, and the bench printed the same peak, 560.15 mA, for both of its later runs. The fixture treats only lines that begin with "error" or "fatal" as errors, so neither line failed the run. The run was discarded and repeated after the change.
+
+Current limit bench on the unstarted state
+------------------------------------------
+
+With the gate clamp and the detector's start hold in the core, the current_limit bench at ss_cold stopped at 5.5 V with a singular matrix. Its bisection had solved the load at 47.6 Ohm to Vout = -2 mV, with PASS_RUN low, the start delay's node at 0 and READY low, and the next point did not converge. The same bisection on the core without the hold, at the same commit, solved every point started. A fresh parse and operating point at 67.8 Ohm landed on the same unstarted state, while its neighbours did not, so neither smaller steps in load (each operating point begins with gmin stepping in this core) nor a DC sweep, at about 0.6 s a point, gave a dependable path. A nodeset on the latch and delay nodes had no effect. The bench now checks PASS_RUN at every point and solves a point that lands unstarted again from a fresh parse, 0.01 % heavier each time, up to three times. At ss_cold three points needed one more solve each. In the same walk READY's latch read 2.03 V, its balance point, at two loads while PASS_RUN stayed high, so the bench does not read READY.
