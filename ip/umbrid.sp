@@ -11,7 +11,7 @@ XBUFFER VIN VSS PASS_RUN OTA_OUT GATE IBBUF VOUT WELL umbrid_buffer
 XPASS VIN_ARRAY GATE DRAIN SENSE ILIM WELL umbrid_pass
 XDIVIDER VIN VSS VOUT_SENSE FB VREF IBRAIL TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0 umbrid_divider
 XDETECTOR VIN VSS VDD18 SENSE VREF IBDET TRIM_D2 TRIM_D1 TRIM_D0 READY_HV_B DET umbrid_detector
-XLIMIT VIN VSS VREF ILIM IBLIM OTA_OUT GATE VIN umbrid_limit
+XLIMIT VIN VSS VREF ILIM IBLIM OTA_OUT GATE WELL umbrid_limit
 XSOFTSTART VIN VSS VDD18 VREF FB IBSS EN_HV EN_HV_B SS READY PASS_RUN READY_HV_B umbrid_softstart
 
 * estimated wire loads

@@ -54,7 +54,9 @@ XRAILBIAS ibrail ibrail vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4
 XLIMITBIAS iblim iblim vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOFTBIAS ibss ibss vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOTA vin 0 vref vin fb ibota ota_out umbrid_ota
-XBUFFER vin 0 vin ota_out gate ibbuf umbrid_buffer
+* the output at 1.8 V for the buffer's well switch, which holds its well at VIN while the pass runs
+VOUTLEVEL vout_level 0 1.8
+XBUFFER vin 0 vin ota_out gate ibbuf vout_level well umbrid_buffer
 """
 
 PASS = """* pass array and replica against gate drive
@@ -63,7 +65,7 @@ VGATE vin gate 1.2
 VOUT vout 0 1.8
 VSENSE sense 0 0.6
 VLIMIT ilim 0 0.6
-XDUT vin gate vout sense ilim umbrid_pass
+XDUT vin gate vout sense ilim vin umbrid_pass
 """
 
 DETECTOR = """* detector on the bias block, sense current from a source
@@ -79,7 +81,7 @@ XLIMITBIAS iblim iblim vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 XSOFTBIAS ibss ibss vin vin {pfet} w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ISENSE 0 sense dc 50u pwl(0 50u 1 50u)
 {codes}
-XDUT vin 0 vdd18 sense vref ibdet bit2 bit1 bit0 det umbrid_detector
+XDUT vin 0 vdd18 sense vref ibdet bit2 bit1 bit0 0 det umbrid_detector
 XDETLOAD det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
 """
 

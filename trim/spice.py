@@ -6,6 +6,11 @@ import os
 
 import numpy as np
 
+# messages that mean a run or a parse went wrong although ngspice does not start them with "error";
+# ngspice skips a subcircuit instance with the wrong port count and keeps the previous circuit
+FAILURE_SIGNS = ("singular matrix", "timestep too small", "too many parameters for subcircuit",
+                 "too few parameters for subcircuit", "simulation interrupted due to error", "unknown subckt")
+
 
 class SpiceError(RuntimeError):
     pass
@@ -66,7 +71,7 @@ class Session:
         if self.log:
             self.log.write(line + "\n")
         lowered = line.lower()
-        if lowered.startswith(("error", "fatal")) or "singular matrix" in lowered or "timestep too small" in lowered:
+        if lowered.startswith(("error", "fatal")) or any(sign in lowered for sign in FAILURE_SIGNS):
             self.errors.append(line)
         return 0
 
