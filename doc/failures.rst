@@ -304,3 +304,8 @@ Current limit bench on the unstarted state
 ------------------------------------------
 
 With the gate clamp and the detector's start hold in the core, the current_limit bench at ss_cold stopped at 5.5 V with a singular matrix. Its bisection had solved the load at 47.6 Ohm to Vout = -2 mV, with PASS_RUN low, the start delay's node at 0 and READY low, and the next point did not converge. The same bisection on the core without the hold, at the same commit, solved every point started. A fresh parse and operating point at 67.8 Ohm landed on the same unstarted state, while its neighbours did not, so neither smaller steps in load (each operating point begins with gmin stepping in this core) nor a DC sweep, at about 0.6 s a point, gave a dependable path. A nodeset on the latch and delay nodes had no effect. The bench now checks PASS_RUN at every point and solves a point that lands unstarted again from a fresh parse, 0.01 % heavier each time, up to three times. At ss_cold three points needed one more solve each. In the same walk READY's latch read 2.03 V, its balance point, at two loads while PASS_RUN stayed high, so the bench does not read READY.
+
+Preset ended at once after a dip in the merged core
+---------------------------------------------------
+
+With the switched well, the gate clamp and the detector's start hold merged beside the preset, the dip bench at tt read 1.009 V again: the pass was released with SS at 0 and fb at 1.16 V, so the restart ramped from zero. The preset comparator read correctly, and preset_end, which has no driven path while the preset runs, went from 0 to VIN within the 100 ns step in which hold fell. With a 10 ns step limit the same edge kicked preset_end 0.3 V below ground, as the gate coupling of the reset device predicts, and the preset ran to fb. A keeper that held preset_end low while SS was behind (a stack gated by behind and preset_end_b, and then a single long device gated by behind) resolved the dip at 100 ns, but with either one the whole core's operating point at ss_cold with a 90 Ohm load failed dynamic and true gmin stepping and source stepping, and the transient operating point that ngspice then took left the output at 0. The keeper was withdrawn, and the dip bench runs with a 20 ns step limit, which resolves the edge (dip_vout 1.689, 1.654 and 1.713 V at tt, ss_cold and ff_hot). preset_end still floats through the 11 us preset, so leakage into it at 125 C is not bounded by any run here.
