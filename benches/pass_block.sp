@@ -31,5 +31,8 @@ dc VGATE 0.5 2.2 0.0005
 let limit_load = i(VOUT)
 let limit_ratio = i(VOUT) / i(VLIMIT)
 meas dc limit_ratio_45ma find limit_ratio when limit_load = 45e-3
+
+* processor time of the analyses, for the README
+rusage time
 .endc
 .end

@@ -24,7 +24,7 @@ XDUT vin 0 vout vref vin 0 0 0 0 vin 0 0 vdd18 det en ready umbrid
 XREADYLOAD ready 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1
 XDETLOAD det 0 0 vdd18 vdd18 det_b sky130_fd_sc_hd__inv_1
 
-.save i(vsupply) v(vin) v(vout) v(det) v(xdut.xcore.gate) v(xdut.xcore.en_hv)
+.save i(vsupply) v(vin) v(vout) v(det) v(xdut.xcore.gate) v(xdut.xcore.en_hv) v(xdut.xcore.xsoftstart.latched)
 
 .control
 set num_threads=1
@@ -47,5 +47,21 @@ meas tran det_end find v(det) at=100u
 echo "shutdown_det_v = $&det_end"
 meas tran en_hv_end find v(xdut.xcore.en_hv) at=100u
 echo "shutdown_en_hv_v = $&en_hv_end"
+
+* the READY latch on a rail at the end
+let latch_end = v(xdut.xcore.xsoftstart.latched)[length(v(xdut.xcore.xsoftstart.latched)) - 1]
+let rail_end = v(vin)[length(v(vin)) - 1]
+let latch_rail_shutdown_v = abs(latch_end)
+if abs(rail_end - latch_end) lt latch_rail_shutdown_v
+  let latch_rail_shutdown_v = abs(rail_end - latch_end)
+end
+echo "latch_rail_shutdown_v = $&latch_rail_shutdown_v"
+if latch_rail_shutdown_v gt 0.1
+  echo "error: READY latch at $&latch_end V of a $&rail_end V rail at the end of the shutdown run, between its rails"
+  quit 1
+end
+
+* processor time of the analyses, for the README
+rusage time
 .endc
 .end

@@ -26,7 +26,7 @@ renableb en_hv_b 0 1k
 xsoftstart vin 0 vdd18 vref fb ibss en_hv en_hv_b ss ready pass_run ready_hv_b umbrid_softstart
 xreadyload ready 0 0 vdd18 vdd18 ready_b sky130_fd_sc_hd__inv_1
 
-.save v(vin) v(xsoftstart.good) v(xsoftstart.disarm) v(ss) v(ready)
+.save v(vin) v(xsoftstart.good) v(xsoftstart.disarm) v(ss) v(ready) v(xsoftstart.latched)
 
 .control
 set num_threads=1
@@ -44,6 +44,19 @@ echo "uvlo_hysteresis_v = $&uvlo_hysteresis_v"
 * the ramp held at zero until the rising threshold
 meas tran ramp_before_v max v(ss) from=0 to=$&rise_at
 
+* the READY latch on a rail at the end
+let latch_end = v(xsoftstart.latched)[length(v(xsoftstart.latched)) - 1]
+let rail_end = v(vin)[length(v(vin)) - 1]
+let latch_rail_sweep_v = abs(latch_end)
+if abs(rail_end - latch_end) lt latch_rail_sweep_v
+  let latch_rail_sweep_v = abs(rail_end - latch_end)
+end
+echo "latch_rail_sweep_v = $&latch_rail_sweep_v"
+if latch_rail_sweep_v gt 0.1
+  echo "error: READY latch at $&latch_end V of a $&rail_end V rail at the end of the sweep run, between its rails"
+  quit 1
+end
+
 * supply floor, VIN from 0 to the corner's supply in 1 ms, where disarm falls through half of VIN
 let top = vecmax(v(vin))
 alter @vsupply[pwl] = [ 0 0 1m $&top 2m $&top ]
@@ -51,5 +64,19 @@ tran 100n 1m 0 1u
 let armed = v(xsoftstart.disarm) - 0.5 * v(vin)
 meas tran floor_at when armed=0 fall=last
 meas tran floor_v find v(vin) at=$&floor_at
+let latch_end = v(xsoftstart.latched)[length(v(xsoftstart.latched)) - 1]
+let rail_end = v(vin)[length(v(vin)) - 1]
+let latch_rail_floor_v = abs(latch_end)
+if abs(rail_end - latch_end) lt latch_rail_floor_v
+  let latch_rail_floor_v = abs(rail_end - latch_end)
+end
+echo "latch_rail_floor_v = $&latch_rail_floor_v"
+if latch_rail_floor_v gt 0.1
+  echo "error: READY latch at $&latch_end V of a $&rail_end V rail at the end of the floor run, between its rails"
+  quit 1
+end
+
+* processor time of the analyses, for the README
+rusage time
 .endc
 .end
