@@ -55,9 +55,12 @@ def starts(here, ramp):
             ("ramp_heavy", HEAVY_OHMS, supply, "", ramped)]
 
 
-def early_rises(time, ready, vout, settled, rail):
-    """READY's rises at which Vout is outside BAND of its settled value."""
-    rises = crossings(time, ready, rail / 2, "rise")
+def early_rises(time, ready, vout, settled, rail, start):
+    """READY's rises at which Vout is outside BAND of its settled value, counting a READY already
+    high where the macro starts as one."""
+    rises = list(crossings(time, ready, rail / 2, "rise"))
+    if np.interp(start, time, ready) > rail / 2:
+        rises.insert(0, start)
     return [moment for moment in rises if abs(np.interp(moment, time, vout) - settled) > BAND * settled]
 
 
@@ -88,7 +91,7 @@ def main():
                    np.column_stack([time * 1e6, wave["vin"], wave["vout"], wave["ready"]]),
                    delimiter=",", header="time_us,vin_v,vout_v,ready_v", comments="", fmt="%.9g")
 
-        early = early_rises(time, wave["ready"], wave["vout"], settled, here.vdd18)
+        early = early_rises(time, wave["ready"], wave["vout"], settled, here.vdd18, START_AT)
         for moment in early:
             share = 100 * np.interp(moment, time, wave["vout"]) / settled
             print(f"note: READY rose at {1e6 * moment:.2f} us of the {name} start with Vout at {share:.1f} % of "
@@ -96,7 +99,9 @@ def main():
         total += len(early)
         figure(f"vout_{name}_v", settled)
         rises = crossings(time, wave["ready"], here.vdd18 / 2, "rise")
-        if rises.size:
+        if np.interp(START_AT, time, wave["ready"]) > here.vdd18 / 2:
+            print(f"note: READY was already high where the {name} start began")
+        elif rises.size:
             figure(f"ready_{name}_us", 1e6 * (rises[0] - ramped))
             figure(f"vout_at_ready_{name}_pct", 100 * np.interp(rises[0], time, wave["vout"]) / settled)
         else:

@@ -221,7 +221,7 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - A VIN ramp of 10 us with EN high at ff_hot and 20 mA, with a 100 ns step limit, left the READY latch at its balance point (2.43 V) from the end of the start delay, and READY read high 350 us before Vout was up.
      - Serious
      - The latch is cleared while the start is held, set only by a condition that has held for 3.6 to 5.5 us, and skewed so that a disturbance resolves to reset. Every start bench prints the latch node's distance from its rail and fails above 0.1 V.
-     - ready_early, a VIN ramp of 10 us at 20 mA and an EN rise at 0.1 mA with a 100 ns step limit, at every corner. The 1 ms ramps at both loads run in ``make modes`` (doc/modes.rst). The fault ready_clear_from_run plants the clear taken from run alone.
+     - ready_early, a VIN ramp of 10 us at 20 mA and an EN rise at 0.1 mA with a 100 ns step limit, at every corner. The 1 ms ramps at both loads run in ``make modes`` (doc/modes.rst). The fault ready_clear_left_out plants the latch's clear wired off. The clear taken from run alone was planted first and is not caught, since run falls before every hold in this design (signoff/pending).
    * - T2
      - VREF rising with a 0.5 ms time constant while VIN ramped from 0 in 1 ms released the lockout at 1.4 V of VIN and pulsed READY for 65 us at about 1 V.
      - Serious
@@ -240,7 +240,7 @@ The plan was reviewed before design by reviewers who took no part in it and were
    * - T5
      - VIN at 2.6 V for 5 us at tt and 20 mA dropped Vout to 1.0 V for half a millisecond.
      - Moderate
-     - The restart presets the ramp to the output's present level before the pass is released.
+     - After a start delay of about 12 us from the lockout's release, the ramp is preset to fb, the output's present level, and only then is the pass released. fb is released with run, so that it has settled when the preset reads it.
      - dip_vout and dip_recovery in the dip bench at every corner, which also prints how long READY is low
    * - T6
      - The short bench's waveform showed 0.5 to 1.0 A for about 2 us before the limit acted, and EN into a short 102 to 145 mA.
