@@ -15,7 +15,7 @@ TIME_CONSTANT = 0.5e-3
 STOP = 2.2e-3
 MAX_STEP = 100e-9
 BAND = 0.03
-GOOD = "v(xdut.xcore.xsoftstart.good)"
+RELEASED = "v(xdut.xcore.xsoftstart.released)"
 
 # 3 mA at 1.8 V as a resistor, as in the brown-out bench
 LOAD = """
@@ -39,17 +39,17 @@ def main():
     core = trimmed_core(here, load=0.0, log_name="vref_late_trim")
     core.supply_wave = f"pwl(0 0 {RAMP:.9g} {here.vin})"
     core.transient(DETECTOR_LOAD + LOAD + REFERENCE + INTEGRATION, "vref_late", here.temperature,
-                   ["v(vin)", "v(vref)", "v(vout)", "v(ready)", GOOD, LATCH], STOP, MAX_STEP)
-    wave = evaluate(core, time="time", vin="v(vin)", vref="v(vref)", vout="v(vout)", ready="v(ready)", good=GOOD,
+                   ["v(vin)", "v(vref)", "v(vout)", "v(ready)", RELEASED, LATCH], STOP, MAX_STEP)
+    wave = evaluate(core, time="time", vin="v(vin)", vref="v(vref)", vout="v(vout)", ready="v(ready)", released=RELEASED,
                     latched=LATCH)
     time = wave["time"]
     figure("latch_rail_v", latch_settled(wave["latched"], wave["vin"], "vref_late"))
     np.savetxt(here.workdir / "vref_late.csv",
-               np.column_stack([time * 1e6, wave["vin"], wave["vref"], wave["vout"], wave["ready"], wave["good"]]),
-               delimiter=",", header="time_us,vin_v,vref_v,vout_v,ready_v,good_v", comments="", fmt="%.9g")
+               np.column_stack([time * 1e6, wave["vin"], wave["vref"], wave["vout"], wave["ready"], wave["released"]]),
+               delimiter=",", header="time_us,vin_v,vref_v,vout_v,ready_v,released_v", comments="", fmt="%.9g")
 
-    # the lockout releases where good crosses half of VIN, as the uvlo bench reads it
-    released = crossings(time, wave["good"] - wave["vin"] / 2, 0.0, "rise")
+    # the lockout releases where released, the comparator's output qualified by the floor, crosses half of VIN
+    released = crossings(time, wave["released"] - wave["vin"] / 2, 0.0, "rise")
     if released.size == 0:
         raise MeasurementError("the lockout did not release")
     release = released[0]

@@ -3,7 +3,7 @@ umbrid
 
 umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130. It is the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The output voltage and the load threshold are each set by a static trim code.
 
-A folded-cascode error amplifier compares a tap of a 5-bit trimmed res_high_po divider with the 1.2 V reference and drives the gate of the pass array through a PMOS source follower. The load is sensed at the pass gate. A replica of four units shares gate and source with the 398 pass units and carries about 1/100 of the load current into a 3-bit trimmed res_high_po string. A hysteretic comparator holds the filtered string voltage against 0.6 V taken from the reference, and its output, shifted to the VDD18 rail, is DET. A 3-bit debounce counter on sky130_fd_sc_hd turns DET into PWM_EN. EN shuts the macro down, and a soft start brings the output up along an RC ramp after EN rises or VIN returns above an undervoltage lockout. READY rises once the output is up, and until then the counter holds PWM_EN low. Every analog device is a g5v0d10v5 transistor or a kit passive.
+A folded-cascode error amplifier compares a tap of a 5-bit trimmed res_high_po divider with the 1.2 V reference and drives the gate of the pass array through a PMOS source follower. The load is sensed at the pass gate. A replica of four units shares gate and source with the 398 pass units and carries about 1/100 of the load current into a 3-bit trimmed res_high_po string. A hysteretic comparator holds the filtered string voltage against 0.6 V taken from the reference, and its output, shifted to the VDD18 rail, is DET. A 3-bit debounce counter on sky130_fd_sc_hd turns DET into PWM_EN. EN shuts the macro down, and a soft start brings the output up along an RC ramp after EN rises or VIN returns above an undervoltage lockout. READY rises once the output is up, and until then the counter holds PWM_EN low. The array's well is switched to the higher of VIN and VOUT, so a collapsing supply draws nothing back from the output, a gate clamp bounds the first microseconds of a short, and a dip below the lockout restarts from the output's present level. Every analog device is a g5v0d10v5 transistor or a kit passive.
 
 Block diagram
 -------------
@@ -39,6 +39,7 @@ The enable and the start:
                                               fb ─►│                     │
                                                    └──────────┬──────────┘
                                                               │ READY (VDD18) to the pad and the counter
+                                                              │ ready_hv_b (VIN), READY's complement, to the detector's hold
 
 Ports
 -----
@@ -48,7 +49,7 @@ The analog top ``umbrid`` in ``ip/umbrid.sp`` carries the ports from VIN to DET,
 ============  =========  ==============  ==========================================================================
 Name          Direction  Domain          Description
 ============  =========  ==============  ==========================================================================
-VIN           supply     3.6 to 5.5 V    Input supply, source of the pass array and the wells
+VIN           supply     3.6 to 5.5 V    Input supply and source of the pass array
 VSS           ground     0 V             Common ground
 VOUT          output     1.8 V           Regulated output, for an external 4.7 uF with 20 mOhm ESR and 1 nH
 VREF          input      1.2 V           Reference, loaded by gates and a 1 MOhm tap
@@ -132,18 +133,24 @@ The testbench takes each tap switch's channel term from ngspice's output per dev
 Enable, start and lockout
 -------------------------
 
-While EN is low the bias block and its start-up are stopped, the error amplifier, the buffer, the detector and the soft start are unbiased, the pass gate is pulled to VIN and the ramp is discharged. DET and READY are low, and VIN draws only leakage. The shutdown current and the pass gate in shutdown are the rows shutdown_current, shutdown_current_hot and shutdown_gate of the electrical characteristics, read with the output discharged into 18 kOhm.
+While EN is low the bias block and its start-up are stopped, the error amplifier, the buffer, the detector and the soft start are unbiased, the pass gate is pulled to the switched well (at VIN while the output is discharged) and the ramp is discharged. DET and READY are low, and VIN draws only leakage. The shutdown current and the pass gate in shutdown are the rows shutdown_current, shutdown_current_hot and shutdown_gate of the electrical characteristics, read with the output discharged into 18 kOhm.
 
-When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start holds the ramp, fb and the pass gate for about 20 us while the divider's code rail comes up, and then releases a ramp from 0. The ramp's current is set by VREF over a res_high_po and charges a MIM capacitor, so the ramp time is an RC product that does not follow the bias current. fb follows the lower of the ramp and VREF, and reaches VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light at 0.1 mA, start_current_heavy at 20 mA), and a start at 20 mA may run at the current limit. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load and DET can stay high for most of the ramp, but the counter holds PWM_EN low until READY (start_pwm_en).
+When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start holds the ramp and the pass gate for about 12 us at 5 V while the divider's code rail comes up, then charges the ramp until it reaches fb, and only then releases the pass. From a discharged output the preset ends at once and the ramp rises from 0. The ramp's current is set by VREF over a res_high_po and charges a MIM capacitor, so the ramp time is an RC product that does not follow the bias current. fb follows the lower of the ramp and VREF, and reaches VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light at 0.1 mA, start_current_heavy at 20 mA), and a start at 20 mA may run at the current limit. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load and DET can stay high for most of the ramp, but the counter holds PWM_EN low until READY (start_pwm_en).
 
-The undervoltage lockout compares a divider of VIN with VREF. Above its rising threshold (uvlo_rising) the start proceeds as after EN. Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared, so a brown-out restarts softly (brownout). READY is a start-done flag and not a power-good, since it stays high through load steps, the current limit and a short.
+The undervoltage lockout compares a divider of VIN with VREF. It releases only when VIN is also above a floor of the cell's own, a threshold-based level near 2.6 V, and VREF is above a reference-good level, so that a reference that settles after VIN neither releases the lockout at a low VIN nor pulses READY (vref_late, vref_release). Above its rising threshold (uvlo_rising) the start proceeds as after EN. Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared. READY is a start-done flag and not a power-good, since it stays high through load steps, the current limit and a short.
+
+A dip below the lockout restarts from the output's present level. fb is released with the lockout, and after the start delay the ramp is preset to fb before the pass runs again, so a 5 us dip to 2.6 V at 20 mA costs about 0.1 V of VOUT for a few tens of microseconds (dip_vout, dip_recovery). READY falls with the lockout and rises again about 150 to 270 us later, and the counter holds PWM_EN low meanwhile. A brown-out long enough to empty the output restarts softly from near 0 (brownout).
+
+The array's n-well, the wells of the buffer's pull-ups and gate switch, and the well of the limit's gate clamp are on a node switched to the higher of VIN and VOUT by a cross-coupled PMOS pair, and held at VIN while the pass runs. In shutdown and lockout the gate is pulled to that node and the buffer's follower is cut off from VSS, so VIN falling to 0 in 10 us draws at most 1 mA back out of the output capacitor (reverse_current).
+
+The detector's comparator is held released while READY is low. The start's charging current, which the replica reports as load, therefore leaves no state in the comparator's hysteresis, and DET is low at READY with the load midway between the trimmed release and assert points (start_band).
 
 The start curve shows a start from EN at a static VIN into 3 mA with the counter co-simulated, from EN's rise until 100 clocks after READY. The power-up curve shows VIN ramped from 0 in 100 us through 0.1 Ohm at a 0.1 mA resistive load, with EN high and VDD18, the clock and RST_N up for 20 clocks before. That run ends 40 clocks after the ramp, soon after the lockout has released and the soft start has begun, so it shows the rail before the start and the first part of the charging current, and VOUT does not reach 97 % within it. ``make modes`` runs the other starts with the counter (VIN ramps of 10 and 100 us with EN high, EN at 0.1 mA, the brown-out, EN toggled low during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot) outside CI, and doc/modes.rst records them.
 
 Current limit
 -------------
 
-Two units of the pass array form a limit replica whose drain current, about 1/199 of the pass current, flows into a 5 kOhm res_high_po. Once that voltage reaches VREF, the limit amplifier holds the pass gate so that the output current stays near the limit, and below the threshold it draws no current from the error amplifier's output. The current-limit curve gives VOUT against load up to a short of 0.1 Ohm at each corner. The load at which VOUT falls to 1.71 V is held between 30 and 68 mA at both ends of the supply range (current_limit), the settled input current into the short at most 80 mA (short_current), and the recovery from the short into 1 mA within 1 ms with at most 2 % overshoot (short_recovery, short_recovery_overshoot). A hard short draws a larger current for about 2 us while the limit amplifier's output slews.
+Two units of the pass array form a limit replica whose drain current, about 1/199 of the pass current, flows into a 5 kOhm res_high_po. Once that voltage reaches VREF, the limit amplifier holds the pass gate so that the output current stays near the limit, and below the threshold it draws no current from the error amplifier's output. The current-limit curve gives VOUT against load up to a short of 0.1 Ohm at each corner. The load at which VOUT falls to 1.71 V is held between 30 and 68 mA at both ends of the supply range (current_limit), the settled input current into the short at most 80 mA (short_current), and the recovery from the short into 1 mA within 1 ms with at most 2 % overshoot (short_recovery, short_recovery_overshoot). A clamp from one pass unit loaded with 3.5 times the limit's replica current bounds the gate's fall in the first microseconds of a short, before the limit loop acts, and the limit amplifier pulls the gate as well as the error amplifier's output. The peak input current after a 0.1 Ohm short closes at 20 mA, or after EN rises into a short, is at most 300 mA (short_peak).
 
 Layout
 ------

@@ -309,3 +309,13 @@ Preset ended at once after a dip in the merged core
 ---------------------------------------------------
 
 With the switched well, the gate clamp and the detector's start hold merged beside the preset, the dip bench at tt read 1.009 V again: the pass was released with SS at 0 and fb at 1.16 V, so the restart ramped from zero. The preset comparator read correctly, and preset_end, which has no driven path while the preset runs, went from 0 to VIN within the 100 ns step in which hold fell. With a 10 ns step limit the same edge kicked preset_end 0.3 V below ground, as the gate coupling of the reset device predicts, and the preset ran to fb. A keeper that held preset_end low while SS was behind (a stack gated by behind and preset_end_b, and then a single long device gated by behind) resolved the dip at 100 ns, but with either one the whole core's operating point at ss_cold with a 90 Ohm load failed dynamic and true gmin stepping and source stepping, and the transient operating point that ngspice then took left the output at 0. The keeper was withdrawn, and the dip bench runs with a 20 ns step limit, which resolves the edge (dip_vout 1.689, 1.654 and 1.713 V at tt, ss_cold and ff_hot). preset_end still floats through the 11 us preset, so leakage into it at 125 C is not bounded by any run here.
+
+Operating points at 125 C failing every continuation method in the merged core
+------------------------------------------------------------------------------
+
+The first CI run of the merged transitions (commit f42a46a) failed 18 of 56 items. Most runs at ff_hot, seven trims at ss_cold and two at tt had operating points for which dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point then returned a state with the soft start not started and VOUT at -4.7 V under the fixture's current-source load (function read 393 % at ff_hot). On the ff_hot corner netlist of that run the operating point converged at 25, 85 and 105 C and failed at 125 C, and it converged with any one of the soft-start, buffer or limit cells put back to its state before the merge. Solver options (more gmin and source steps, more iterations, the default solver in place of KLU, a longer transient operating point) and node sets did not help, and resistors of 10 GOhm from single nodes to ground helped one operating point and not the mismatch samples. Over eight mismatch samples at 125 C the operating point failed at seven. With the soft-start cell of commit 5641249 all eight converged, and with the present cell less the device that held good low while disarm was high all eight converged as well. That device closed a second loop around the lockout comparator: good sets the hysteresis device, the hysteresis device moves floor_tap, floor_tap moves disarm through the 0.5/20 floor device, and disarm held good. The floor now joins the lockout after the comparator, released being a NOR of lockout and disarm, and the hysteresis loop holds only the comparator. With it, eight samples at 125 C and eight at -40 C converged with no transient operating point, and regulation and psrr at ff_hot read 0.56 % and 64.6 dB again.
+
+VIN floor of the late-reference run after the floor left the hysteresis loop
+-------------------------------------------------------------------------------
+
+With the floor after the comparator, vref_release read 1.18 V at tt and 1.48 V at ss_cold (2.58 V at ff_hot): released pulsed high for about 40 us with VIN near 1.2 to 1.4 V, before the bias block had started, because the unbiased comparator's output rests high on its PMOS leakage and disarm, whose pull-up is a bias mirror unit, rests low. Nothing starts in that window, since the start delay charges from the same bias, and READY did not pulse (vref_late 0 at every corner), but the lockout logic has released. The attempts were the floor holding good low inside the hysteresis loop (2.69, 2.65 and 2.74 V, met, but the whole core's operating point at 125 C failed as above), the floor as a NAND input of the lockout ahead of the hysteresis device (0.53, 0.92 and 0.93 V) and the floor as a NOR input after it (1.18, 1.48 and 2.58 V). A floor that holds with the bias block unbiased needs a pull-up on disarm, or a pull-down on good, that does not come from the bias, and no device here gives a defined current of that size at every corner without a weak stack. vref_release stays on the pending list with its best figure from the NOR form.

@@ -36,7 +36,7 @@ Once the ramp passes VREF, the SS input device turns off and the error amplifier
 
 The lockout compares VIN divided by 4.6 MOhm of res_high_po with VREF. While VIN is low, an NMOS shorts the bottom 0.2 MOhm of the divider, so the divider releases at 3.1 V and locks out again at 2.9 V. A PMOS switch on EN_HV_B disconnects the divider while EN is low.
 
-Because the comparator reads a ratio to VREF, a late or absent reference would release it at a low VIN. Two conditions of the cell's own therefore stand beside it. A tap of the same divider (floor_tap, 0.492 of VIN while locked out) drives an NMOS of W 0.5 um and L 20 um, and VREF drives a wide NMOS below it. Together they pull the node disarm down against one 0.25 uA mirror unit once floor_tap is past about 1.2 to 1.4 V and VREF is past about 0.7 to 0.95 V. The long device sits near its zero-temperature point at that current, and the supply floor read 2.60 V at tt and ss_cold and 2.66 V at ff_hot (uvlo bench), below the lockout's 2.9 V, and the VREF-relative thresholds are unchanged wherever the reference is present. While disarm is high, a full-size NMOS holds good low. A PMOS on EN_HV pulls disarm high while EN is low, so that good has a defined state in shutdown. Nothing in the lockout then depends on VREF to hold it locked, and no node hangs on a stack of weak devices. Below about 1.5 V of VIN the bias block has not started, nothing drives good up, and it stays at ground.
+Because the comparator reads a ratio to VREF, a late or absent reference would release it at a low VIN. Two conditions of the cell's own therefore stand beside it. A tap of the same divider (floor_tap, 0.492 of VIN while locked out) drives an NMOS of W 0.5 um and L 20 um, and VREF drives a wide NMOS below it. Together they pull the node disarm down against one 0.25 uA mirror unit once floor_tap is past about 1.2 to 1.4 V and VREF is past about 0.7 to 0.95 V. The long device sits near its zero-temperature point at that current, and the supply floor read 2.60 V at tt and ss_cold and 2.66 V at ff_hot (uvlo bench), below the lockout's 2.9 V, and the VREF-relative thresholds are unchanged wherever the reference is present. While disarm is high the lockout holds, since the lockout node is a NAND of the comparator's output good and the complement of disarm, and released, its inverse, drives the discharge gate. The floor first held good low through a full-size NMOS, inside the comparator's hysteresis loop, and the whole core's operating point at 125 C then failed every continuation method (see the failure log). A PMOS on EN_HV pulls disarm high while EN is low, so that the lockout has a defined state in shutdown. Nothing in the lockout then depends on VREF to hold it locked, and no node hangs on a stack of weak devices. Below about 1.5 V of VIN the bias block has not started, nothing drives good up, and it stays at ground.
 
 The discharge node is high while good is low or EN_HV is low. It clears both READY comparators and holds fb at 0 through an NMOS on the tap, since the tap has no path to ground while the code rail is down. Its inverse, run, releases fb and starts the start delay, 0.25 uA into 1.2 pF up to half of VIN (about 12 us at 5 V). Until the delay has ended, hold is high and keeps SS at 0 through the ramp's discharge device (W 2 um, L 1 um), which still sinks 1.5 uA at ss_cold with its gate at 1 V. The delay covers the bias block's start and the code rail's rise at a start from EN, and it lets fb settle to the output's present level before the preset reads it. At a start from EN, fb swung to about -0.1 V some 5 us after EN, as the error amplifier's bias came up, and was back near 0 V within about 10 us.
 
@@ -65,7 +65,7 @@ XRUBOTTOM, XRUHYSTERESIS   463.3, 1708.6, 200.2               0.492 of VIN while
 XNFLOOR                    0.5/20                             0.25 uA near the zero-temperature point, a floor of 2.60
                                                               to 2.66 V over the corners
 XNREFGOOD                  4/1                                Reference good at about 0.7 to 0.95 V of VREF
-XNGOODHOLD                 2/0.5                              Holds good low against the comparator's 0.25 uA
+XPLOCKARM, XNLOCKARM       1/0.5                              The floor's input of the lockout NAND
 XCDELAY                    MIM 24 by 24 um                    About 1.2 pF, a start delay near 12 us at 5 V
 XPPRESET                   2/2, eight mirror units            2 uA, SS preset at about 0.1 V/us
 XPPA, XPPB                 0.8/1 against 1/1                  Equal inputs read as reached, so the preset stops short
@@ -86,7 +86,7 @@ The rows of this block (ramp_time, start_current_light, start_current_heavy, sta
 
 The softstart bench holds EN low at the operating point, raises it at 10 us through 1 kOhm and runs 1.6 ms, once with 18 kOhm and once with 90 Ohm of load (0.1 and 20 mA at 1.8 V). Resistive loads are used because a current sink would pull VOUT below ground while the pass device is off. The settled values come from an operating point with EN high. ramp_us runs from EN's rise until fb first comes within 1 % of its settled value. A ramp or READY that has not risen by the end of the run is printed as the time to the end, a lower bound, with a note. Overshoot reads slightly negative because VOUT approaches its settled value from below and never passes it. The uvlo bench sweeps VIN from 2.4 V to the corner's supply in 1 ms and back in 1 ms, and reads good where it crosses half of VIN. The brownout bench runs at 3 mA (600 Ohm) and takes VIN from the corner's supply to 1 V in 10 us at 20 us, holds it for 1 ms and returns it in 10 us. peak_ma is the highest VIN current after the return begins. The softstart, brownout and dip benches print ss_less_fb_mv, SS less fb where PASS_RUN rises through half of VIN, for each restart. The uvlo bench also ramps VIN from 0 to the corner's supply in 1 ms and prints floor_v, the VIN at which disarm last falls through half of VIN.
 
-The dip bench runs at 20 mA (90 Ohm) and takes VIN from the corner's supply to 2.6 V in 1 us at 20 us, holds it for 5 us and returns it in 1 us. dip_vout_v is the lowest VOUT after the dip begins, dip_recovery_us the time from the dip's end until VOUT stays within 1 % of its value before the dip, and ready_low_us the time for which READY is low. READY, and with it PWM_EN, is low through the restart by design, since the ramp must pass string_top again. The vref_late bench ramps VIN from 0 to the corner's supply in 1 ms with EN high from the start, at 3 mA (600 Ohm), while VREF rises as 1.2 V (1 - exp(-t / 0.5 ms)), made by a decaying sink on the fixture's 100 Ohm reference resistor, and runs 2.2 ms. The lockout releases where good rises through half of VIN, and vref_release_v is the VIN there. vref_late counts READY's rises before that moment and those at which VOUT is more than 3 % from 1.5 times the VREF of the moment, and a run in which READY never rises fails.
+The dip bench runs at 20 mA (90 Ohm) and takes VIN from the corner's supply to 2.6 V in 1 us at 20 us, holds it for 5 us and returns it in 1 us. It limits its time step to 20 ns, because the preset's end node has no driven path while the preset runs and a 100 ns step flipped it at hold's fall, ending the preset with SS at 0 (see the failure log). dip_vout_v is the lowest VOUT after the dip begins, dip_recovery_us the time from the dip's end until VOUT stays within 1 % of its value before the dip, and ready_low_us the time for which READY is low. READY, and with it PWM_EN, is low through the restart by design, since the ramp must pass string_top again. The vref_late bench ramps VIN from 0 to the corner's supply in 1 ms with EN high from the start, at 3 mA (600 Ohm), while VREF rises as 1.2 V (1 - exp(-t / 0.5 ms)), made by a decaying sink on the fixture's 100 Ohm reference resistor, and runs 2.2 ms. The lockout releases where good rises through half of VIN, and vref_release_v is the VIN there. vref_late counts READY's rises before that moment and those at which VOUT is more than 3 % from 1.5 times the VREF of the moment, and a run in which READY never rises fails.
 
 A bench run took 79 to 103 s of one core for softstart, 51 to 54 s for brownout and 2 to 3 s for uvlo (commit 37e9822). With the preset, by the run folders' file times with other runs beside them, a run took 17 to 21 s of one core for dip and 35 to 45 s for vref_late at the three corners, and 112 to 130 s for softstart. A first timed run of the start bench took 8.0 minutes of one core at ss_cold, before the core fixture solved with KLU. In the ``make modes`` run of commit 0df16ce, with five runs beside it, it took 6.5 minutes at ss_cold and 5.1 minutes at ff_hot (by the run folders' file times), of which the run with the counter from EN's rise to 100 clocks after READY took 5.1 and 3.5 minutes. Three such runs would add about 17 CPU minutes and three jobs of several minutes to CI, so CI runs start_pwm_en at tt, and ``make modes`` runs it at ss_cold and ff_hot.
 

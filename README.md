@@ -1,6 +1,6 @@
 # umbrid
 
-umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The load is sensed at the pass gate: a replica PMOS shares gate and source with the pass array and carries about 1/100 of its current into a 3-bit trimmed res_high_po resistor, and a hysteretic comparator holds that voltage against a tap of the 1.2 V reference. A 3-bit debounce counter on sky130_fd_sc_hd turns the comparator output into PWM_EN. Two more units of the array form a limit replica, and a limit amplifier holds the pass current near 46 mA when the output is overloaded or shorted. EN, shifted up from VDD18, shuts the macro down, and a soft start brings the output up along an RC ramp after EN rises or VIN returns above an undervoltage lockout. READY rises once the output is up, and until then the counter holds PWM_EN low. Every analog device is a g5v0d10v5 transistor or a kit passive.
+umbrid is a trimmed 1.8 V linear regulator hard macro on SKY130, the light-load half of a dual-mode PWM/linear buck converter. It runs from 3.6 to 5.5 V, holds a 4.7 uF output at 1.8 V from 0.1 to 20 mA, and raises PWM_EN for the buck controller when the load grows past about 5 mA. The load is sensed at the pass gate: a replica PMOS shares gate and source with the pass array and carries about 1/100 of its current into a 3-bit trimmed res_high_po resistor, and a hysteretic comparator holds that voltage against a tap of the 1.2 V reference. A 3-bit debounce counter on sky130_fd_sc_hd turns the comparator output into PWM_EN. Two more units of the array form a limit replica, and a limit amplifier holds the pass current near 46 mA when the output is overloaded or shorted. EN, shifted up from VDD18, shuts the macro down, and a soft start brings the output up along an RC ramp after EN rises or VIN returns above an undervoltage lockout. READY rises once the output is up, and until then the counter holds PWM_EN low. The array's well is switched to the higher of VIN and VOUT, so a collapsing supply draws nothing back from the output, a gate clamp bounds the first microseconds of a short, and a dip below the lockout restarts from the output's present level. Every analog device is a g5v0d10v5 transistor or a kit passive.
 
 ```
  VIN ───┬──────────────┬───────────────┬────────────────────────┐
@@ -32,6 +32,7 @@ The enable and the start:
                                            fb ─►│                     │
                                                 └──────────┬──────────┘
                                                            │ READY (VDD18) to the pad and the counter
+                                                           │ ready_hv_b (VIN), READY's complement, to the detector's hold
 ```
 
 ## Results
@@ -102,7 +103,7 @@ Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap,
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| VIN | supply | 3.6 to 5.5 V | Input supply, pass source and wells |
+| VIN | supply | 3.6 to 5.5 V | Input supply and pass source |
 | VSS | ground | 0 V | Common ground |
 | VOUT | output | 1.8 V | Regulated output, external 4.7 uF with 20 mOhm ESR and 1 nH |
 | VREF | input | 1.2 V | Reference, loaded by gates and a 1 MOhm tap |
@@ -116,7 +117,7 @@ Corners: tt is 5.0 V and 25 C, ss_cold is 3.6 V and -40 C with high res and cap,
 | EN | input | VDD18 | Enable, active high; low is shutdown. Read as low while VDD18 is down. VREF must be settled before EN rises |
 | READY | output | VDD18 | Start done, high once the output is up after a start; low in shutdown and below the lockout threshold |
 
-ILIM, the limit replica's drain, is internal to the macro and has no pin.
+ILIM, the limit replica's drain, and WELL, the array's switched well, are internal to the macro and have no pin.
 
 PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass device turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must therefore latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement. While READY is low the counter holds PWM_EN low and its count clear, whatever DET does.
 
