@@ -137,7 +137,7 @@ While EN is low the bias block and its start-up are stopped, the error amplifier
 
 When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start holds the ramp and the pass gate for about 12 us at 5 V while the divider's code rail comes up, then charges the ramp until it reaches fb, and only then releases the pass. From a discharged output the preset ends at once and the ramp rises from 0. The ramp's current is set by VREF over a res_high_po and charges a MIM capacitor, so the ramp time is an RC product that does not follow the bias current. fb follows the lower of the ramp and VREF, and reaches VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light at 0.1 mA, start_current_heavy at 20 mA), and a start at 20 mA may run at the current limit. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load and DET can stay high for most of the ramp, but the counter holds PWM_EN low until READY (start_pwm_en).
 
-The undervoltage lockout compares a divider of VIN with VREF. It releases only when VIN is also above a floor of the cell's own, a threshold-based level near 2.6 V, and VREF is above a reference-good level, so that a reference that settles after VIN neither releases the lockout at a low VIN nor pulses READY (vref_late, vref_release). Above its rising threshold (uvlo_rising) the start proceeds as after EN. Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared. READY is a start-done flag and not a power-good, since it stays high through load steps, the current limit and a short.
+The undervoltage lockout compares a divider of VIN with VREF. It releases only when VIN is also above a floor of the cell's own, a threshold-based level near 2.6 V, and VREF is above a reference-good level, so that a reference that settles after VIN does not pulse READY (vref_late). The release at a low VIN is not yet bounded: before the bias block starts, near 1.2 to 1.4 V of VIN, the lockout logic releases for about 40 us, though nothing starts and READY stays low, and vref_release stands on the pending list. Above its rising threshold (uvlo_rising) the start proceeds as after EN. Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared. READY is a start-done flag and not a power-good, since it stays high through load steps, the current limit and a short.
 
 A dip below the lockout restarts from the output's present level. fb is released with the lockout, and after the start delay the ramp is preset to fb before the pass runs again, so a 5 us dip to 2.6 V at 20 mA costs about 0.1 V of VOUT for a few tens of microseconds (dip_vout, dip_recovery). READY falls with the lockout and rises again about 150 to 270 us later, and the counter holds PWM_EN low meanwhile. A brown-out long enough to empty the output restarts softly from near 0 (brownout).
 

@@ -121,9 +121,13 @@ ILIM, the limit replica's drain, and WELL, the array's switched well, are intern
 
 PWM_EN is a request, not a mode level. Once the buck holds the rail above the regulator's set point, the pass device turns off, the replica senses no current and PWM_EN falls seven clocks later although the load has not changed. The controller must therefore latch the rise of PWM_EN, ignore its fall while the buck supplies the rail, and decide the return to linear mode from its own load measurement. While READY is low the counter holds PWM_EN low and its count clear, whatever DET does.
 
-While EN is low the macro is shut down. The bias block and its start-up are stopped, the error amplifier, the buffer, the detector and the soft start are unbiased, the pass gate is pulled to VIN, the ramp is discharged, and DET and READY are low. VIN then draws only leakage (shutdown_current, shutdown_gate). The level shifter reads EN as low while VDD18 is down, whatever EN did before, so VIN may come up before VDD18 and the macro stays off. An unpowered detector reads as released, so VDD18 may also come up first, with the clock running and RST_N released, while VIN is at 0 (vdd18_first).
+While EN is low the macro is shut down. The bias block and its start-up are stopped, the error amplifier, the buffer, the detector and the soft start are unbiased, the pass gate is pulled to the switched well (VIN while the output is discharged), the ramp is discharged, and DET and READY are low. VIN then draws only leakage (shutdown_current, shutdown_gate). The level shifter reads EN as low while VDD18 is down, whatever EN did before, so VIN may come up before VDD18 and the macro stays off. An unpowered detector reads as released, so VDD18 may also come up first, with the clock running and RST_N released, while VIN is at 0 (vdd18_first).
 
-When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start then holds the ramp, fb and the pass gate for about 20 us while the divider's code rail comes up, and releases a ramp from 0 that fb follows up to VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light, start_current_heavy); at 20 mA the start may run at the current limit, which is normal. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load, and DET can stay high for most of the ramp, but PWM_EN stays low through the start and for 100 clocks after READY (start_pwm_en). The same start follows a VIN ramp with EN high, once VIN passes the lockout's rising threshold (uvlo_rising). Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared, so a brown-out restarts softly (brownout).
+When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start then holds the ramp and the pass gate for about 12 us at 5 V while the divider's code rail comes up, charges the ramp until it reaches fb, and only then releases the pass. From a discharged output the preset ends at once, and fb follows the ramp from 0 up to VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light, start_current_heavy); at 20 mA the start may run at the current limit, which is normal. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load, and DET can stay high for most of the ramp, but PWM_EN stays low through the start and for 100 clocks after READY (start_pwm_en). The same start follows a VIN ramp with EN high, once VIN passes the lockout's rising threshold (uvlo_rising). Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared, so a brown-out restarts softly (brownout). The lockout also waits for VIN above a floor of the cell's own, near 2.6 V, and for VREF above a reference-good level, so that a reference that settles after VIN does not release it at a low VIN (vref_release) or pulse READY (vref_late). VREF must still be settled before EN rises, and with EN tied high READY is judged against 1.5 VREF of the moment. vref_release is not met: before the bias block starts, near 1.2 to 1.4 V of VIN, the lockout logic releases for about 40 us, though nothing starts and READY stays low (signoff/pending).
+
+A dip below the lockout clears READY, and the restart presets the ramp to the output's present level instead of ramping from 0. A 5 us dip to 2.6 V at 20 mA therefore costs about 0.1 V of VOUT for some tens of microseconds (dip_vout, dip_recovery), while READY, and with it PWM_EN, stays low for the whole restart, which the dip bench prints as ready_low_us. A brown-out long enough to empty the output restarts from near 0.
+
+The array's n-well, the wells of the buffer's pull-ups and gate switch, and the well of the limit's gate clamp sit on a node that a cross-coupled PMOS pair switches to the higher of VIN and VOUT, and that is held at VIN while the pass runs. In shutdown and lockout the gate is pulled to that node and the buffer's follower is cut from VSS, so a VIN that collapses to 0 in 10 us draws at most 1 mA back out of the output capacitor (reverse_current). A gate clamp from one pass unit loaded with 3.5 times the limit's replica current bounds the first microseconds of a short, and the limit amplifier pulls the gate as well as the error amplifier's output (short_peak). The detector's comparator is held released while READY is low, so the start's charging current leaves no state in its hysteresis (start_band).
 
 With EN high, at 0.1 mA, 3.6 V and 25 C, the macro draws 78.5 uA from VIN (quiescent, at commit 0df16ce). The quiescent bench splits that current by block with an ammeter in each block's VIN line: 38.5 uA for the error amplifier, 14.2 uA for the buffer, 4.5 uA for the bias block, 4.2 uA for the detector, 4.1 uA for the divider and its code rail, 2.1 uA for the current limit, 5.0 uA for the soft start and 0.5 uA for the level shifter, and 5.5 uA through the pass array beyond the load, which is the divider string on VOUT and the two replicas. The soft start and the level shifter, the cells of the enable and the start, add 5.4 uA.
 
