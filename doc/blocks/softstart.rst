@@ -86,7 +86,7 @@ The rows of this block (ramp_time, start_current_light, start_current_heavy, sta
 
 The softstart bench holds EN low at the operating point, raises it at 10 us through 1 kOhm and runs 1.6 ms, once with 18 kOhm and once with 90 Ohm of load (0.1 and 20 mA at 1.8 V). Resistive loads are used because a current sink would pull VOUT below ground while the pass device is off. The settled values come from an operating point with EN high. ramp_us runs from EN's rise until fb first comes within 1 % of its settled value. A ramp or READY that has not risen by the end of the run is printed as the time to the end, a lower bound, with a note. Overshoot reads slightly negative because VOUT approaches its settled value from below and never passes it. The uvlo bench sweeps VIN from 2.4 V to the corner's supply in 1 ms and back in 1 ms, and reads good where it crosses half of VIN. The brownout bench runs at 3 mA (600 Ohm) and takes VIN from the corner's supply to 1 V in 10 us at 20 us, holds it for 1 ms and returns it in 10 us. peak_ma is the highest VIN current after the return begins. The softstart, brownout and dip benches print ss_less_fb_mv, SS less fb where PASS_RUN rises through half of VIN, for each restart. The uvlo bench also ramps VIN from 0 to the corner's supply in 1 ms and prints floor_v, the VIN at which disarm last falls through half of VIN.
 
-The dip bench runs at 20 mA (90 Ohm) and takes VIN from the corner's supply to 2.6 V in 1 us at 20 us, holds it for 5 us and returns it in 1 us. It limits its time step to 20 ns, because the preset's end node has no driven path while the preset runs and a 100 ns step flipped it at hold's fall, ending the preset with SS at 0 (see the failure log). dip_vout_v is the lowest VOUT after the dip begins, dip_recovery_us the time from the dip's end until VOUT stays within 1 % of its value before the dip, and ready_low_us the time for which READY is low. READY, and with it PWM_EN, is low through the restart by design, since the ramp must pass string_top again. The vref_late bench ramps VIN from 0 to the corner's supply in 1 ms with EN high from the start, at 3 mA (600 Ohm), while VREF rises as 1.2 V (1 - exp(-t / 0.5 ms)), made by a decaying sink on the fixture's 100 Ohm reference resistor, and runs 2.2 ms. The lockout releases where good rises through half of VIN, and vref_release_v is the VIN there. vref_late counts READY's rises before that moment and those at which VOUT is more than 3 % from 1.5 times the VREF of the moment, and a run in which READY never rises fails.
+The dip bench runs at 20 mA (90 Ohm) and takes VIN from the corner's supply to 2.6 V in 1 us at 20 us, holds it for 5 us and returns it in 1 us. It limits its time step to 20 ns, because the preset's end node has no driven path while the preset runs and a 100 ns step flipped it at hold's fall, ending the preset with SS at 0 (see the failure log). dip_vout_v is the lowest VOUT after the dip begins, dip_recovery_us the time from the dip's end until VOUT stays within 1 % of its value before the dip, and ready_low_us the time for which READY is low. READY, and with it PWM_EN, is low through the restart by design, since the ramp must pass string_top again. The vref_late bench ramps VIN from 0 to the corner's supply in 1 ms with EN high from the start, at 3 mA (600 Ohm), while VREF rises as 1.2 V (1 - exp(-t / 0.5 ms)), made by a decaying sink on the fixture's 100 Ohm reference resistor, and runs 2.2 ms. The lockout releases where released rises through half of VIN, and vref_release_v is the VIN there. vref_late counts READY's rises before that moment and those at which VOUT is more than 3 % from 1.5 times the VREF of the moment, and a run in which READY never rises fails.
 
 A bench run took 79 to 103 s of one core for softstart, 51 to 54 s for brownout and 2 to 3 s for uvlo (commit 37e9822). With the preset, by the run folders' file times with other runs beside them, a run took 17 to 21 s of one core for dip and 35 to 45 s for vref_late at the three corners, and 112 to 130 s for softstart. A first timed run of the start bench took 8.0 minutes of one core at ss_cold, before the core fixture solved with KLU. In the ``make modes`` run of commit 0df16ce, with five runs beside it, it took 6.5 minutes at ss_cold and 5.1 minutes at ff_hot (by the run folders' file times), of which the run with the counter from EN's rise to 100 clocks after READY took 5.1 and 3.5 minutes. Three such runs would add about 17 CPU minutes and three jobs of several minutes to CI, so CI runs start_pwm_en at tt, and ``make modes`` runs it at ss_cold and ff_hot.
 
