@@ -145,7 +145,7 @@ The array's n-well, the wells of the buffer's pull-ups and gate switch, and the 
 
 The detector's comparator is held released while READY is low. The start's charging current, which the replica reports as load, therefore leaves no state in the comparator's hysteresis, and DET is low at READY with the load midway between the trimmed release and assert points (start_band).
 
-The start curve shows a start from EN at a static VIN into 3 mA with the counter co-simulated, from EN's rise until 100 clocks after READY. The power-up curve shows VIN ramped from 0 in 100 us through 0.1 Ohm at a 0.1 mA resistive load, with EN high and VDD18, the clock and RST_N up for 20 clocks before. That run ends 40 clocks after the ramp, soon after the lockout has released and the soft start has begun, so it shows the rail before the start and the first part of the charging current, and VOUT does not reach 97 % within it. ``make modes`` runs the other starts with the counter (VIN ramps of 10 and 100 us with EN high, EN at 0.1 mA, the brown-out, EN toggled low during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot) outside CI, and doc/modes.rst records them.
+The start curve shows a start from EN at a static VIN into 3 mA with the counter co-simulated, from EN's rise until 100 clocks after READY. The power-up curve shows VIN ramped from 0 in 100 us through 0.1 Ohm at a 0.1 mA resistive load, with EN high and VDD18, the clock and RST_N up for 20 clocks before. That run ends 40 clocks after the ramp, soon after the lockout has released and the soft start has begun, so it shows the rail before the start and the first part of the charging current, and VOUT does not reach 97 % within it. ``make modes`` runs the other starts with the counter (VIN ramps of 10 and 100 us with EN high, EN at 0.1 mA, the brown-out, EN toggled low during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot) and the ready_early bench with 1 ms VIN ramps at 0.1 and 20 mA outside CI, and doc/modes.rst records them.
 
 Current limit
 -------------

@@ -131,7 +131,7 @@ The array's n-well, the wells of the buffer's pull-ups and gate switch, and the 
 
 With EN high, at 0.1 mA, 3.6 V and 25 C, the macro draws 78.5 uA from VIN (quiescent, at commit 0df16ce). The quiescent bench splits that current by block with an ammeter in each block's VIN line: 38.5 uA for the error amplifier, 14.2 uA for the buffer, 4.5 uA for the bias block, 4.2 uA for the detector, 4.1 uA for the divider and its code rail, 2.1 uA for the current limit, 5.0 uA for the soft start and 0.5 uA for the level shifter, and 5.5 uA through the pass array beyond the load, which is the divider string on VOUT and the two replicas. The soft start and the level shifter, the cells of the enable and the start, add 5.4 uA.
 
-READY is a start-done flag, not a power-good. It stays high through load steps, the current limit and a short at the output, and falls only when EN falls or VIN drops below the lockout. `make modes` runs the start's variants with the counter outside CI (VIN ramps with EN high, EN at 0.1 mA, the brown-out, EN toggled during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot) and records them in doc/modes.rst.
+READY is a start-done flag, not a power-good. It stays high through load steps, the current limit and a short at the output, and falls only when EN falls or VIN drops below the lockout. `make modes` runs the start's variants with the counter outside CI (VIN ramps with EN high, EN at 0.1 mA, the brown-out, EN toggled during a ramp, VIN before VDD18, and the start bench at ss_cold and ff_hot), and the ready_early bench with 1 ms VIN ramps at 0.1 and 20 mA without the counter, and records them in doc/modes.rst.
 
 ## Use
 
