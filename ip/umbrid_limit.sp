@@ -59,7 +59,10 @@ XNCLAMPREST excess VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=
 * Without it the clamp held about twice the limit at ff_hot.
 XNPULL pull excess foot VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNFOOT foot foot VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPPULL pull pull VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPPULL pull pull VIN WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* body on WELL: with VIN collapsed below VOUT, pull goes to WELL (XPPULLOFF), so that XPGATE stays off rather than draining
+* GATE into VIN (its source side is then GATE); off with VIN at WELL, l=2 for a small leak into pull
+XPPULLOFF pull VIN WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1:20 onto GATE, several mA against the buffer's follower while OTA_OUT is still low
 XPGATE GATE pull VIN WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 1:4 onto OTA_OUT, which outweighs the ota's sink and turns the follower off

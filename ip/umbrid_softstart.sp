@@ -69,6 +69,9 @@ XNFLOOR disarm floor_tap arm_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 n
 * reference good at about one threshold of VREF
 XNREFGOOD arm_stack VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPDISEN disarm EN_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* good held low in shutdown, where the comparator is unbiased and its output would float between
+* the rails and draw through the lockout inverter
+XNGOODOFF good EN_HV_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp comparator, ramp_up high once SS is past 1.65 V
 XPRT ramp_tail IBSS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
