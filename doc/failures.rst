@@ -319,3 +319,8 @@ VIN floor of the late-reference run after the floor left the hysteresis loop
 -------------------------------------------------------------------------------
 
 With the floor after the comparator, vref_release read 1.18 V at tt and 1.48 V at ss_cold (2.58 V at ff_hot): released pulsed high for about 40 us with VIN near 1.2 to 1.4 V, before the bias block had started, because the unbiased comparator's output rests high on its PMOS leakage and disarm, whose pull-up is a bias mirror unit, rests low. Nothing starts in that window, since the start delay charges from the same bias, and READY did not pulse (vref_late 0 at every corner), but the lockout logic has released. The attempts were the floor holding good low inside the hysteresis loop (2.69, 2.65 and 2.74 V, met, but the whole core's operating point at 125 C failed as above), the floor as a NAND input of the lockout ahead of the hysteresis device (0.53, 0.92 and 0.93 V) and the floor as a NOR input after it (1.18, 1.48 and 2.58 V). A floor that holds with the bias block unbiased needs a pull-up on disarm, or a pull-down on good, that does not come from the bias, and no device here gives a defined current of that size at every corner without a weak stack. vref_release stays on the pending list with its best figure from the NOR form.
+
+Trim operating points that landed before the start
+--------------------------------------------------
+
+With the shutdown hold and the limit's pull mirror in the core (commit 57c141e), the trim at ss_cold read a Vout error of 366.72 % at mismatch sample 7, and other samples stopped with no detector trip between 1 and 12 mA. Bisected on sample 7, an operating point at 3.6 V, 20 mA and -40 C failed dynamic and true gmin stepping and source stepping, and ngspice's last resort, a transient of 10 us from zero with the sources at their DC values, returned Vout at -4.78 V with the start delay's node not yet charged: the macro held in its start, which is not a DC state. The fixture's load, an ideal current sink, pulled Vout to -5 to -15 V in iterates that held the pass off. Pins on single soft-start nodes each helped that point, while pins on the bias nodes and solver options (a shunt resistance, the gmin factor, more iterations, node sets) did not or changed the outcome from point to point. The load is now an electronic load that sinks its current down to a clamp diode about 0.7 V below ground, through 1 Ohm, and the six grid points of that sample then converged with dynamic gmin stepping. Over 20 mismatch samples a corner the compliance load alone still left five samples wrong or stopped: two at ff_hot read 117 % from a transient operating point with READY low, two at ss_cold found no trip, and one at tt stopped when the transient operating point's time step collapsed at the clamp diode. The transient operating point now runs for 3 ms with 10 us steps, past READY at every corner, the diode has a 1 Ohm series resistance, and every operating point that the benches read checks that READY is high and fails the run with an error if it is not. In a run of this tree before commit, the 20 samples of each corner then all completed and met their rows; true gmin stepping was still taken at 11 of 887 operating points at tt, 67 of 886 at ss_cold and 21 of 894 at ff_hot, and the transient operating point at 8, 19 and 3 of them, each of which ended started. A sample took 70 to 136 s of one core. The fallbacks themselves are not removed, and the cause inside the continuation has not been found.

@@ -49,7 +49,14 @@ RENABLE enable_source en 1k
 {code_sources}
 
 * load and the external capacitor, 4.7 uF with 20 mOhm and 1 nH
-ILOAD vout 0 dc {load} {load_wave}
+* The load is an electronic load: it sinks its set current down to about 0.7 V below ground, where
+* the clamp diode takes over. As an ideal sink it pulled Vout to -5 to -15 V in any iterate that held
+* the pass off, and operating points of the whole core then failed every continuation method. The
+* diode's 1 Ohm keeps the clamp soft; without it a transient operating point failed on its time step.
+ILOAD load_node 0 dc {load} {load_wave}
+RLOADSERIES vout load_node 1
+DLOADCLAMP 0 load_node load_compliance
+.model load_compliance d rs=1
 COUT vout cap_esr 4.7u
 RESR cap_esr cap_esl 0.02
 LESL cap_esl 0 1n
@@ -62,6 +69,12 @@ LIMIT_INSTANCE = "XLIMIT"
 # KLU took about a fifth less time than ngspice's default solver over a trim; it breaks .noise,
 # so a noise analysis keeps the default
 KLU = ".options klu\n"
+
+# ngspice's last resort for an operating point, after gmin and source stepping, is a transient from
+# zero with the sources at their DC values. Its default 10 us ends inside the start delay, so it
+# returned the macro with the pass held and VOUT at the load's compliance. Run for 3 ms, past READY
+# at every corner, it returns the started state.
+OPTRAN = "optran 1 1 1 10u 3m 0"
 
 DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det en ready umbrid"
 
@@ -149,6 +162,7 @@ class Core:
         self.vout_code = NOMINAL_VOUT_CODE
         self.detector_code = NOMINAL_DETECTOR_CODE
         self.session = session if session is not None else Session(self.workdir / f"{log_name}.log")
+        self.command(OPTRAN)
         self.reload(logic, log_name)
 
     def device(self):
@@ -216,11 +230,21 @@ class Core:
         self._codes()
 
     def set_load(self, amps):
+        self.load = amps
         self.command(f"alter ILOAD dc = {amps}")
 
     def operating_point(self, *names):
         self.command("op")
+        self.check_started()
         return {name: self.session.value(name) for name in names}
+
+    def check_started(self):
+        """Every operating point read here is of a started macro. One with READY low came from a
+        transient operating point that ended before the start, and its values are not the regulator's."""
+        ready = self.session.value("v(ready)")
+        if ready < self.vdd18 / 2:
+            raise MeasurementError(f"operating point at VIN {self.vin:g} V and {self.load * 1e3:g} mA has READY at "
+                                   f"{ready:.3g} V: the macro had not started")
 
     def load_points(self, loads, *names):
         """Operating points at each load, every one solved afresh."""

@@ -48,6 +48,9 @@ class ModelCore(Core):
     def device(self):
         return [], card(self.parameters) + "\n" + INSTANCE
 
+    def check_started(self):
+        """The model has no start and no READY; every operating point is of the regulator."""
+
     def reload(self, logic, name):
         if not getattr(self.session, "osdi_loaded", False):
             self.command(f"osdi {self.osdi.resolve()}")
