@@ -21,7 +21,7 @@ def main():
     core = trimmed_core(here)
     core.set_load(LOAD)
     core.command("op")
-    core.check_started()
+    core.check_regulating()
     gate = evaluate(core, gate="v(xdut.xcore.gate)")["gate"][0]
     figure("gate_v", gate)
 

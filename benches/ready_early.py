@@ -78,7 +78,7 @@ def main():
         core.reload(lines, f"{name}_settled")
         core.set_temperature(here.temperature)
         core.command("op")
-        core.check_started()
+        core.check_regulating()
         settled = float(evaluate(core, vout="v(vout)")["vout"][0])
 
         core.supply_wave = supply

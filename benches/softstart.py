@@ -38,7 +38,7 @@ def main():
         core.reload(logic, f"{name}_settled")
         core.set_temperature(here.temperature)
         core.command("op")
-        core.check_started()
+        core.check_regulating()
         settled = evaluate(core, vout="v(vout)", fb="v(xdut.xcore.fb)")
 
         # EN low at the operating point, then raised

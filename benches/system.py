@@ -21,6 +21,9 @@ RIPPLE_CLOCKS = 100
 HOLD_CLOCKS = 16
 # the first step lands 20 ns before a rising edge, the second 20 ns after one
 STEP_LEAD = 20e-9
+# Vout at the run's start against the trimmed core's, which shows that the mismatch draw repeated
+DRAW_REPEATS = 0.2e-3
+
 
 def timeline():
     first_step = (FIRST_CLOCK + RIPPLE_CLOCKS) * PERIOD - STEP_LEAD
@@ -62,7 +65,10 @@ def main():
     vin = session.vector("v(vin)")
     det = session.vector("v(det)")
     sense = session.vector("v(xdut.xcore.sense)")
-    if abs(vout[0] - reference) > 20e-6:
+    # Where this deck's operating point falls back to ngspice's transient operating point, its end
+    # sat 66 uV from the trimmed core's operating point (ss_cold, in a CI run), while another mismatch
+    # draw moves the trimmed Vout by about 2 mV (the trim rows' sigma after trim)
+    if abs(vout[0] - reference) > DRAW_REPEATS:
         raise MeasurementError(f"Vout at the start, {vout[0]:.6f} V, differs from the trimmed core's "
                                f"{reference:.6f} V, so the mismatch draw did not repeat")
 

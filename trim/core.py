@@ -76,6 +76,10 @@ KLU = ".options klu\n"
 # at every corner, it returns the started state.
 OPTRAN = "optran 1 1 1 10u 3m 0"
 
+# FB's largest share off VREF at an operating point in regulation; the error amplifier's offset is
+# a few millivolts
+REGULATING = 0.02
+
 DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det en ready umbrid"
 
 # ready into an input inverter of the logic that reads it
@@ -235,16 +239,20 @@ class Core:
 
     def operating_point(self, *names):
         self.command("op")
-        self.check_started()
+        self.check_regulating()
         return {name: self.session.value(name) for name in names}
 
-    def check_started(self):
-        """Every operating point read here is of a started macro. One with READY low came from a
-        transient operating point that ended before the start, and its values are not the regulator's."""
-        ready = self.session.value("v(ready)")
-        if ready < self.vdd18 / 2:
-            raise MeasurementError(f"operating point at VIN {self.vin:g} V and {self.load * 1e3:g} mA has READY at "
-                                   f"{ready:.3g} V: the macro had not started")
+    def check_regulating(self):
+        """Every operating point read here is of the regulator in regulation, with FB at VREF. One
+        from a transient operating point that ended before the start had FB far from VREF, and its
+        values are not the regulator's. READY is not the test: a fault that moves its condition leaves
+        it low in a regulating macro."""
+        top = next(line.split()[-1] for line in self.device_lines.splitlines() if line.upper().startswith("XDUT "))
+        fb = self.session.value("v(xdut.fb)" if top == "umbrid_core" else "v(xdut.xcore.fb)")
+        vref = self.session.value("v(vref)")
+        if abs(fb / vref - 1) > REGULATING:
+            raise MeasurementError(f"operating point at VIN {self.vin:g} V and {self.load * 1e3:g} mA has FB at "
+                                   f"{fb:.4g} V against VREF {vref:.4g} V: the macro was not regulating")
 
     def load_points(self, loads, *names):
         """Operating points at each load, every one solved afresh."""

@@ -48,8 +48,8 @@ class ModelCore(Core):
     def device(self):
         return [], card(self.parameters) + "\n" + INSTANCE
 
-    def check_started(self):
-        """The model has no start and no READY; every operating point is of the regulator."""
+    def check_regulating(self):
+        """The model has no start; every operating point is of the regulator."""
 
     def reload(self, logic, name):
         if not getattr(self.session, "osdi_loaded", False):
