@@ -20,8 +20,7 @@ def main():
     here = corner()
     core = trimmed_core(here)
     core.set_load(LOAD)
-    core.command("op")
-    core.check_regulating()
+    core.op()
     gate = evaluate(core, gate="v(xdut.xcore.gate)")["gate"][0]
     figure("gate_v", gate)
 

@@ -38,7 +38,7 @@ def compare(core, conditions):
         core.set_temperature(condition.celsius)
         core.set_supply(condition.supply)
         result = Trim()
-        trim_threshold(core, result)
+        trim_threshold(core, result, every_code=True)
         found[condition] = {"vout": vout_table(core), "trips": result.trips}
     return found
 

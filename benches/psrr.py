@@ -17,8 +17,7 @@ def main():
     here = corner()
     core = trimmed_core(here, supply_wave="ac 1")
     core.set_load(LOAD)
-    core.command("op")
-    core.check_regulating()
+    core.op()
     rail_level = evaluate(core, level="v(xdut.xcore.xdivider.coderail)")["level"][0]
     result = ac_vectors(core, "dec 40 10 100meg",
                         rejection="-db(v(vout) / v(vin))",

@@ -77,8 +77,7 @@ def main():
         core.enable_wave = ""
         core.reload(lines, f"{name}_settled")
         core.set_temperature(here.temperature)
-        core.command("op")
-        core.check_regulating()
+        core.op()
         settled = float(evaluate(core, vout="v(vout)")["vout"][0])
 
         core.supply_wave = supply

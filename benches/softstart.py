@@ -37,8 +37,7 @@ def main():
         core.enable_wave = ""
         core.reload(logic, f"{name}_settled")
         core.set_temperature(here.temperature)
-        core.command("op")
-        core.check_regulating()
+        core.op()
         settled = evaluate(core, vout="v(vout)", fb="v(xdut.xcore.fb)")
 
         # EN low at the operating point, then raised

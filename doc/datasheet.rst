@@ -105,7 +105,7 @@ The table holds each row of the specification with its limit and its worst figur
 Trim
 ----
 
-Both codes are found in production at 25 C and 5.0 V, and they then hold over supply and temperature. Vout is read at 1 mA with code 16. The code whose tap ratio gives 1.8 V is computed from the drawn divider, and that code and its two neighbours are measured. The one nearest 1.8 V is kept. The detector's trips are then read at each code from load staircases in 0.02 mA steps, each level held 3 us, one staircase upward from 1 mA and one downward from 12 mA. The code whose rising trip is nearest 4.8 mA is kept. A staircase that leaves DET between its rails is read again with a 4.1 us hold, and a DET off its rails at both holds fails the trim. A code at the end of its range is reported. The procedure and the reasons for the staircases are described in Pass array, buffer, divider and top, section Trim procedure.
+Both codes are found in production at 25 C and 5.0 V, and they then hold over supply and temperature. Vout is read at 1 mA with code 16. The code whose tap ratio gives 1.8 V is computed from the drawn divider, and that code and its two neighbours are measured. The one nearest 1.8 V is kept. The detector's trips are then read from load staircases in 0.02 mA steps, each level held 3 us, one upward from 1 mA and one downward from 12 mA, at code 4 and then at each next code toward the target until a code trips on its far side. The code whose rising trip is nearest 4.8 mA is kept. A staircase that leaves DET between its rails is read again with a 4.1 us hold, and a DET off its rails at both holds fails the trim. A code at the end of its range is reported. The procedure and the reasons for the staircases are described in Pass array, buffer, divider and top, section Trim procedure.
 
 Trimmed yield
 ~~~~~~~~~~~~~

@@ -226,7 +226,7 @@ The plan was reviewed before design by reviewers who took no part in it and were
      - VREF rising with a 0.5 ms time constant while VIN ramped from 0 in 1 ms released the lockout at 1.4 V of VIN and pulsed READY for 65 us at about 1 V.
      - Serious
      - A VIN floor of the cell's own and a reference-good level beside the VREF-relative lockout, with a sink for good that does not need VREF. The port table states that VREF must be settled before EN rises.
-     - vref_late and vref_release in the vref_late bench at every corner. vref_release is not met (signoff/pending): the lockout logic releases for about 40 us near 1.2 to 1.4 V of VIN before the bias block starts, though nothing starts and READY stays low
+     - vref_late and vref_release in the vref_late bench at every corner
    * - T3
      - At 4.19 mA, inside the hysteresis band, the start's charging current asserted the comparator and DET stayed high after READY.
      - Moderate

@@ -323,4 +323,14 @@ With the floor after the comparator, vref_release read 1.18 V at tt and 1.48 V a
 Trim operating points that landed before the start
 --------------------------------------------------
 
-With the shutdown hold and the limit's pull mirror in the core (commit 57c141e), the trim at ss_cold read a Vout error of 366.72 % at mismatch sample 7, and other samples stopped with no detector trip between 1 and 12 mA. Bisected on sample 7, an operating point at 3.6 V, 20 mA and -40 C failed dynamic and true gmin stepping and source stepping, and ngspice's last resort, a transient of 10 us from zero with the sources at their DC values, returned Vout at -4.78 V with the start delay's node not yet charged: the macro held in its start, which is not a DC state. The fixture's load, an ideal current sink, pulled Vout to -5 to -15 V in iterates that held the pass off. Pins on single soft-start nodes each helped that point, while pins on the bias nodes and solver options (a shunt resistance, the gmin factor, more iterations, node sets) did not or changed the outcome from point to point. The load is now an electronic load that sinks its current down to a clamp diode about 0.7 V below ground, through 1 Ohm, and the six grid points of that sample then converged with dynamic gmin stepping. Over 20 mismatch samples a corner the compliance load alone still left five samples wrong or stopped: two at ff_hot read 117 % from a transient operating point with READY low, two at ss_cold found no trip, and one at tt stopped when the transient operating point's time step collapsed at the clamp diode. The transient operating point now runs for 3 ms with 10 us steps, past READY at every corner, the diode has a 1 Ohm series resistance, and every operating point that the benches read checks that FB is within 2 % of VREF and fails the run with an error if it is not. A first form of that check read READY, and in the CI run of commit 0c6f325 it turned the planted fault of the converter's tenfold resistor from caught into an error: the fault moves READY's fb condition past fb, so the faulted macro regulates at DC with READY low. In the same run the system bench at ss_cold stopped because the first point of its transient, a transient operating point, sat 66 uV from the trimmed core's operating point, against the 20 uV by which it checked that the mismatch draw had repeated; it now allows 0.2 mV, a tenth of the trimmed Vout's spread over mismatch. In a run of the fixture of commit 0c6f325, the 20 samples of each corner then all completed and met their rows; true gmin stepping was still taken at 11 of 887 operating points at tt, 67 of 886 at ss_cold and 21 of 894 at ff_hot, and the transient operating point at 8, 19 and 3 of them, each of which ended started. A sample took 70 to 136 s of one core. The fallbacks themselves are not removed, and the cause inside the continuation has not been found.
+With the shutdown hold and the limit's pull mirror in the core (commit 57c141e), the trim at ss_cold read a Vout error of 366.72 % at mismatch sample 7, and other samples stopped with no detector trip between 1 and 12 mA. Bisected on sample 7, an operating point at 3.6 V, 20 mA and -40 C failed dynamic and true gmin stepping and source stepping, and ngspice's last resort, a transient of 10 us from zero with the sources at their DC values, returned Vout at -4.78 V with the start delay's node not yet charged: the macro held in its start, which is not a DC state. The fixture's load, an ideal current sink, pulled Vout to -5 to -15 V in iterates that held the pass off. Pins on single soft-start nodes each helped that point, while pins on the bias nodes and solver options (a shunt resistance, the gmin factor, more iterations, node sets) did not or changed the outcome from point to point. The load is now an electronic load that sinks its current down to a clamp diode about 0.7 V below ground, through 1 Ohm, and the six grid points of that sample then converged with dynamic gmin stepping. Over 20 mismatch samples a corner the compliance load alone still left five samples wrong or stopped: two at ff_hot read 117 % from a transient operating point with READY low, two at ss_cold found no trip, and one at tt stopped when the transient operating point's time step collapsed at the clamp diode. The transient operating point now runs for 3 ms with 10 us steps, past READY at every corner, the diode has a 1 Ohm series resistance, and every operating point that the benches read checks that FB is within 2 % of VREF and fails the run with an error if it is not. A first form of that check read READY, and in the CI run of commit 0c6f325 it turned the planted fault of the converter's tenfold resistor from caught into an error: the fault moves READY's fb condition past fb, so the faulted macro regulates at DC with READY low. In the same run the system bench at ss_cold stopped because the first point of its transient, a transient operating point, sat 66 uV from the trimmed core's operating point, against the 20 uV by which it checked that the mismatch draw had repeated; it now allows 0.2 mV, a tenth of the trimmed Vout's spread over mismatch. In the CI run of commit e1fb302 the FB check turned the planted fault of the well switch's exchanged gates into an error in turn: that fault leaves FB 2.2 % above VREF at the trim's first operating point, a DC solution that gmin stepping had reached. The check now applies only to an operating point that ngspice reached by its transient operating point. In a run of the fixture of commit 0c6f325, the 20 samples of each corner then all completed and met their rows; true gmin stepping was still taken at 11 of 887 operating points at tt, 67 of 886 at ss_cold and 21 of 894 at ff_hot, and the transient operating point at 8, 19 and 3 of them, each of which ended started. A sample took 70 to 136 s of one core. The fallbacks themselves are not removed, and the cause inside the continuation has not been found.
+
+vref_release met after the shutdown hold on good
+------------------------------------------------
+
+In the CI run of commit e1fb302 vref_release read 2.61 V at tt, 2.55 V at ss_cold and 2.58 V at ff_hot, and the pending row above was removed. The only change to the soft-start cell since the three attempts is the NMOS that holds good low in shutdown (w = 1, l = 0.5, its gate on EN_HV_B). In a trace of the vref_late bench at tt on that tree, with EN_HV_B low, good rested near half of VIN while VIN rose from 0.5 to 1.4 V, and released stayed at 0 until disarm fell at 2.6 V. The off device's leakage against the comparator's PMOS leakage is the likely reason that good no longer rests high before the bias block starts, but the two leakages were not measured apart, so the release below 2.2 V is held by a leakage balance that only this bench's three corners have shown.
+
+CI time with the transitions
+----------------------------
+
+The CI run of commit e1fb302 took 29.3 minutes and 204 CPU minutes on 8 cores up to the first configuration's verdict, with the spec stage CPU-bound at 185 CPU minutes, of which the 60 trim samples took about 95 and the trims inside the other benches about 30 more. Profiled at tt, a trim sample spent 53 s in its 22 load staircases and 24 s in its 22 operating points. The trim now reads the detector's codes outward from code 4 only until a code trips beyond 4.8 mA, two or three codes where it read eight, and its coarse search at code 4 covers 3 to 7 mA for the assert and 6 to 2 mA for the release before the whole range. Four samples at tt and four at ss_cold then printed the same codes, errors and trips as before to the last digit, in 59 to 74 s against 83 to 101 s at tt and 65 to 113 s against 85 to 136 s at ss_cold.

@@ -82,8 +82,7 @@ def evaluate(core, **expressions):
 
 def ac_vectors(core, sweep, **expressions):
     """One AC sweep about the operating point, its frequencies and the expressions."""
-    core.command("op")
-    core.check_regulating()
+    core.op()
     core.command(f"ac {sweep}")
     return evaluate(core, frequency="real(frequency)", **expressions)
 

@@ -79,6 +79,8 @@ OPTRAN = "optran 1 1 1 10u 3m 0"
 # FB's largest share off VREF at an operating point in regulation; the error amplifier's offset is
 # a few millivolts
 REGULATING = 0.02
+# ngspice's line at the start of its transient operating point
+TRANSIENT_OPERATING_POINT = "Transient op started"
 
 DEVICE = "XDUT vin 0 vout vref trim_v4 trim_v3 trim_v2 trim_v1 trim_v0 trim_d2 trim_d1 trim_d0 vdd18 det en ready umbrid"
 
@@ -238,21 +240,26 @@ class Core:
         self.command(f"alter ILOAD dc = {amps}")
 
     def operating_point(self, *names):
-        self.command("op")
-        self.check_regulating()
+        self.op()
         return {name: self.session.value(name) for name in names}
 
-    def check_regulating(self):
-        """Every operating point read here is of the regulator in regulation, with FB at VREF. One
-        from a transient operating point that ended before the start had FB far from VREF, and its
-        values are not the regulator's. READY is not the test: a fault that moves its condition leaves
-        it low in a regulating macro."""
+    def op(self):
+        """One operating point. One that ngspice reached only by its transient operating point must
+        show the regulator in regulation, with FB at VREF: such a transient that ended before the start
+        gave FB far from VREF, and values that are not the regulator's. READY is not the test, since a
+        fault that moves its condition leaves it low in a regulating macro, and an operating point that
+        gmin stepping reached is a DC solution and is taken as it is."""
+        before = self.session.count(TRANSIENT_OPERATING_POINT)
+        self.command("op")
+        if self.session.count(TRANSIENT_OPERATING_POINT) == before:
+            return
         top = next(line.split()[-1] for line in self.device_lines.splitlines() if line.upper().startswith("XDUT "))
         fb = self.session.value("v(xdut.fb)" if top == "umbrid_core" else "v(xdut.xcore.fb)")
         vref = self.session.value("v(vref)")
         if abs(fb / vref - 1) > REGULATING:
-            raise MeasurementError(f"operating point at VIN {self.vin:g} V and {self.load * 1e3:g} mA has FB at "
-                                   f"{fb:.4g} V against VREF {vref:.4g} V: the macro was not regulating")
+            raise MeasurementError(f"operating point at VIN {self.vin:g} V and {self.load * 1e3:g} mA, reached by a "
+                                   f"transient operating point, has FB at {fb:.4g} V against VREF {vref:.4g} V: "
+                                   "the macro was not regulating")
 
     def load_points(self, loads, *names):
         """Operating points at each load, every one solved afresh."""

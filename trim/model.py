@@ -48,8 +48,9 @@ class ModelCore(Core):
     def device(self):
         return [], card(self.parameters) + "\n" + INSTANCE
 
-    def check_regulating(self):
-        """The model has no start; every operating point is of the regulator."""
+    def op(self):
+        """The model has no start, so every operating point is of the regulator."""
+        self.command("op")
 
     def reload(self, logic, name):
         if not getattr(self.session, "osdi_loaded", False):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .core import NOMINAL_DETECTOR_CODE, NOMINAL_VOUT_CODE, VOUT_BITS, VOUT_TARGET, tap_ratio
+from .core import DETECTOR_BITS, NOMINAL_DETECTOR_CODE, NOMINAL_VOUT_CODE, VOUT_BITS, VOUT_TARGET, tap_ratio
 from .measure import MeasurementError, OffRailError, error_pct, find_trip, nearest
 
 TRIM_TEMPERATURE = 25.0
@@ -15,6 +15,9 @@ STEP = 0.02e-3
 SEARCH_STEP = 0.1e-3
 SEARCH_LOW = 1e-3
 SEARCH_HIGH = 12e-3
+# the coarse search's first range for each trip, a staircase from SEARCH_LOW or SEARCH_HIGH
+COARSE_ASSERT = (3e-3, 7e-3)
+COARSE_RELEASE = (6e-3, 2e-3)
 # time at each load level, and the longer one used when DET was caught switching
 HOLDS = (3e-6, 4.1e-6)
 # fine steps this far either side of an expected trip, and of one extrapolated from two codes
@@ -88,8 +91,14 @@ def falling_trip(core, high, low, step):
 
 
 def coarse_trips(core):
-    return (rising_trip(core, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEP),
-            falling_trip(core, SEARCH_HIGH, SEARCH_LOW, SEARCH_STEP))
+    """Both trips in 0.1 mA steps, first over the loads where they are expected and then, if one is
+    missed there, over the whole search range."""
+    try:
+        return (rising_trip(core, *COARSE_ASSERT, SEARCH_STEP),
+                falling_trip(core, *COARSE_RELEASE, SEARCH_STEP))
+    except MeasurementError:
+        return (rising_trip(core, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEP),
+                falling_trip(core, SEARCH_HIGH, SEARCH_LOW, SEARCH_STEP))
 
 
 def fine_trips(core, asserted, released, window=WINDOW):
@@ -130,16 +139,32 @@ def expected_trips(trips, code, coarse):
     return tuple(trip * scale for trip in trips[near]), WINDOW
 
 
-def trim_threshold(core, result):
+def trim_threshold(core, result, every_code=False):
+    """Trips from the nominal code outward. The trim walks toward the target until a code trips on
+    its far side, which finds the nearest code because the trip falls as the code rises; every_code
+    reads all eight, for the model's comparison."""
     core.set_codes(detector_code=NOMINAL_DETECTOR_CODE)
     coarse = coarse_trips(core)
-    for code in code_order():
+
+    def measure(code):
         core.set_codes(detector_code=code)
         expected, window = expected_trips(result.trips, code, coarse)
         result.trips[code] = window_trips(core, *expected, window=window)
+
+    if every_code:
+        for code in code_order():
+            measure(code)
+    else:
+        code = NOMINAL_DETECTOR_CODE
+        measure(code)
+        # a higher code takes a longer sense resistor and trips at a lower load
+        toward = 1 if result.trips[code][0] > THRESHOLD_TARGET else -1
+        while 0 <= code + toward < 2 ** DETECTOR_BITS and (result.trips[code][0] - THRESHOLD_TARGET) * toward > 0:
+            code += toward
+            measure(code)
     result.trips = dict(sorted(result.trips.items()))
     result.detector_code = nearest({code: trip[0] for code, trip in result.trips.items()}, THRESHOLD_TARGET)
-    if result.detector_code in (0, 7):
+    if result.detector_code in (0, 2 ** DETECTOR_BITS - 1):
         result.notes.append(f"detector code {result.detector_code} is at the end of its range")
     core.set_codes(detector_code=result.detector_code)
 

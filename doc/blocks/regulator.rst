@@ -86,8 +86,8 @@ The loop and supply benches (psrr, stability, headroom, quiescent) run the core 
 Trim procedure
 --------------
 
-The trim runs at 25 C and 5.0 V with the corner's process, in one ngspice session a sample. Vout is read at 1 mA with code 16, the code whose tap ratio is nearest the one that gives 1.8 V is computed, and that code and its neighbours are measured. The one nearest 1.8 V is kept. The detector's trips at each code are then read from load staircases in 0.02 mA steps, held 3 us each, one transient upward from 1 mA and one downward from 12 mA. A wide search in 0.1 mA steps at code 4 places its window of 0.3 mA either side. The codes are then read outward from code 4. The first code on each side is searched 0.3 mA either side of its neighbour's trip scaled by the drawn resistor ratio, and every further code 0.16 mA either side of the trip extrapolated from its two measured neighbours. The extrapolation is needed because the trip does not follow the resistor alone: the replica's drain voltage changes with the code and moves the current ratio by about 2.5 % a code. The search is repeated wide when a trip falls outside its window. A staircase with a DET sample between its rails is read again with a 4.1 us hold, because a comparator with little overdrive can still be switching when a hold ends. A DET off its rails at both holds, a sweep that starts in the wrong state and an output that changes state twice each fail the run. The code whose rising trip is nearest 4.8 mA is kept, and a code at the end of its range is reported.
+The trim runs at 25 C and 5.0 V with the corner's process, in one ngspice session a sample. Vout is read at 1 mA with code 16, the code whose tap ratio is nearest the one that gives 1.8 V is computed, and that code and its neighbours are measured. The one nearest 1.8 V is kept. The detector's trips at each code are then read from load staircases in 0.02 mA steps, held 3 us each, one transient upward from 1 mA and one downward from 12 mA. A coarse search in 0.1 mA steps at code 4, over 3 to 7 mA for the assert and 6 to 2 mA for the release and over 1 to 12 mA if either is missed there, places its window of 0.3 mA either side. The codes are then read outward from code 4, toward the target, until a code's rising trip lies on the far side of 4.8 mA. Since the trip falls as the code rises, the nearest code is then among those read, and two or three codes are read where all eight were before. The model bench still reads all eight. The first code on each side is searched 0.3 mA either side of its neighbour's trip scaled by the drawn resistor ratio, and every further code 0.16 mA either side of the trip extrapolated from its two measured neighbours. The extrapolation is needed because the trip does not follow the resistor alone: the replica's drain voltage changes with the code and moves the current ratio by about 2.5 % a code. The search is repeated wide when a trip falls outside its window. A staircase with a DET sample between its rails is read again with a 4.1 us hold, because a comparator with little overdrive can still be switching when a hold ends. A DET off its rails at both holds, a sweep that starts in the wrong state and an output that changes state twice each fail the run. The code whose rising trip is nearest 4.8 mA is kept, and a code at the end of its range is reported.
 
 DC sweeps were planned for the trips. In ngspice every point of a DC sweep of this circuit was solved afresh through gmin stepping, and the comparator's state was lost near the trip, so the steps are taken in a transient instead. The trip is then still read as the first held level at which DET has changed, after 3 us at that level.
 
-The system bench trims and then runs its transient with the counter co-simulated. An Icarus image can run only once in a session, so the trim runs on the plain core deck, without the clock, and the transient on a second deck with the clock, the reset and the counter, parsed in the same session. The core stands first in both decks, so its mismatch draw repeats. The bench checks this by comparing Vout at the start of the transient with an operating point of the trimmed deck at the same conditions, and fails beyond 20 uV. The powerup bench trims in the same way.
+The system bench trims and then runs its transient with the counter co-simulated. An Icarus image can run only once in a session, so the trim runs on the plain core deck, without the clock, and the transient on a second deck with the clock, the reset and the counter, parsed in the same session. The core stands first in both decks, so its mismatch draw repeats. The bench checks this by comparing Vout at the start of the transient with an operating point of the trimmed deck at the same conditions, and fails beyond 0.2 mV. Where the transient's deck falls back to ngspice's transient operating point, its first point has been seen 66 uV from the trimmed deck's, while another mismatch draw moves the trimmed Vout by about 2 mV. The powerup bench trims in the same way.

@@ -123,7 +123,7 @@ PWM_EN is a request, not a mode level. Once the buck holds the rail above the re
 
 While EN is low the macro is shut down. The bias block and its start-up are stopped, the error amplifier, the buffer, the detector and the soft start are unbiased, the pass gate is pulled to the switched well (VIN while the output is discharged), the ramp is discharged, and DET and READY are low. VIN then draws only leakage (shutdown_current, shutdown_gate). The level shifter reads EN as low while VDD18 is down, whatever EN did before, so VIN may come up before VDD18 and the macro stays off. An unpowered detector reads as released, so VDD18 may also come up first, with the clock running and RST_N released, while VIN is at 0 (vdd18_first).
 
-When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start then holds the ramp and the pass gate for about 12 us at 5 V while the divider's code rail comes up, charges the ramp until it reaches fb, and only then releases the pass. From a discharged output the preset ends at once, and fb follows the ramp from 0 up to VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light, start_current_heavy); at 20 mA the start may run at the current limit, which is normal. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load, and DET can stay high for most of the ramp, but PWM_EN stays low through the start and for 100 clocks after READY (start_pwm_en). The same start follows a VIN ramp with EN high, once VIN passes the lockout's rising threshold (uvlo_rising). Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared, so a brown-out restarts softly (brownout). The lockout also waits for VIN above a floor of the cell's own, near 2.6 V, and for VREF above a reference-good level, so that a reference that settles after VIN does not release it at a low VIN (vref_release) or pulse READY (vref_late). VREF must still be settled before EN rises, and with EN tied high READY is judged against 1.5 VREF of the moment. vref_release is not met: before the bias block starts, near 1.2 to 1.4 V of VIN, the lockout logic releases for about 40 us, though nothing starts and READY stays low (signoff/pending).
+When EN rises at a static VIN, the start-up starts the bias again within 20 us (enable_startup). The soft start then holds the ramp and the pass gate for about 12 us at 5 V while the divider's code rail comes up, charges the ramp until it reaches fb, and only then releases the pass. From a discharged output the preset ends at once, and fb follows the ramp from 0 up to VREF in 250 to 700 us (ramp_time). The output capacitor therefore charges at a bounded current (start_current_light, start_current_heavy); at 20 mA the start may run at the current limit, which is normal. READY rises once the ramp is at least 0.4 V past VREF and fb is within 3 % of VREF (ready_time, ready_ramp, ready_fb). The replica reports the charging current as load, and DET can stay high for most of the ramp, but PWM_EN stays low through the start and for 100 clocks after READY (start_pwm_en). The same start follows a VIN ramp with EN high, once VIN passes the lockout's rising threshold (uvlo_rising). Below its falling threshold, one hysteresis lower (uvlo_hysteresis), the ramp is discharged and READY cleared, so a brown-out restarts softly (brownout). The lockout also waits for VIN above a floor of the cell's own, near 2.6 V, and for VREF above a reference-good level, so that a reference that settles after VIN does not release it at a low VIN (vref_release) or pulse READY (vref_late). VREF must still be settled before EN rises, and with EN tied high READY is judged against 1.5 VREF of the moment. In the CI run of commit e1fb302 the lockout released at 2.55 to 2.61 V of VIN over the corners (vref_release).
 
 A dip below the lockout clears READY, and the restart presets the ramp to the output's present level instead of ramping from 0. A 5 us dip to 2.6 V at 20 mA therefore costs about 0.1 V of VOUT for some tens of microseconds (dip_vout, dip_recovery), while READY, and with it PWM_EN, stays low for the whole restart, which the dip bench prints as ready_low_us. A brown-out long enough to empty the output restarts from near 0.
 
