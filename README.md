@@ -39,60 +39,68 @@ The enable and the start:
 
 <!-- results: written by make results from one sign-off run's values.csv; edits between these lines are lost -->
 
-Figures of `signoff run signoff/umbrid.toml` and `signoff run signoff/umbrid_pass.toml` at commit 0df16ce95c6def8d32bba8ffe8b79d177e891a51. Each cell is the worst figure at that corner over the row's samples and conditions, the one nearest its limit. Extracted array means the pass array simulated from its own extraction and every other block from its schematic with junction areas and estimated wire loads. Extracted means the drawn block alone, simulated from its extraction. No cells means that the bench simulated no SPICE cell. Not run marks a corner at which the row is not aimed.
+Figures of `signoff run signoff/umbrid.toml` and `signoff run signoff/umbrid_pass.toml` at commit 7b3f4fb8622e56a2bcfdc86d08690b6a5923c844. Each cell is the worst figure at that corner over the row's samples and conditions, the one nearest its limit. Extracted array means the pass array simulated from its own extraction and every other block from its schematic with junction areas and estimated wire loads. Extracted means the drawn block alone, simulated from its extraction. No cells means that the bench simulated no SPICE cell. Not run marks a corner at which the row is not aimed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench | Configuration |
 |---|---|---|---|---|---|---|---|
-| vout_trimmed | at most 1.5 % | 0.3749 | 0.6696 | 0.8045 | extracted array | trim | umbrid |
-| vout_untrimmed | at most 3 % (stretch) | 0.646 | 0.5818 | 1.277 | extracted array | trim | umbrid |
-| detector_assert | 3.5 to 6.5 mA | 4.44 | 4.407 | 4.422 | extracted array | trim | umbrid |
-| detector_hysteresis | at least 0.4 mA | 0.94 | 0.8846 | 1.19 | extracted array | trim | umbrid |
+| vout_trimmed | at most 1.5 % | 0.3809 | 0.6392 | 0.8239 | extracted array | trim | umbrid |
+| vout_untrimmed | at most 3 % (stretch) | 0.6209 | 0.5461 | 1.248 | extracted array | trim | umbrid |
+| detector_assert | 3.5 to 6.5 mA | 4.46 | 4.409 | 4.459 | extracted array | trim | umbrid |
+| detector_hysteresis | at least 0.4 mA | 0.96 | 0.8428 | 1.16 | extracted array | trim | umbrid |
 | gate_headroom | at least 0.3 V | not run | 1.025 | not run | extracted array | headroom | umbrid |
-| psrr | at least 40 dB | 64.16 | 62.89 | 64.76 | extracted array | psrr | umbrid |
-| psrr_stretch | at least 50 dB (stretch) | 64.16 | 62.89 | 64.76 | extracted array | psrr | umbrid |
-| phase_margin | at least 45 deg | 75.88 | 72.87 | 86.58 | extracted array | stability | umbrid |
+| psrr | at least 40 dB | 64 | 62.82 | 64.59 | extracted array | psrr | umbrid |
+| psrr_stretch | at least 50 dB (stretch) | 64 | 62.82 | 64.59 | extracted array | psrr | umbrid |
+| phase_margin | at least 45 deg | 77.41 | 74.38 | 86.86 | extracted array | stability | umbrid |
 | ripple_immunity | at most 0 rises | 0 | 0 | 0 | extracted array | system | umbrid |
 | switch_clock | 7 to 12 clocks | 9 | 9 | 8 | extracted array | system | umbrid |
-| switch_vout | at most 40 mV | 4.213 | 4.647 | 7.714 | extracted array | system | umbrid |
-| quiescent | at most 100 uA | 78.51 | not run | not run | extracted array | quiescent | umbrid |
-| function_tt | at most 1.5 % | 0.2898 | not run | not run | extracted array | regulation | umbrid |
-| function | at most 1.5 % | 0.2898 | 0.3047 | 0.5633 | extracted array | regulation | umbrid |
+| switch_vout | at most 40 mV | 4.215 | 4.555 | 7.509 | extracted array | system | umbrid |
+| quiescent | at most 100 uA | 81.57 | not run | not run | extracted array | quiescent | umbrid |
+| function_tt | at most 1.5 % | 0.29 | not run | not run | extracted array | regulation | umbrid |
+| function | at most 1.5 % | 0.29 | 0.3048 | 0.5604 | extracted array | regulation | umbrid |
 | bias_startup | 0.95 to 1.05 ratio | 1 | 1 | 1 | schematic | startup | umbrid |
 | bias_settle | at most 20 us | 0.53 | 0.8637 | 0.4679 | schematic | startup | umbrid |
-| model_threshold | at most 0.3 mA | 0.02 | 0.02383 | 0.05761 | extracted array | model | umbrid |
+| model_threshold | at most 0.3 mA | 0.02 | 0.02383 | 0.05001 | extracted array | model | umbrid |
 | counter_bench | at most 0 failures | 0 | not run | not run | no cells | counter_tb | umbrid |
 | counter_reset | at most 0 outputs | 0 | not run | not run | no cells | counter_tb | umbrid |
 | counter_setup | at least 0 ns | 3.697 | not run | not run | no cells | counter_flow | umbrid |
 | counter_hold | at least 0 ns | 0.241 | not run | not run | no cells | counter_flow | umbrid |
 | counter_route | at most 0 violations | 0 | not run | not run | no cells | counter_flow | umbrid |
+| start_pwm_en | at most 0 rises | 0 | not run | not run | extracted array | start | umbrid |
 | vdd18_first | at most 0 rises | 0 | 0 | 0 | extracted array | powerup | umbrid |
-| model_vout | at most 0.2 % | 0.002986 | 0.03603 | 0.06794 | extracted array | model | umbrid |
-| psrr_band | at least 45 dB | 55.97 | 51.7 | 60.49 | extracted array | psrr | umbrid |
+| model_vout | at most 0.2 % | 0.003157 | 0.03619 | 0.06864 | extracted array | model | umbrid |
+| psrr_band | at least 45 dB | 55.95 | 51.67 | 61.06 | extracted array | psrr | umbrid |
 | line_immunity | at most 0 rises | 0 | 0 | 0 | extracted array | line | umbrid |
-| stability_derated | at least 45 deg | 62.73 | 57.38 | 71.43 | extracted array | stability | umbrid |
+| stability_derated | at least 45 deg | 61.49 | 56.14 | 71.6 | extracted array | stability | umbrid |
 | code_rail_level | at least 2.8 V | 2.999 | 2.946 | 3.082 | extracted array | psrr | umbrid |
 | code_rail_rejection | at least 20 dB | 25.55 | 24.78 | 26.23 | extracted array | psrr | umbrid |
-| current_limit | 30 to 68 mA | 45.4 | 41.18 | 51.69 | extracted array | current_limit | umbrid |
-| short_current | at most 80 mA | 55.59 | 50.72 | 62.29 | extracted array | short_circuit | umbrid |
-| short_recovery | at most 1000 us | 169.3 | 187.4 | 152.7 | extracted array | short_circuit | umbrid |
-| short_recovery_overshoot | at most 2 % | 4.412e-10 | 1.942e-10 | 1.998e-10 | extracted array | short_circuit | umbrid |
-| limit_quiet | at most 0.5 mV | 0.00982 | 0.006551 | 0.006198 | extracted array | limit_quiet | umbrid |
-| shutdown_current | at most 1 uA | 0.007633 | 0.00193 | not run | extracted array | shutdown | umbrid |
-| shutdown_current_hot | at most 5 uA | not run | not run | 0.1241 | extracted array | shutdown | umbrid |
-| shutdown_gate | at most 0.1 V | 0 | 0 | 1e-06 | extracted array | shutdown | umbrid |
+| current_limit | 30 to 68 mA | 45.37 | 41.16 | 51.48 | extracted array | current_limit | umbrid |
+| short_current | at most 80 mA | 55.68 | 50.83 | 62.59 | extracted array | short_circuit | umbrid |
+| short_recovery | at most 1000 us | 169.5 | 187.5 | 153.2 | extracted array | short_circuit | umbrid |
+| short_recovery_overshoot | at most 2 % | 1.117e-10 | 5.079e-12 | 9.115e-11 | extracted array | short_circuit | umbrid |
+| limit_quiet | at most 0.5 mV | 0.0122 | 0.01426 | 0.1131 | extracted array | limit_quiet | umbrid |
+| short_peak | at most 300 mA | 268 | 216.6 | 238.9 | extracted array | short_circuit | umbrid |
+| start_band | at most 1 us | 0 | 0 | 0 | extracted array | start_band | umbrid |
+| shutdown_current | at most 1 uA | 0.007695 | 0.001972 | not run | extracted array | shutdown | umbrid |
+| shutdown_current_hot | at most 5 uA | not run | not run | 0.1332 | extracted array | shutdown | umbrid |
+| shutdown_gate | at most 0.1 V | 3e-06 | 1e-06 | 2.5e-05 | extracted array | shutdown | umbrid |
 | enable_startup | 0.95 to 1.05 ratio | 1 | 1 | 1 | schematic | startup | umbrid |
 | startup_branch | at most 0.01 ratio | 8.691e-06 | 2.193e-06 | 0.0002319 | schematic | startup | umbrid |
-| ramp_time | 250 to 700 us | 437.8 | 531.6 | 375.2 | extracted array | softstart | umbrid |
-| start_current_light | at most 40 mA | 22.61 | 18.1 | 27.64 | extracted array | softstart | umbrid |
-| start_current_heavy | at most 80 mA | 38.1 | 34.5 | 41.76 | extracted array | softstart | umbrid |
-| start_overshoot | at most 18 mV | -0.0005911 | 2.185e-05 | -0.0005004 | extracted array | softstart | umbrid |
-| ready_time | at most 1500 us | 565.9 | 699.8 | 470.2 | extracted array | softstart | umbrid |
+| reverse_current | at most 1 mA | 0.1194 | 0.03806 | 0.2032 | extracted array | reverse_current | umbrid |
+| ramp_time | 250 to 700 us | 429.9 | 523.8 | 367.7 | extracted array | softstart | umbrid |
+| start_current_light | at most 40 mA | 22.66 | 18.15 | 27.72 | extracted array | softstart | umbrid |
+| start_current_heavy | at most 80 mA | 38.22 | 34.6 | 41.92 | extracted array | softstart | umbrid |
+| start_overshoot | at most 18 mV | 1.259 | 1.032 | 1.885 | extracted array | softstart | umbrid |
+| ready_time | at most 1500 us | 559.3 | 693.2 | 464.7 | extracted array | softstart | umbrid |
+| ready_early | at most 0 rises | 0 | 0 | 0 | extracted array | ready_early | umbrid |
 | ready_ramp | at least 1.6 V | 1.684 | 1.671 | 1.703 | extracted array | softstart | umbrid |
-| ready_fb | at least 97 % | 100 | 100 | 99.97 | extracted array | softstart | umbrid |
-| uvlo_rising | 2.8 to 3.4 V | 3.11 | 3.106 | 3.107 | schematic | uvlo | umbrid |
-| uvlo_hysteresis | at least 0.1 V | 0.2 | 0.199 | 0.1945 | schematic | uvlo | umbrid |
-| brownout | at most 80 mA | 24.03 | 19.86 | 28.51 | extracted array | brownout | umbrid |
-| start_pwm_en | at most 0 rises | 0 | not run | not run | extracted array | start | umbrid |
+| ready_fb | at least 97 % | 100 | 100 | 100 | extracted array | softstart | umbrid |
+| uvlo_rising | 2.8 to 3.4 V | 3.098 | 3.099 | 3.092 | schematic | uvlo | umbrid |
+| uvlo_hysteresis | at least 0.1 V | 0.1998 | 0.1993 | 0.1944 | schematic | uvlo | umbrid |
+| brownout | at most 80 mA | 24.11 | 19.92 | 28.6 | extracted array | brownout | umbrid |
+| vref_late | at most 0 rises | 0 | 0 | 0 | extracted array | vref_late | umbrid |
+| vref_release | at least 2.2 V | 2.606 | 2.549 | 2.584 | extracted array | vref_late | umbrid |
+| dip_vout | at least 1.6 V | 1.688 | 1.655 | 1.713 | extracted array | dip | umbrid |
+| dip_recovery | at most 200 us | 63.66 | 86.37 | 56.16 | extracted array | dip | umbrid |
 | replica_ratio | 70 to 128 | 76.7 | 74.68 | 77.12 | extracted | pass_block | umbrid_pass |
 
 <!-- end of results -->
@@ -153,11 +161,55 @@ The project needs the machine's ngspice 45 (with its shared library), Icarus Ver
 
 `make` runs the trim and the system bench at one corner, and `CORNER=ss_cold make` at another. `.ci/run` installs what the build uses and calls `make test`. The trim procedure and the model's characterisation import numpy, the tests use pytest, and `make datasheet` draws with matplotlib. scipy, named for the trim in the specification, is not imported, so it is not installed.
 
-What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints that list before the sign-off runs. It holds the specification's analog test mux (umbrid_testmux), which is not built; its key is the project's own, so signoff's verdict does not count it. The CI run of commit 0df16ce on a clean clone with an empty HOME took 23.2 minutes on 8 cores and 116 CPU minutes (user and system time of the whole run, from `/usr/bin/time`), and ended SIGNOFF PASS for both configurations. Its spec stage took 1121 s and its faults 225 s. The CI run of commit a959d36, which adds the printed pending list and the documents, took 24.8 minutes and 125 CPU minutes on the same machine, ended SIGNOFF PASS for both configurations, and wrote values equal to the first run's in every row. The last, of commit 2815760 in a clone beside the shared lock (bench code tidied, figures unchanged), took 22.7 minutes and 116 CPU minutes, passed the lock check and both configurations, and again wrote the same values. Run alone at tt, the start bench, which co-simulates the counter through 0.67 ms, took 6.2 minutes of one core, the longest single run. The pass array simulates as four device lines of its own extraction where Magic's flat extraction gives 530.
+What is not met or not built yet stands in `signoff/pending`, one row each, and `make test` prints that list before the sign-off runs. It holds the specification's analog test mux (umbrid_testmux), which is not built; its key is the project's own, so signoff's verdict does not count it. The CI run of commit 7b3f4fb on a clean clone with an empty HOME took 24.0 minutes on 8 cores and 157 CPU minutes (user and system time of the whole run, from `/usr/bin/time`), and ended SIGNOFF PASS for both configurations. Its spec stage took 1047 s and its faults 332 s. Run alone at tt, the start bench, which co-simulates the counter through 0.67 ms, took 6.2 minutes of one core, the longest single run. The pass array simulates as four device lines of its own extraction where Magic's flat extraction gives 530.
 
 ### Processor time
 
 <!-- processor time: written by make results from one sign-off run's bench logs; edits between these lines are lost -->
+
+Processor seconds of one core (user and system) of each bench in `signoff run signoff/umbrid.toml` and `signoff run signoff/umbrid_pass.toml` at commit 7b3f4fb8622e56a2bcfdc86d08690b6a5923c844, 153.8 minutes in all. A command bench prints its own time and that of its simulator at its end. A deck (marked so) prints ngspice's analysis time, which leaves out loading the netlist. A run of several samples or conditions at one corner is summed. The fault runs of layout_replica_drain ran no bench, only signoff's own layout tools, and are not in the table.
+
+| Bench | Configuration | tt | ss_cold | ff_hot | Total |
+|---|---|---|---|---|---|
+| trim | umbrid | 1230 (20 runs) | 1510 (20 runs) | 1057 (20 runs) | 3797 |
+| model | umbrid | 73 | 206 | 152 | 430 |
+| start | umbrid | 425 | not run | not run | 425 |
+| short_circuit | umbrid | 132 | 121 | 147 | 401 |
+| line | umbrid | 133 | 160 | 104 | 397 |
+| softstart | umbrid | 126 | 101 | 129 | 355 |
+| ready_early | umbrid | 118 | 106 | 120 | 344 |
+| powerup | umbrid | 89 | 79 | 81 | 248 |
+| stability | umbrid | 82 (6 runs) | 89 (6 runs) | 66 (6 runs) | 237 |
+| start_band | umbrid | 81 | 79 | 76 | 236 |
+| system | umbrid | 61 | 73 | 63 | 196 |
+| current_limit | umbrid | 66 | 62 | 56 | 185 |
+| brownout | umbrid | 59 | 58 | 66 | 183 |
+| dip | umbrid | 47 | 55 | 51 | 153 |
+| vref_late | umbrid | 50 | 46 | 54 | 150 |
+| limit_quiet | umbrid | 48 | 46 | 47 | 141 |
+| counter_flow | umbrid | 78 | not run | not run | 78 |
+| startup (deck) | umbrid | 16 (2 runs) | 16 (2 runs) | 16 (2 runs) | 48 |
+| reverse_current | umbrid | 11 | 16 | 13 | 41 |
+| regulation | umbrid | 12 | 14 | 11 | 37 |
+| psrr | umbrid | 9 | 8 | 10 | 27 |
+| headroom | umbrid | not run | 12 | not run | 12 |
+| uvlo (deck) | umbrid | 3 | 3 | 4 | 10 |
+| quiescent | umbrid | 10 | not run | not run | 10 |
+| shutdown (deck) | umbrid | 1 | 1 | 0 | 2 |
+| pass_block (deck) | umbrid_pass | 0 | 0 | 0 | 1 |
+| counter_tb | umbrid | 0 | not run | not run | 0 |
+| ready_early with fault ready_clear_left_out | umbrid | 107 | 96 | 112 | 314 |
+| stability with fault ota_gain_resistor_tenfold | umbrid | 86 (6 runs) | 93 (6 runs) | 71 (6 runs) | 250 |
+| softstart with fault softstart_resistor_tenfold | umbrid | 65 | 73 | 62 | 201 |
+| current_limit with fault limit_sense_tenth | umbrid | 65 | 57 | 43 | 165 |
+| startup with fault kick_pullup_wrong_phase (deck) | umbrid | 19 (2 runs) | 19 (2 runs) | 18 (2 runs) | 55 |
+| regulation with fault divider_bottom_transposed | umbrid | 13 | 14 | 13 | 39 |
+| reverse_current with fault well_switch_gates_exchanged | umbrid | 10 | 11 | 12 | 33 |
+| startup with fault injector_path_wrong_phase (deck) | umbrid | 9 | 8 | 8 | 26 |
+| counter_tb with fault counter_ready_unsynchronised | umbrid | 1 | not run | not run | 1 |
+| counter_tb with fault counter_sixth_sample | umbrid | 1 | not run | not run | 1 |
+| all benches |  |  |  |  | 9229 |
+
 <!-- end of processor time -->
 
 ## Contents
